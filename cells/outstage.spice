@@ -1,0 +1,31 @@
+* ==============================================================================
+* outstage.spice -- half-VDD current-mode H-bridge with back-termination
+* ==============================================================================
+
+.subckt outstage VDD VSS OUTP OUTN CT VBP VBN VTRIM GPA GPB GNA GNB
+
+* Current sources
+xmp  TOP VBP   VDD VDD sg13_lv_pmos w=400u l=0.3u ng=40   $ 6 mA saturated at 0.25 V VDS, l=0.3 for matching
+xmn  BOT VBN   VSS VSS sg13_lv_nmos w=150u l=0.3u ng=15   $ three quarters of IT at VTRIM = VBN
+xmnt BOT VTRIM VSS VSS sg13_lv_nmos w=50u  l=0.3u ng=5    $ trim quarter, common-mode loop authority
+
+* PMOS legs
+xpa OUTP GPA TOP TOP sg13_lv_pmos w=300u l=0.13u ng=30    $ 0.8 V drive at ss_cold, well tied to TOP against body effect
+xpb OUTN GPB TOP TOP sg13_lv_pmos w=300u l=0.13u ng=30
+
+* NMOS legs
+xna OUTP GNA BOT VSS sg13_lv_nmos w=200u l=0.13u ng=20    $ bulk is the substrate, sized with body effect
+xnb OUTN GNB BOT VSS sg13_lv_nmos w=200u l=0.13u ng=20
+
+* Back-termination
+xrtp OUTP CT VSS rppd w=10u l=1.65u b=0                    $ 50 ohm, 0.3 mA/um at 3 mA
+xrtn CT OUTN VSS rppd w=10u l=1.65u b=0
+
+* Wire loads
+xwtop TOP  VSS cparasitic c=40f
+xwbot BOT  VSS cparasitic c=30f
+xwop  OUTP VSS cparasitic c=40f
+xwon  OUTN VSS cparasitic c=40f
+xwct  CT   VSS cparasitic c=10f
+
+.ends outstage
