@@ -2,9 +2,15 @@
 # Makefile -- Costel everyday targets
 # ==============================================================================
 
-.PHONY: test signoff
+.PHONY: test pytest signoff patterns
 
-test: signoff
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests/cases
 
 signoff:
 	signoff run signoff/costel.toml
+
+patterns:
+	python3 -m costel.patterns
