@@ -5,10 +5,8 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
-from scipy.integrate import cumulative_trapezoid
 
 
 class MeasureError(Exception):
@@ -26,7 +24,8 @@ class Trace:
     area:  np.ndarray = field(init=False, repr=False)
 
     def __post_init__(self):
-        self.area = cumulative_trapezoid(self.value, self.time, initial=0.0)
+        pieces    = np.diff(self.time) * (self.value[:-1] + self.value[1:]) / 2
+        self.area = np.concatenate([[0.0], np.cumsum(pieces)])
 
     def at(self, when):
         return np.interp(when, self.time, self.value)
