@@ -69,7 +69,7 @@ xckbuf vddck VSS ckp  ckn  ckop ckon vbt ckbuf
 xff1   vddff VSS dinp dinn ckop ckon q1p q1n vbt cmldff
 xff2   vddff VSS q1p  q1n  ckop ckon q2p q2n vbt cmldff
 
-* Start the held latches in a defined state
+* Held latches settle balanced at the operating point without a start state
 .nodeset v(xff1.mqp)=0.8 v(xff1.mqn)=1.2 v(q1p)=0.8 v(q1n)=1.2
 .nodeset v(xff2.mqp)=0.8 v(xff2.mqn)=1.2 v(q2p)=0.8 v(q2n)=1.2
 
@@ -172,7 +172,7 @@ while k < nbits - 2
   let k = k + 1
 end
 
-* Levels and currents, after the first bits
+* Levels, settled swing in long runs and currents
 let tfrom = 4*ui
 meas tran q1hi  max v(q1p)  from=$&tfrom to=$&tend
 meas tran q1lo  min v(q1p)  from=$&tfrom to=$&tend
@@ -182,8 +182,20 @@ meas tran ckhi  max v(ckop) from=$&tfrom to=$&tend
 meas tran cklo  min v(ckop) from=$&tfrom to=$&tend
 meas tran iff   avg i(vddff) from=$&tfrom to=$&tend
 meas tran ick   avg i(vddck) from=$&tfrom to=$&tend
+let ta = 30*ui + tcq1
+let tb = 36*ui + tcq1
+meas tran q1run1 find v(q1p) at=$&ta
+meas tran q1run0 find v(q1p) at=$&tb
+let ta = 31*ui + tcq2
+let tb = 37*ui + tcq2
+meas tran q2run1 find v(q2p) at=$&ta
+meas tran q2run0 find v(q2p) at=$&tb
 let swing1   = q1hi - q1lo
 let swing2   = q2hi - q2lo
+let run1     = q1run1 - q1run0
+let run2     = q2run1 - q2run0
+let start1   = v(q1p)[0] - v(q1n)[0]
+let start2   = v(q2p)[0] - v(q2n)[0]
 let ckswing  = ckhi - cklo
 let ckcm     = (ckhi + cklo)/2
 let ilatch   = -iff/4
@@ -192,7 +204,7 @@ let ickbuf   = -ick
 echo
 echo "---- results ----"
 print tcq1 tcq1min tcq1max tcq2 tcq2min tcq2max tckbuf
-print q1hi q1lo swing1 q2hi q2lo swing2 open1 open2
+print q1hi q1lo swing1 run1 q2hi q2lo swing2 run2 open1 open2 start1 start2
 print errors1 errors2 nedge
 print ckhi cklo ckswing ckcm
 print ilatch ickbuf
