@@ -116,12 +116,6 @@ def generate(folder=OUTPUT):
     return written
 
 
-def read_bits(path):
-    text = Path(path).read_text()
-    return [int(c) for line in text.splitlines()
-            if not line.startswith("#") for c in line.strip()]
-
-
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     for path in generate(folder):

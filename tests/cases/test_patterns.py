@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from costel import patterns
+from costel.wave import read_bits
 
 COMMITTED = ROOT / "benches" / "patterns"
 
@@ -76,7 +77,7 @@ def test_generated_headers():
 @pytest.mark.parametrize("name", sorted(patterns.PATTERNS))
 @pytest.mark.parametrize("rate", sorted(patterns.RATES))
 def test_pwl_matches_bits(name, rate):
-    bits = patterns.read_bits(COMMITTED / f"{name}.bits")
+    bits = [int(bit) for bit in read_bits(COMMITTED / f"{name}.bits")]
     points = pwl_of(COMMITTED / f"{name}_{rate}.pwl")
     ui = patterns.RATES[rate]
     t0 = patterns.T0_PS
