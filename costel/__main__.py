@@ -8,6 +8,8 @@ import argparse
 import math
 import sys
 
+from .held import check_held, common_mode_offset, read_point, settle_time, value, worst
+from .loop import loop_gain, phase_margin
 from .measure import measure_eye, measure_ranges
 from .wave import MeasureError, read_bits, read_wave
 
@@ -33,6 +35,72 @@ def run_levels(args) -> dict:
     return figures
 
 
+def labelled(text: str) -> tuple[str, str]:
+    path, _, label = text.rpartition(":")
+    if not path or not label:
+        raise MeasureError(f"{text!r}: expected FILE:LABEL")
+    return path, label
+
+
+def run_cm(args) -> dict:
+    offsets = []
+    for text in args.point:
+        path, label = labelled(text)
+        point = read_point(path)
+        for state, prefix in (("transition", "tr_"), ("repeat", "rp_")):
+            case = f"{state}_{label}"
+            offsets.append(common_mode_offset(case, point, prefix, state, args.vdd, args.swing, path))
+    figures = {"offset_mv": worst(offsets, lambda item: item.offset).offset * 1e3}
+    for item in offsets:
+        figures[f"offset_{item.case}_mv"] = item.offset * 1e3
+    return figures
+
+
+def run_loops(args) -> dict:
+    cases = []
+    for text in args.case:
+        parts = text.split(":")
+        if len(parts) != 3:
+            raise MeasureError(f"{text!r}: expected FIGURE:PREFIX:STATE")
+        cases.append(parts)
+    points = dict(labelled(text)[::-1] for text in args.point)
+    margins: dict[str, list] = {}
+    figures = {}
+    for text in args.wave:
+        path, label = labelled(text)
+        if label not in points:
+            raise MeasureError(f"{path}: no operating-point file labelled {label!r}")
+        wave  = read_wave(path)
+        point = read_point(points[label])
+        frequency = wave.time
+        for figure, prefix, state in cases:
+            case = f"{prefix}_{label}"
+            check_held(case, state, value(point, f"{prefix}_dnp") - value(point, f"{prefix}_dnn"),
+                       value(point, f"{prefix}_dpp") - value(point, f"{prefix}_dpn"), args.swing)
+            margin = phase_margin(case, frequency, loop_gain(wave, f"{prefix}_d", f"{prefix}_r"))
+            margins.setdefault(figure, []).append(margin)
+            figures[f"{case}_pm_deg"] = margin.phase
+            figures[f"{case}_fc_mhz"] = margin.crossover / 1e6
+    for figure, found in margins.items():
+        least = min(found, key=lambda margin: margin.phase)
+        figures = {f"{figure}_pm_deg": least.phase, **figures}
+    return figures
+
+
+def run_startup(args) -> dict:
+    figures, times = {}, []
+    for text in args.wave:
+        path, label = labelled(text)
+        wave = read_wave(path)
+        end  = {name: wave.column(name)[-1] for name in ("dnp", "dnn", "dpp", "dpn")}
+        check_held(f"startup_{label}", args.state, end["dnp"] - end["dnn"],
+                   end["dpp"] - end["dpn"], args.swing)
+        settle = settle_time(wave, "supply", args.vdd, ["vtrim", "vlpf", "vlnf"], "ct")
+        times.append(settle.time)
+        figures[f"settle_{label}_ns"] = settle.time * 1e9
+    return {"settle_ns": max(times) * 1e9, **figures}
+
+
 # ------------------------------------------------------------------------------
 # Parser
 # ------------------------------------------------------------------------------
@@ -53,6 +121,25 @@ def build_parser() -> argparse.ArgumentParser:
                         help="range control vector, above VDD/2 for the high range")
     levels.set_defaults(run=run_levels)
 
+    cm = commands.add_parser("cm", help="output common mode in both held states")
+    cm.add_argument("--point", required=True, nargs="+", help="operating-point files, FILE:LABEL")
+    cm.set_defaults(run=run_cm)
+
+    loops = commands.add_parser("loops", help="phase margin of each broken loop")
+    loops.add_argument("--wave", required=True, nargs="+", help="AC files, FILE:LABEL")
+    loops.add_argument("--point", required=True, nargs="+", help="operating-point files, FILE:LABEL")
+    loops.add_argument("--case", required=True, nargs="+", help="FIGURE:PREFIX:STATE")
+    loops.set_defaults(run=run_loops)
+
+    startup = commands.add_parser("startup", help="settling after the supply ramp")
+    startup.add_argument("--wave", required=True, nargs="+", help="transient files, FILE:LABEL")
+    startup.add_argument("--state", default="repeat", help="held state after the clock edges")
+    startup.set_defaults(run=run_startup)
+
+    for command in (cm, loops, startup):
+        command.add_argument("--vdd", type=float, required=True, help="supply in V")
+        command.add_argument("--swing", type=float, default=0.4, help="CML swing in V")
+
     for command in (eye, levels):
         command.add_argument("--bits", required=True, help="bit file, bit 0 first")
         command.add_argument("--ui", type=float, required=True, help="unit interval in s")
@@ -72,7 +159,7 @@ def format_value(value) -> str:
 def main(argv=None) -> int:
     args = build_parser().parse_args(argv)
     try:
-        if args.ui <= 0:
+        if getattr(args, "ui", 1) <= 0:
             raise MeasureError("--ui must be positive")
         if args.command == "eye" and args.skip < 0:
             raise MeasureError("--skip must not be negative")

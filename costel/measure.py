@@ -147,7 +147,8 @@ def measure_eye(wave: Wave, bits: np.ndarray, ui: float, t0: float, pos: str, ne
 # Levels
 # ------------------------------------------------------------------------------
 
-RANGES = ("high", "low")
+RANGES  = ("high", "low")
+NOMINAL = {"high": 0.600, "low": 0.300}     # transition swing, Vppd
 
 
 @dataclass
@@ -193,12 +194,19 @@ class Levels:
     emphasis_plain: float
     swing_steady:   float
 
+    @property
+    def swing_worst(self) -> float:
+        nominal = NOMINAL[self.range]
+        return max(self.swing, self.swing_plain, key=lambda swing: abs(swing - nominal))
+
     def figures(self) -> dict:
         r = self.range
         return {
-            f"swing_{r}_mvppd":       self.swing * 1e3,
+            f"swing_{r}_mvppd":       self.swing_worst * 1e3,
             f"emph_{r}_db":           self.emphasis,
+            f"swing_{r}_run_mvppd":   self.swing * 1e3,
             f"swing_{r}_plain_mvppd": self.swing_plain * 1e3,
+            f"swing_{r}_steady_mvppd": self.swing_steady * 1e3,
             f"emph_{r}_plain_db":     self.emphasis_plain,
         }
 

@@ -38,12 +38,12 @@ def prbs7_pattern():
 
 
 def levels_pattern():
-    return alternate(4) + [1] * 8 + [0] * 8 + [1] * 8 + [0] * 8 + [0, 1]
+    return alternate(16, 1) + [1] * 8 + [0] * 8 + [1] * 8 + [0] * 8 + alternate(4, 1)
 
 
 PATTERNS = {
     "prbs7":  (prbs7_pattern,  "0101 preamble, PRBS7 x^7 + x^6 + 1 from all ones, alternating tail"),
-    "levels": (levels_pattern, "0101 lead-in, runs of eight ones and zeros, 01 tail"),
+    "levels": (levels_pattern, "16-bit 1010 lead-in, runs of eight ones and zeros, 1010 tail"),
 }
 
 

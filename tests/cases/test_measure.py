@@ -115,7 +115,7 @@ def level_wave(path, bits, latency, level_of, range_volts):
 
 
 HIGH = {"run_start": 0.30, "plain": 0.25, "steady": 0.20, "inner": 0.21}
-LOW  = {"run_start": 0.15, "plain": 0.14, "steady": 0.10, "inner": 0.11}
+LOW  = {"run_start": 0.175, "plain": 0.14, "steady": 0.10, "inner": 0.11}
 
 
 # ------------------------------------------------------------------------------
@@ -252,14 +252,18 @@ def level_files(tmp_path):
 
 
 EXPECTED = {
-    "swing_high_mvppd":       600.0,
-    "emph_high_db":           20 * math.log10(600 / 400),
-    "swing_high_plain_mvppd": 500.0,
-    "emph_high_plain_db":     20 * math.log10(500 / 400),
-    "swing_low_mvppd":        300.0,
-    "emph_low_db":            20 * math.log10(300 / 200),
-    "swing_low_plain_mvppd":  280.0,
-    "emph_low_plain_db":      20 * math.log10(280 / 200),
+    "swing_high_mvppd":        500.0,
+    "emph_high_db":            20 * math.log10(600 / 400),
+    "swing_high_run_mvppd":    600.0,
+    "swing_high_plain_mvppd":  500.0,
+    "swing_high_steady_mvppd": 400.0,
+    "emph_high_plain_db":      20 * math.log10(500 / 400),
+    "swing_low_mvppd":         350.0,
+    "emph_low_db":             20 * math.log10(350 / 200),
+    "swing_low_run_mvppd":     350.0,
+    "swing_low_plain_mvppd":   280.0,
+    "swing_low_steady_mvppd":  200.0,
+    "emph_low_plain_db":       20 * math.log10(280 / 200),
 }
 
 
@@ -274,6 +278,15 @@ def test_levels_both_orders(level_files, order):
     assert result["emph_high_db"] == pytest.approx(3.52, abs=0.01)
 
 
+def test_levels_worst_swing_either_case(level_files):
+    # High range: the 0101 swing is the farther from 600; low range: the run-end swing from 300
+    bits, high, low = level_files
+    results = measure_ranges([read_wave(high), read_wave(low)], read_bits(bits), UI, T0,
+                             "v(outp)", "v(outn)", "v(range)", VDD)
+    assert results[0].swing_worst == pytest.approx(results[0].swing_plain)
+    assert results[1].swing_worst == pytest.approx(results[1].swing)
+
+
 def test_levels_function(level_files):
     bits, high, low = level_files
     results = measure_ranges([read_wave(low), read_wave(high)], read_bits(bits), UI, T0,
@@ -282,7 +295,7 @@ def test_levels_function(level_files):
     assert results[0].latency == pytest.approx(2.6 * UI, abs=4e-12)
     assert results[1].latency == pytest.approx(2.9 * UI, abs=4e-12)
     assert results[0].swing_steady == pytest.approx(0.400, abs=1e-4)
-    assert results[1].swing == pytest.approx(0.300, abs=1e-4)
+    assert results[1].swing == pytest.approx(0.350, abs=1e-4)
 
 
 def test_levels_single_file(level_files):

@@ -1,0 +1,95 @@
+* ==============================================================================
+* emref.spice -- limit-level servos on 1/10 replicas of the output stage
+* ==============================================================================
+
+.subckt emref VDD VSS VBP VBN VTRIM VTRIMH VBT VBPS VLPF VLPFR VLNF VLNFR
+
+* VLPFR and VLNFR are the replica followers' gates.  They are joined to VLPF
+* and VLNF at the top level and kept apart here so that the loops bench can
+* break each servo loop with the whole line load left on the OTA output.
+
+* ------------------------------------------------------------------------------
+* PMOS half: saturated copy and 3:2 target
+* ------------------------------------------------------------------------------
+
+* The copy and the replica return through resistors in the ratio 2:3 to one
+* diode, so the servo balances at a replica current of 2/3 of the copy's and
+* the diode's own voltage cancels
+xmps  TOPS  VBP   VDD  VDD  sg13_lv_pmos w=40u l=0.3u ng=4    $ MP/10, same finger
+xlps  XPS   VSS   TOPS TOPS sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 fully on, as on a transition
+xrps1 XPS   rps   VSS  rppd w=4u l=2.9u b=0                   $ 2 units of 208 ohm
+xrps2 rps   VBR   VSS  rppd w=4u l=2.9u b=0
+xnb   VBR   VBR   VSS  VSS  sg13_lv_nmos w=48u l=0.5u ng=6    $ return diode for 1 mA, about 0.45 V
+
+* ------------------------------------------------------------------------------
+* PMOS half: replica in the steady state
+* ------------------------------------------------------------------------------
+
+xmpr  TOPR  VBP   VDD  VDD  sg13_lv_pmos w=40u l=0.3u ng=4    $ MP/10
+xlpr  ORH   GPR   TOPR TOPR sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 held at the limit level
+
+* Copy of the leg driver's limit path, full size so its Vgs matches
+xfps1 fpa   VSS   VDD  VDD  sg13_lv_pmos w=16u l=0.13u ng=4   $ limit stack copy, always on
+xfps2 fpb   VSS   fpa  VDD  sg13_lv_pmos w=16u l=0.13u ng=4
+xfpn  fpb   VLPFR GPR  VSS  sg13_lv_nmos w=20u l=0.13u ng=4   $ follower copy
+xfpk  GPR   VBT   VSS  VSS  sg13_lv_nmos w=4u  l=0.5u  ng=2   $ sink copy, 100 uA
+
+xrpr1 ORH   rpr1  VSS  rppd w=4u l=2.9u b=0                   $ 3 units: ORH near the steady output high level
+xrpr2 rpr1  rpr2  VSS  rppd w=4u l=2.9u b=0
+xrpr3 rpr2  VBR   VSS  rppd w=4u l=2.9u b=0
+
+* ------------------------------------------------------------------------------
+* PMOS half: servo on VLPF
+* ------------------------------------------------------------------------------
+
+* ORH above XPS means too much replica current, so VLPF rises and lifts TOPR
+xsp1  spm   ORH   spt  VSS  sg13_lv_nmos w=20u l=2u ng=2   $ wide pair near weak inversion for gain
+xsp2  VLPF  XPS   spt  VSS  sg13_lv_nmos w=20u l=2u ng=2
+xsp3  spm   spm   VDD  VDD  sg13_lv_pmos w=80u l=2u ng=4
+xsp4  VLPF  spm   VDD  VDD  sg13_lv_pmos w=80u l=2u ng=4
+xsp5  spt   VBT   VSS  VSS  sg13_lv_nmos w=2u  l=1u             $ about 20 uA tail
+xcvp  VLPF  VSS   cap_cmim w=50u l=50u                        $ 3.8 pF, dominant pole
+
+* ------------------------------------------------------------------------------
+* NMOS half: saturated copy and 3:2 target
+* ------------------------------------------------------------------------------
+
+xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10
+xmnts BOTS  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1   $ MNT/10, each half
+xmnhs BOTS  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
+xlns  XNS   VDD    BOTS VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 fully on
+xrns1 VTR   rns    VSS  rppd w=4u l=2.9u b=0                  $ 2 units
+xrns2 rns   XNS    VSS  rppd w=4u l=2.9u b=0
+xpb   VTR   VTR    VDD  VDD sg13_lv_pmos w=160u l=0.3u ng=16  $ return diode for 1 mA, about 0.45 V below VDD
+
+* ------------------------------------------------------------------------------
+* NMOS half: replica in the steady state
+* ------------------------------------------------------------------------------
+
+xmnr  BOTR  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10
+xmntr BOTR  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
+xmnhr BOTR  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
+xlnr  ORL   GNR    BOTR VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 held at the limit level
+
+xfns1 fna   VDD   VSS  VSS  sg13_lv_nmos w=8u  l=0.13u ng=2   $ limit stack copy, always on
+xfns2 fnb   VDD   fna  VSS  sg13_lv_nmos w=8u  l=0.13u ng=2
+xfnp  fnb   VLNFR GNR  VDD  sg13_lv_pmos w=40u l=0.13u ng=8   $ follower copy
+xfnk  GNR   VBPS  VDD  VDD  sg13_lv_pmos w=8u  l=0.5u  ng=2   $ source copy, 100 uA
+
+xrnr1 VTR   rnr1   VSS  rppd w=4u l=2.9u b=0                  $ 3 units: ORL near the steady output low level
+xrnr2 rnr1  rnr2   VSS  rppd w=4u l=2.9u b=0
+xrnr3 rnr2  ORL    VSS  rppd w=4u l=2.9u b=0
+
+* ------------------------------------------------------------------------------
+* NMOS half: servo on VLNF
+* ------------------------------------------------------------------------------
+
+* ORL below XNS means too much replica current, so VLNF falls and lowers BOTR
+xsn1  snm   ORL   snt  VDD  sg13_lv_pmos w=40u l=2u ng=4   $ PMOS pair for the low output range
+xsn2  VLNF  XNS   snt  VDD  sg13_lv_pmos w=40u l=2u ng=4
+xsn3  snm   snm   VSS  VSS  sg13_lv_nmos w=40u l=2u ng=2
+xsn4  VLNF  snm   VSS  VSS  sg13_lv_nmos w=40u l=2u ng=2
+xsn5  snt   VBPS  VDD  VDD  sg13_lv_pmos w=2u  l=0.5u           $ 25 uA tail
+xcvn  VLNF  VSS   cap_cmim w=50u l=50u
+
+.ends emref

@@ -1,0 +1,140 @@
+# ==============================================================================
+# held.py -- held data states, common mode and start-up
+# ==============================================================================
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .wave import MeasureError, Trace, Wave, _is_number, _read_lines
+
+STATES = {"transition": (1, -1), "repeat": (1, 1)}     # signs of Dn and Dp
+HELD_SHARE = 0.8
+
+
+# ------------------------------------------------------------------------------
+# Operating-point tables
+# ------------------------------------------------------------------------------
+
+def read_point(path) -> dict[str, float]:
+    """One row written by wrdata after an operating point; its first column is no scale."""
+    path  = str(path)
+    lines = [line.split() for line in _read_lines(path, "operating-point file") if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty operating-point file")
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    names, values = lines
+    if len(names) != len(values):
+        raise MeasureError(f"{path}: {len(values)} values, header has {len(names)}")
+    bad = [text for text in values if not _is_number(text)]
+    if bad:
+        raise MeasureError(f"{path}: not a number: {bad[0]!r}")
+    numbers = [float(text) for text in values]
+    if not all(np.isfinite(numbers)):
+        raise MeasureError(f"{path}: value is not finite")
+    return dict(zip(names[1:], numbers[1:]))
+
+
+def value(point: dict, name: str, path: str = "") -> float:
+    if name in point:
+        return point[name]
+    folded = {key.lower(): number for key, number in point.items()}
+    if name.lower() in folded:
+        return folded[name.lower()]
+    raise MeasureError(f"{path}: no value {name!r} (has: {' '.join(point)})")
+
+
+# ------------------------------------------------------------------------------
+# Held states
+# ------------------------------------------------------------------------------
+
+def check_held(case: str, state: str, current: float, previous: float, swing: float) -> None:
+    """Dn and Dp must each lie beyond 80% of the CML swing with the state's signs."""
+    if state not in STATES:
+        raise MeasureError(f"{case}: unknown held state {state!r}")
+    if swing <= 0:
+        raise MeasureError(f"{case}: CML swing must be positive")
+    for label, level, sign in (("Dn", current, STATES[state][0]), ("Dp", previous, STATES[state][1])):
+        if level * sign < HELD_SHARE * swing:
+            raise MeasureError(f"{case}: {label} is {level * 1e3:+.0f} mV, not beyond "
+                               f"{sign * HELD_SHARE * swing * 1e3:+.0f} mV as the {state} state "
+                               "needs (latch not held?)")
+
+
+@dataclass
+class Offset:
+    case:   str
+    offset: float
+
+
+def common_mode_offset(case: str, point: dict, prefix: str, state: str, vdd: float,
+                       swing: float, path: str = "") -> Offset:
+    def get(name):
+        return value(point, f"{prefix}{name}", path)
+
+    check_held(case, state, get("dnp") - get("dnn"), get("dpp") - get("dpn"), swing)
+    return Offset(case, (get("outp") + get("outn")) / 2 - vdd / 2)
+
+
+def worst(values, key):
+    return max(values, key=lambda item: abs(key(item)))
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Settle:
+    supply_up: float
+    settled:   float
+    last:      str
+
+    @property
+    def time(self) -> float:
+        return self.settled - self.supply_up
+
+
+def settle_time(wave: Wave, supply: str, vdd: float, levels: list[str], common: str,
+                share: float = 0.01, window: float = 0.040, tail: float = 0.1) -> Settle:
+    """From the supply at 90% to the last time a level leaves its band about its final value.
+
+    The final value is the mean over the last `tail` of the run. Each level must stay in
+    its band there and drift by less than half the band, or the run was too short to tell.
+    """
+    time  = wave.time
+    power = wave.column(supply)
+    above = np.flatnonzero(power >= 0.9 * vdd)
+    if above.size == 0:
+        raise MeasureError(f"{wave.path}: supply {supply!r} never reaches 90% of {vdd:g} V")
+    supply_up = float(time[above[0]])
+
+    tail_start = time[-1] - tail * (time[-1] - supply_up)
+    late = time >= tail_start
+    if np.count_nonzero(late) < 2:
+        raise MeasureError(f"{wave.path}: too few points in the last part of the run")
+
+    bands = [(name, wave.column(name), None) for name in levels]
+    bands.append((common, wave.column(common), vdd / 2))
+    settled, last = supply_up, ""
+    for name, trace, target in bands:
+        final = float(Trace(time[late], trace[late]).mean(time[late][0], time[late][-1])) \
+            if target is None else target
+        width = share * abs(final) if target is None else window
+        if width <= 0:
+            raise MeasureError(f"{wave.path}: {name} settles at zero, no relative band")
+        outside = np.abs(trace - final) > width
+        drift = abs(trace[late][-1] - trace[late][0])
+        if np.any(outside[late]) or drift > width / 2:
+            raise MeasureError(f"{wave.path}: {name} is still outside {final:.4g} +/- {width:.3g} "
+                               "in the last part of the run (run too short, or it never settles)")
+        after = outside & (time >= supply_up)
+        if np.any(after):
+            k = np.flatnonzero(after)[-1]
+            when = float(time[k + 1])
+            if when > settled:
+                settled, last = when, name
+    return Settle(supply_up, settled, last)

@@ -1,0 +1,154 @@
+=====================
+Costel design review
+=====================
+
+The plan was read against the specification before the circuits were drawn up,
+by working concrete cases through it (headroom, ranges, stability and start-up
+at the worst corner, held states, the run time of the longest bench) and by
+recomputing its budgets. The cases below held for the plan as it then stood.
+Each row gives the failing case, its severity, what the design does about it
+and the bench or run of this project that covers it. Where a cover is still to
+come, the row says so and signoff/pending lists it.
+
+1. Findings
+===========
+
+The findings are listed in the order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - A CML final stage cannot swing the 0.7 pF leg gates within a bit inside
+       the power budget (about 7.7 mA for the PMOS half alone).
+     - Blocks power or eye
+     - CMOS three-level leg drivers (legdrv_p, legdrv_n) after the CML input
+       stage of the pre-driver.
+     - eye5 (power, eye, jitter) and levels at every corner.
+   * - 2
+     - Off-leg gate levels made as IR drops follow neither supply nor
+       threshold; at ff_cold in the low range the off legs conduct and the
+       de-emphasis reaches 4 to 6 dB.
+     - Blocks de-emphasis
+     - Off gates go to the rails through the CMOS drivers.
+     - levels at ff_cold in both ranges. The crossing at ff, 85 C, 1.26 V is
+       not run yet.
+   * - 3
+     - With MNT/10 inside a replica servoed to a fixed current, VTRIM no longer
+       moves the steady N current, and replica mismatch drives VTRIM to a rail.
+     - Blocks common mode after idle
+     - Each replica's target is 2/3 of a saturated 1/10 copy of its own source,
+       MN with MNT, so VTRIM moves both states in proportion.
+     - cm and loops in both held states. The run of held data followed by
+       PRBS7 is not built yet.
+   * - 4
+     - An unreset CML latch settles balanced with a static clock, so Dn and Dp
+       are zero and cm and loops measure a state that never occurs.
+     - Hides cm and loop misses
+     - Every latch gets .ic (transients) or .nodeset (operating points), and
+       the post script checks the held state.
+     - The held-state check in the cm, loops and startup post scripts.
+   * - 5
+     - A 1 us run with the clock running costs about 200 CPU minutes, and the
+       startup time cannot be read while the outputs switch every bit.
+     - Blocks CI
+     - startup ramps the supply with static data and three clock edges; cm
+       and loops are operating points and AC runs.
+     - CI wall time printed by .ci/run; startup at every corner.
+   * - 6
+     - At ss_cold the NMOS leg has about 0.12 V of overdrive with body effect,
+       so a 60 um leg passes far less than 6 mA.
+     - Costs margin
+     - Legs of 300 um (PMOS) and 200 um (NMOS).
+     - swing_high and eye5 at ss_cold.
+   * - 7
+     - The charge on TOP and BOT at each change between transition and repeat
+       boosts the first transition after a run and delays the first repeated
+       bit.
+     - Costs emphasis and eye margin, model agreement
+     - MP and MN at 0.3 um; levels has a 0101 lead-in and prints both
+       transition swings; the model is to carry the charge per change.
+     - levels at every corner. The model is not built yet.
+   * - 8
+     - A follower level shift cannot give the swing the pairs need at
+       ss_cold.
+     - Blocked the earlier plan
+     - The fT-doubler stage gives gain into a CML-to-CMOS converter; no
+       follower shift in the data path.
+     - eye5 and jitter at ss_cold and ff_cold.
+   * - 9
+     - A k = 20 replica leg uses the whole de-emphasis window in mismatch, and
+       a channel with 1 dB of DC loss moves the delivered de-emphasis.
+     - Costs margin
+     - k = 10; the channel has under 0.2 dB of DC loss; swing and de-emphasis
+       are taken on the reference load.
+     - levels at every corner; the channel's pytest case. Levels over mismatch
+       samples is not run yet.
+   * - 10
+     - The floating far end leaves the channel's shunt capacitance on the
+       output common-mode node, so a common-mode loop judged with pads alone
+       reads about 25 degrees optimistic.
+     - Blocks cm_loop_pm
+     - loops runs the common-mode loop with and without the channel and
+       reports the worse.
+     - loops (cases cmtc and cmrc).
+   * - 11
+     - In the low range the output pole halves while the trim gm falls only to
+       0.7, and the low-range offset was never measured.
+     - Blocks cm rows
+     - cm, loops and startup run both ranges and report the worst.
+     - cm, loops and startup.
+   * - 12
+     - The swing rows saw only transitions boosted by a preceding run, so a
+       part with 480 mVppd on 0101 data could pass.
+     - Hides a swing miss
+     - levels has a 16-bit 0101 lead-in; the swing figure is the one of the
+       two transition swings farther from nominal.
+     - levels (swing_high_run_mvppd and swing_high_plain_mvppd are printed).
+   * - 13
+     - Mismatch sampled at tt alone hides an ss_cold part with a systematic
+       offset plus mismatch beyond 40 mV.
+     - Hides cm_offset_mismatch
+     - 30 fixed-seed samples of cm at each of the four corners.
+     - cm_offset_mismatch in CI.
+   * - 14
+     - The common-mode output impedance already has -35 degrees at 30 MHz,
+       so a 0.5 mS OTA on 3 pF has 20 to 37 degrees of margin.
+     - Blocks cm_loop_pm
+     - Crossover below about 10 MHz from a small OTA transconductance; VBP
+       and VBN decoupled.
+     - loops at every corner, both ranges, with and without the channel.
+   * - 15
+     - .ic does not act on .op or .ac, so a deck setting its latches that way
+       measures balanced latches.
+     - Hides cm, loop and startup misses
+     - .nodeset in cm and loops; clock edges after the ramp in startup; the
+       held-state check in each post script.
+     - Post scripts of cm, loops and startup.
+   * - 16
+     - A saturated copy draining into a mirror diode near 0.6 V runs about
+       11% above MP, which sits at 0.2 to 0.4 V, so IS becomes 0.74 IT.
+     - Blocks de-emphasis
+     - Each copy drains through a fully-on leg/10 into a node near the
+       transition output level, set by the copy's own return resistors.
+     - levels; the emref block bench prints the copy-to-source ratio.
+   * - 17
+     - The budget left out the rail buffers and undercounted emref, so the
+       total reaches 25 to 28 mW against 24 mW.
+     - Blocks power
+     - eye5 prints every block group's supply current; power is recovered
+       where the figures show it.
+     - power at tt in CI.
+   * - 18
+     - A RANGE change leaves VTRIM at the old range's value and moves the
+       common mode for tens of nanoseconds.
+     - Costs margin after a RANGE change
+     - MNT and its emref copies are in halves, one turned off by RANGE
+       through VTRIMH.
+     - The run with a RANGE change during PRBS7 is not built yet.
