@@ -2,7 +2,7 @@
 # Makefile -- Costel everyday targets
 # ==============================================================================
 
-.PHONY: test pytest signoff patterns
+.PHONY: test pytest signoff eye patterns
 
 test: pytest signoff
 
@@ -11,6 +11,9 @@ pytest:
 
 signoff:
 	signoff run signoff/costel.toml
+
+eye:
+	signoff sim signoff/costel.toml eye5 --corner tt
 
 patterns:
 	python3 -m costel.patterns

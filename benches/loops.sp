@@ -2,13 +2,14 @@ Costel loop gains of the common-mode and limit-level servos
 * ==============================================================================
 * loops.sp -- broken-loop AC testbench of the three servo loops
 * ==============================================================================
+* benches/loops.py runs this circuit twice a range: a short transient from the
+* held latch states, whose last point becomes the .nodeset of an .op and .ac.
 
 .param range = 1
 
 vss   VSS   0     0
 vdd   VDD   VSS   {vdd}
 vrng  RANGE VSS   {range*vdd}
-iref  VDD   IREF  100u
 
 * ------------------------------------------------------------------------------
 * Static data (one) and clock (low), 50 ohm
@@ -34,7 +35,8 @@ rckn  ckns  CKN   50
 
 
 * Common-mode loop, held transition, pads and package
-xcmtp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF cmtp_op cmtp_on
+icmtp   VDD cmtp_iref 100u
+xcmtp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmtp_iref cmtp_op cmtp_on
 + cmtp_r cmtp_d cmtp_vlpf cmtp_vlpf cmtp_vlnf cmtp_vlnf costel_core
 xcmtppp cmtp_op cmtp_lp pad_package
 xcmtppn cmtp_on cmtp_ln pad_package
@@ -45,7 +47,8 @@ vcmtp   cmtp_s VSS  dc 0 ac 1
 xcmtpw  cmtp_r VSS  cparasitic c=120f
 
 * Common-mode loop, held repeat, pads and package
-xcmrp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF cmrp_op cmrp_on
+icmrp   VDD cmrp_iref 100u
+xcmrp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmrp_iref cmrp_op cmrp_on
 + cmrp_r cmrp_d cmrp_vlpf cmrp_vlpf cmrp_vlnf cmrp_vlnf costel_core
 xcmrppp cmrp_op cmrp_lp pad_package
 xcmrppn cmrp_on cmrp_ln pad_package
@@ -56,7 +59,8 @@ vcmrp   cmrp_s VSS  dc 0 ac 1
 xcmrpw  cmrp_r VSS  cparasitic c=120f
 
 * Common-mode loop, held transition, pads, package and channel
-xcmtc VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF cmtc_op cmtc_on
+icmtc   VDD cmtc_iref 100u
+xcmtc VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmtc_iref cmtc_op cmtc_on
 + cmtc_r cmtc_d cmtc_vlpf cmtc_vlpf cmtc_vlnf cmtc_vlnf costel_core
 xcmtcpp cmtc_op cmtc_lp pad_package
 xcmtcpn cmtc_on cmtc_ln pad_package
@@ -68,7 +72,8 @@ vcmtc   cmtc_s VSS  dc 0 ac 1
 xcmtcw  cmtc_r VSS  cparasitic c=120f
 
 * Common-mode loop, held repeat, pads, package and channel
-xcmrc VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF cmrc_op cmrc_on
+icmrc   VDD cmrc_iref 100u
+xcmrc VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmrc_iref cmrc_op cmrc_on
 + cmrc_r cmrc_d cmrc_vlpf cmrc_vlpf cmrc_vlnf cmrc_vlnf costel_core
 xcmrcpp cmrc_op cmrc_lp pad_package
 xcmrcpn cmrc_on cmrc_ln pad_package
@@ -80,7 +85,8 @@ vcmrc   cmrc_s VSS  dc 0 ac 1
 xcmrcw  cmrc_r VSS  cparasitic c=120f
 
 * PMOS limit-level loop, held transition, pads and package
-xemp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF emp_op emp_on
+iemp   VDD emp_iref 100u
+xemp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE emp_iref emp_op emp_on
 + emp_vtrim emp_vtrim emp_r emp_d emp_vlnf emp_vlnf costel_core
 xemppp emp_op emp_lp pad_package
 xemppn emp_on emp_ln pad_package
@@ -91,7 +97,8 @@ vemp   emp_s VSS  dc 0 ac 1
 xempw  emp_r VSS  cparasitic c=60f
 
 * NMOS limit-level loop, held transition, pads and package
-xemn VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF emn_op emn_on
+iemn   VDD emn_iref 100u
+xemn VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE emn_iref emn_op emn_on
 + emn_vtrim emn_vtrim emn_vlpf emn_vlpf emn_r emn_d costel_core
 xemnpp emn_op emn_lp pad_package
 xemnpn emn_on emn_ln pad_package
@@ -108,85 +115,48 @@ xemnw  emn_r VSS  cparasitic c=60f
 .include ../cells/costel_tx.spice
 
 * ------------------------------------------------------------------------------
-* Held states: Dn one in every case, Dp zero for a transition, one for a repeat
+* Held states: Dn one in every case, Dp zero for a transition, one for a repeat.
+* The latch outputs are .ic of the first run only.
 * ------------------------------------------------------------------------------
 
-.nodeset v(xcmtp.xret.mqp)={vdd} v(xcmtp.xret.mqn)={vdd-0.4} v(xcmtp.dnp)={vdd} v(xcmtp.dnn)={vdd-0.4}
-.nodeset v(xcmtp.xdly.mqp)={vdd} v(xcmtp.xdly.mqn)={vdd-0.4} v(xcmtp.dpp)={vdd-0.4} v(xcmtp.dpn)={vdd}
-.nodeset v(xcmrp.xret.mqp)={vdd} v(xcmrp.xret.mqn)={vdd-0.4} v(xcmrp.dnp)={vdd} v(xcmrp.dnn)={vdd-0.4}
-.nodeset v(xcmrp.xdly.mqp)={vdd} v(xcmrp.xdly.mqn)={vdd-0.4} v(xcmrp.dpp)={vdd} v(xcmrp.dpn)={vdd-0.4}
-.nodeset v(xcmtc.xret.mqp)={vdd} v(xcmtc.xret.mqn)={vdd-0.4} v(xcmtc.dnp)={vdd} v(xcmtc.dnn)={vdd-0.4}
-.nodeset v(xcmtc.xdly.mqp)={vdd} v(xcmtc.xdly.mqn)={vdd-0.4} v(xcmtc.dpp)={vdd-0.4} v(xcmtc.dpn)={vdd}
-.nodeset v(xcmrc.xret.mqp)={vdd} v(xcmrc.xret.mqn)={vdd-0.4} v(xcmrc.dnp)={vdd} v(xcmrc.dnn)={vdd-0.4}
-.nodeset v(xcmrc.xdly.mqp)={vdd} v(xcmrc.xdly.mqn)={vdd-0.4} v(xcmrc.dpp)={vdd} v(xcmrc.dpn)={vdd-0.4}
-.nodeset v(xemp.xret.mqp)={vdd} v(xemp.xret.mqn)={vdd-0.4} v(xemp.dnp)={vdd} v(xemp.dnn)={vdd-0.4}
-.nodeset v(xemp.xdly.mqp)={vdd} v(xemp.xdly.mqn)={vdd-0.4} v(xemp.dpp)={vdd-0.4} v(xemp.dpn)={vdd}
-.nodeset v(xemn.xret.mqp)={vdd} v(xemn.xret.mqn)={vdd-0.4} v(xemn.dnp)={vdd} v(xemn.dnn)={vdd-0.4}
-.nodeset v(xemn.xdly.mqp)={vdd} v(xemn.xdly.mqn)={vdd-0.4} v(xemn.dpp)={vdd-0.4} v(xemn.dpn)={vdd}
+.ic v(xcmtp.xret.mqp)={vdd} v(xcmtp.xret.mqn)={vdd-0.4} v(xcmtp.dnp)={vdd} v(xcmtp.dnn)={vdd-0.4}
+.ic v(xcmtp.xdly.mqp)={vdd} v(xcmtp.xdly.mqn)={vdd-0.4} v(xcmtp.dpp)={vdd-0.4} v(xcmtp.dpn)={vdd}
+.ic v(xcmrp.xret.mqp)={vdd} v(xcmrp.xret.mqn)={vdd-0.4} v(xcmrp.dnp)={vdd} v(xcmrp.dnn)={vdd-0.4}
+.ic v(xcmrp.xdly.mqp)={vdd} v(xcmrp.xdly.mqn)={vdd-0.4} v(xcmrp.dpp)={vdd} v(xcmrp.dpn)={vdd-0.4}
+.ic v(xcmtc.xret.mqp)={vdd} v(xcmtc.xret.mqn)={vdd-0.4} v(xcmtc.dnp)={vdd} v(xcmtc.dnn)={vdd-0.4}
+.ic v(xcmtc.xdly.mqp)={vdd} v(xcmtc.xdly.mqn)={vdd-0.4} v(xcmtc.dpp)={vdd-0.4} v(xcmtc.dpn)={vdd}
+.ic v(xcmrc.xret.mqp)={vdd} v(xcmrc.xret.mqn)={vdd-0.4} v(xcmrc.dnp)={vdd} v(xcmrc.dnn)={vdd-0.4}
+.ic v(xcmrc.xdly.mqp)={vdd} v(xcmrc.xdly.mqn)={vdd-0.4} v(xcmrc.dpp)={vdd} v(xcmrc.dpn)={vdd-0.4}
+.ic v(xemp.xret.mqp)={vdd} v(xemp.xret.mqn)={vdd-0.4} v(xemp.dnp)={vdd} v(xemp.dnn)={vdd-0.4}
+.ic v(xemp.xdly.mqp)={vdd} v(xemp.xdly.mqn)={vdd-0.4} v(xemp.dpp)={vdd-0.4} v(xemp.dpn)={vdd}
+.ic v(xemn.xret.mqp)={vdd} v(xemn.xret.mqn)={vdd-0.4} v(xemn.dnp)={vdd} v(xemn.dnn)={vdd-0.4}
+.ic v(xemn.xdly.mqp)={vdd} v(xemn.xdly.mqn)={vdd-0.4} v(xemn.dpp)={vdd-0.4} v(xemn.dpn)={vdd}
 
-* ------------------------------------------------------------------------------
-* Both ranges
-* ------------------------------------------------------------------------------
+* Rails, leg gates, source nodes and servo lines near each state
+.nodeset v(xcmtp.d)={vdd} v(xcmtp.db)=0 v(xcmtp.p)=0 v(xcmtp.pb)={vdd}
+.nodeset v(xcmtp.gpa)=0 v(xcmtp.gpb)={vdd} v(xcmtp.gna)=0 v(xcmtp.gnb)={vdd}
+.nodeset v(xcmtp.xout.top)=0.82 v(xcmtp.xout.bot)=0.42 v(xcmtp.ct)={vdd/2}
+.nodeset v(cmtp_d)=0.58 v(cmtp_r)=0.58
+.nodeset v(xcmrp.d)={vdd} v(xcmrp.db)=0 v(xcmrp.p)={vdd} v(xcmrp.pb)=0
+.nodeset v(xcmrp.gpa)=0.43 v(xcmrp.gpb)={vdd} v(xcmrp.gna)=0 v(xcmrp.gnb)=0.70
+.nodeset v(xcmrp.xout.top)=1.05 v(xcmrp.xout.bot)=0.11 v(xcmrp.ct)={vdd/2}
+.nodeset v(cmrp_d)=0.58 v(cmrp_r)=0.58
+.nodeset v(xcmtc.d)={vdd} v(xcmtc.db)=0 v(xcmtc.p)=0 v(xcmtc.pb)={vdd}
+.nodeset v(xcmtc.gpa)=0 v(xcmtc.gpb)={vdd} v(xcmtc.gna)=0 v(xcmtc.gnb)={vdd}
+.nodeset v(xcmtc.xout.top)=0.82 v(xcmtc.xout.bot)=0.42 v(xcmtc.ct)={vdd/2}
+.nodeset v(cmtc_d)=0.58 v(cmtc_r)=0.58
+.nodeset v(xcmrc.d)={vdd} v(xcmrc.db)=0 v(xcmrc.p)={vdd} v(xcmrc.pb)=0
+.nodeset v(xcmrc.gpa)=0.43 v(xcmrc.gpb)={vdd} v(xcmrc.gna)=0 v(xcmrc.gnb)=0.70
+.nodeset v(xcmrc.xout.top)=1.05 v(xcmrc.xout.bot)=0.11 v(xcmrc.ct)={vdd/2}
+.nodeset v(cmrc_d)=0.58 v(cmrc_r)=0.58
+.nodeset v(xemp.d)={vdd} v(xemp.db)=0 v(xemp.p)=0 v(xemp.pb)={vdd}
+.nodeset v(xemp.gpa)=0 v(xemp.gpb)={vdd} v(xemp.gna)=0 v(xemp.gnb)={vdd}
+.nodeset v(xemp.xout.top)=0.82 v(xemp.xout.bot)=0.42 v(xemp.ct)={vdd/2}
+.nodeset v(emp_d)=0.97 v(emp_r)=0.97
+.nodeset v(xemn.d)={vdd} v(xemn.db)=0 v(xemn.p)=0 v(xemn.pb)={vdd}
+.nodeset v(xemn.gpa)=0 v(xemn.gpb)={vdd} v(xemn.gna)=0 v(xemn.gnb)={vdd}
+.nodeset v(xemn.xout.top)=0.82 v(xemn.xout.bot)=0.42 v(xemn.ct)={vdd/2}
+.nodeset v(emn_d)=0.16 v(emn_r)=0.16
 
-.control
-set wr_vecnames
-set wr_singlescale
-foreach range 1 0
-  alterparam range=$range
-  reset
-  op
-  let cmtp_dnp = v(xcmtp.dnp)
-  let cmtp_dnn = v(xcmtp.dnn)
-  let cmtp_dpp = v(xcmtp.dpp)
-  let cmtp_dpn = v(xcmtp.dpn)
-  let cmrp_dnp = v(xcmrp.dnp)
-  let cmrp_dnn = v(xcmrp.dnn)
-  let cmrp_dpp = v(xcmrp.dpp)
-  let cmrp_dpn = v(xcmrp.dpn)
-  let cmtc_dnp = v(xcmtc.dnp)
-  let cmtc_dnn = v(xcmtc.dnn)
-  let cmtc_dpp = v(xcmtc.dpp)
-  let cmtc_dpn = v(xcmtc.dpn)
-  let cmrc_dnp = v(xcmrc.dnp)
-  let cmrc_dnn = v(xcmrc.dnn)
-  let cmrc_dpp = v(xcmrc.dpp)
-  let cmrc_dpn = v(xcmrc.dpn)
-  let emp_dnp = v(xemp.dnp)
-  let emp_dnn = v(xemp.dnn)
-  let emp_dpp = v(xemp.dpp)
-  let emp_dpn = v(xemp.dpn)
-  let emn_dnp = v(xemn.dnp)
-  let emn_dnn = v(xemn.dnn)
-  let emn_dpp = v(xemn.dpp)
-  let emn_dpn = v(xemn.dpn)
-  wrdata loops_op_range$range.txt cmtp_dnp cmtp_dnn cmtp_dpp cmtp_dpn cmrp_dnp cmrp_dnn cmrp_dpp cmrp_dpn cmtc_dnp cmtc_dnn cmtc_dpp cmtc_dpn cmrc_dnp cmrc_dnn cmrc_dpp cmrc_dpn emp_dnp emp_dnn emp_dpp emp_dpn emn_dnp emn_dnn emn_dpp emn_dpn
-  ac dec 20 1k 10G
-  let cmtp_d_re = real(v(cmtp_d))
-  let cmtp_d_im = imag(v(cmtp_d))
-  let cmtp_r_re = real(v(cmtp_r))
-  let cmtp_r_im = imag(v(cmtp_r))
-  let cmrp_d_re = real(v(cmrp_d))
-  let cmrp_d_im = imag(v(cmrp_d))
-  let cmrp_r_re = real(v(cmrp_r))
-  let cmrp_r_im = imag(v(cmrp_r))
-  let cmtc_d_re = real(v(cmtc_d))
-  let cmtc_d_im = imag(v(cmtc_d))
-  let cmtc_r_re = real(v(cmtc_r))
-  let cmtc_r_im = imag(v(cmtc_r))
-  let cmrc_d_re = real(v(cmrc_d))
-  let cmrc_d_im = imag(v(cmrc_d))
-  let cmrc_r_re = real(v(cmrc_r))
-  let cmrc_r_im = imag(v(cmrc_r))
-  let emp_d_re = real(v(emp_d))
-  let emp_d_im = imag(v(emp_d))
-  let emp_r_re = real(v(emp_r))
-  let emp_r_im = imag(v(emp_r))
-  let emn_d_re = real(v(emn_d))
-  let emn_d_im = imag(v(emn_d))
-  let emn_r_re = real(v(emn_r))
-  let emn_r_im = imag(v(emn_r))
-  wrdata loops_ac_range$range.txt cmtp_d_re cmtp_d_im cmtp_r_re cmtp_r_im cmrp_d_re cmrp_d_im cmrp_r_re cmrp_r_im cmtc_d_re cmtc_d_im cmtc_r_re cmtc_r_im cmrc_d_re cmrc_d_im cmrc_r_re cmrc_r_im emp_d_re emp_d_im emp_r_re emp_r_im emn_d_re emn_d_im emn_r_re emn_r_im
-end
-.endc
 
 .end

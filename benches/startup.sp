@@ -53,7 +53,7 @@ foreach range 1 0
   alterparam range=$range
   reset
   save v(vdd) v(xdut.vtrim) v(xdut.vlpf) v(xdut.vlnf) v(xdut.xcore.ct) v(xdut.xcore.dnp) v(xdut.xcore.dnn) v(xdut.xcore.dpp) v(xdut.xcore.dpn)
-  tran 10p $&tstop
+  tran 1n $&tstop
   let supply = v(vdd)
   let vtrim = v(xdut.vtrim)
   let vlpf  = v(xdut.vlpf)
@@ -63,7 +63,7 @@ foreach range 1 0
   let dnn   = v(xdut.xcore.dnn)
   let dpp   = v(xdut.xcore.dpp)
   let dpn   = v(xdut.xcore.dpn)
-  wrdata startup_range$range.txt supply vtrim vlpf vlnf ct dnp dnn dpp dpn
+  wrdata startup_range$range supply vtrim vlpf vlnf ct dnp dnn dpp dpn
 end
 .endc
 

@@ -28,11 +28,11 @@ xnb   VBR   VBR   VSS  VSS  sg13_lv_nmos w=48u l=0.5u ng=6    $ return diode for
 xmpr  TOPR  VBP   VDD  VDD  sg13_lv_pmos w=40u l=0.3u ng=4    $ MP/10
 xlpr  ORH   GPR   TOPR TOPR sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 held at the limit level
 
-* Copy of the leg driver's limit path, full size so its Vgs matches
-xfps1 fpa   VSS   VDD  VDD  sg13_lv_pmos w=16u l=0.13u ng=4   $ limit stack copy, always on
-xfps2 fpb   VSS   fpa  VDD  sg13_lv_pmos w=16u l=0.13u ng=4
-xfpn  fpb   VLPFR GPR  VSS  sg13_lv_nmos w=20u l=0.13u ng=4   $ follower copy
-xfpk  GPR   VBT   VSS  VSS  sg13_lv_nmos w=4u  l=0.5u  ng=2   $ sink copy, 100 uA
+* Half-size copy of the leg driver's limit path, at the same current density
+xfps1 fpa   VSS   VDD  VDD  sg13_lv_pmos w=30u l=0.13u ng=6   $ limit stack copy, always on
+xfps2 fpb   VSS   fpa  VDD  sg13_lv_pmos w=30u l=0.13u ng=6
+xfpn  fpb   VLPFR GPR  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ follower copy
+xfpk  GPR   VBT   VSS  VSS  sg13_lv_nmos w=6u  l=0.5u  ng=3   $ sink copy, 150 uA
 
 xrpr1 ORH   rpr1  VSS  rppd w=4u l=2.9u b=0                   $ 3 units: ORH near the steady output high level
 xrpr2 rpr1  rpr2  VSS  rppd w=4u l=2.9u b=0
@@ -71,10 +71,10 @@ xmntr BOTR  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xmnhr BOTR  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xlnr  ORL   GNR    BOTR VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 held at the limit level
 
-xfns1 fna   VDD   VSS  VSS  sg13_lv_nmos w=8u  l=0.13u ng=2   $ limit stack copy, always on
-xfns2 fnb   VDD   fna  VSS  sg13_lv_nmos w=8u  l=0.13u ng=2
-xfnp  fnb   VLNFR GNR  VDD  sg13_lv_pmos w=40u l=0.13u ng=8   $ follower copy
-xfnk  GNR   VBPS  VDD  VDD  sg13_lv_pmos w=8u  l=0.5u  ng=2   $ source copy, 100 uA
+xfns1 fna   VDD   VSS  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ limit stack copy, always on
+xfns2 fnb   VDD   fna  VSS  sg13_lv_nmos w=15u l=0.13u ng=3
+xfnp  fnb   VLNFR GNR  GNR  sg13_lv_pmos w=20u l=0.13u ng=4   $ follower copy
+xfnk  GNR   VBPS  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
 
 xrnr1 VTR   rnr1   VSS  rppd w=4u l=2.9u b=0                  $ 3 units: ORL near the steady output low level
 xrnr2 rnr1  rnr2   VSS  rppd w=4u l=2.9u b=0

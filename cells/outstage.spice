@@ -22,6 +22,10 @@ xnb OUTN GNB BOT VSS sg13_lv_nmos w=200u l=0.13u ng=20
 xrtp OUTP CT VSS rppd w=10u l=1.65u b=0                    $ 50 ohm, 0.3 mA/um at 3 mA
 xrtn CT OUTN VSS rppd w=10u l=1.65u b=0
 
+* Centre tap held at AC, so the termination also damps the package's
+* common-mode resonance near 10 GHz, which the current sources cannot
+xcct CT VSS cap_cmim w=50u l=50u                             $ 3.8 pF, 25 ohm common mode above 2 GHz
+
 * Wire loads
 xwtop TOP  VSS cparasitic c=40f
 xwbot BOT  VSS cparasitic c=30f

@@ -19,16 +19,16 @@ HELD_SHARE = 0.8
 # ------------------------------------------------------------------------------
 
 def read_point(path) -> dict[str, float]:
-    """One row written by wrdata after an operating point; its first column is no scale."""
+    """The last row of a wrdata table; its first column (a scale, or none after an .op) is left out."""
     path  = str(path)
     lines = [line.split() for line in _read_lines(path, "operating-point file") if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty operating-point file")
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: expected a header and one row, found {len(lines)} lines")
-    names, values = lines
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: header without a row of values")
+    names, values = lines[0], lines[-1]
     if len(names) != len(values):
-        raise MeasureError(f"{path}: {len(values)} values, header has {len(names)}")
+        raise MeasureError(f"{path}: {len(values)} values in the last row, header has {len(names)}")
     bad = [text for text in values if not _is_number(text)]
     if bad:
         raise MeasureError(f"{path}: not a number: {bad[0]!r}")

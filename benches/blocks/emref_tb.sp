@@ -33,7 +33,8 @@ xemr vemr VSS VBP VBN VBN VTRIMH VBT VBPS VLPF VLPF VLNF VLNF emref
 xwp  VLPF VSS cparasitic c=200f
 xwn  VLNF VSS cparasitic c=200f
 
-* Output stage held on a transition bit, for the copy-to-source ratio
+* Output stage held on a transition bit, for the copy-to-source ratio. The
+* common mode is held at VDD/2 from the bench, which only a block bench may do.
 xout VDD VSS OUTP OUTN CT VBP VBN VBN VTRIMH VSS VDD VSS VDD outstage
 xpp  OUTP linep pad_package
 xpn  OUTN linen pad_package
@@ -44,22 +45,25 @@ rcm  CT    cmfix 1
 .include ../include/pad.spice
 .include ../include/far_end.spice
 
+* ------------------------------------------------------------------------------
+* Replica-to-copy and copy-to-source ratios
+* ------------------------------------------------------------------------------
+
 .control
 op
 let isat_p  = @n.xemr.xmps.nsg13_lv_pmos[ids]
 let irep_p  = @n.xemr.xmpr.nsg13_lv_pmos[ids]
-let imp     = @n.xout.xmp.nsg13_lv_pmos[ids]
-let isat_n = @n.xemr.xmns.nsg13_lv_nmos[ids]
-let irep_n = @n.xemr.xmnr.nsg13_lv_nmos[ids]
-let imn = @n.xout.xmn.nsg13_lv_nmos[ids]
+let isat_n  = @n.xemr.xmns.nsg13_lv_nmos[ids]
+let irep_n  = @n.xemr.xmnr.nsg13_lv_nmos[ids]
 let ratio_p = irep_p/isat_p
 let ratio_n = irep_n/isat_n
-let copy_p = imp/isat_p
-let copy_n = imn/isat_n
-let itp = @n.xemr.xsp5.nsg13_lv_nmos[ids]
-let itn = @n.xemr.xsn5.nsg13_lv_pmos[ids]
-print isat_p irep_p imp ratio_p copy_p isat_n irep_n imn ratio_n copy_n itp itn
-print @n.xemr.xsp2.nsg13_lv_nmos[gm] @n.xemr.xsp2.nsg13_lv_nmos[gds] @n.xemr.xsp4.nsg13_lv_pmos[gds] @n.xemr.xsp4.nsg13_lv_pmos[vds] @n.xemr.xsp4.nsg13_lv_pmos[vdss] @n.xemr.xsp2.nsg13_lv_nmos[vdss] @n.xemr.xsp2.nsg13_lv_nmos[vds] @n.xemr.xsn4.nsg13_lv_nmos[vds] @n.xemr.xsn4.nsg13_lv_nmos[vdss]
-print v(vlpf) v(vlnf) v(xemr.orh) v(xemr.orl) v(xemr.xps) v(xemr.xns) v(xemr.tops) v(xout.top) v(xemr.vbr) v(xemr.vtr) v(xemr.gpr) v(xemr.gnr) v(xemr.topr) v(xemr.botr) v(xemr.bots) v(xout.bot) v(xemr.spm) v(xemr.snm) v(xemr.spt) v(xemr.snt)
+let copy_p  = @n.xout.xmp.nsg13_lv_pmos[ids]/isat_p
+let copy_n  = @n.xout.xmn.nsg13_lv_nmos[ids]/isat_n
+let vlp_f   = v(vlpf)
+let vln_f   = v(vlnf)
+let top_v   = v(xout.top)
+let tops_v  = v(xemr.tops)
+print ratio_p ratio_n copy_p copy_n vlp_f vln_f top_v tops_v
 .endc
+
 .end

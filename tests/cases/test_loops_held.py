@@ -164,6 +164,11 @@ def test_cm_worst_either_order(tmp_path, first):
     assert result["offset_repeat_high_mv"] == pytest.approx(-12.0, abs=1e-3)
 
 
+def test_point_takes_last_row(tmp_path):
+    path = write_table(tmp_path / "held.txt", ["time", "tr_outp"], [[0.0, 0.5], [1e-9, 0.7]])
+    assert read_point(path) == {"tr_outp": 0.7}
+
+
 def test_cm_negative_worst(tmp_path):
     high = cm_point(tmp_path / "high.txt", (0.004, -0.032))
     result = figures(costel("cm", "--point", f"{high}:high", "--vdd", VDD))
@@ -174,10 +179,10 @@ def test_point_file_errors(tmp_path):
     good = cm_point(tmp_path / "good.txt", (0.0, 0.0))
     lines = good.read_text().splitlines()
     (tmp_path / "cut.txt").write_text(lines[0] + "\n")
-    with pytest.raises(MeasureError, match="expected a header and one row"):
+    with pytest.raises(MeasureError, match="header without a row"):
         read_point(tmp_path / "cut.txt")
     (tmp_path / "short.txt").write_text(lines[0] + "\n" + " ".join(lines[1].split()[:-1]) + "\n")
-    with pytest.raises(MeasureError, match="values, header has"):
+    with pytest.raises(MeasureError, match="values in the last row, header has"):
         read_point(tmp_path / "short.txt")
     fails(costel("cm", "--point", f"{tmp_path / 'absent.txt'}:high", "--vdd", VDD), "not found")
     fails(costel("cm", "--point", str(good), "--vdd", VDD), "FILE:LABEL")

@@ -1,0 +1,25 @@
+* ==============================================================================
+* legdrv_n.spice -- three-level NMOS leg gate driver
+* ==============================================================================
+
+.subckt legdrv_n VDD VSS G A AB S SB VLNF VBPS
+
+* Off, pull-down
+xnd  G    AB   VSS  VSS sg13_lv_nmos w=36u  l=0.13u ng=6   $ slower than the pull-up, so the N legs cross high and BOT stays up
+
+* Full on, pull-up stack
+xpu1 pu   AB   VDD  VDD sg13_lv_pmos w=100u l=0.13u ng=20  $ 0.5 pF to 50 mV of VDD in 85 ps from the rail edge
+xpu2 G    S    pu   VDD sg13_lv_pmos w=100u l=0.13u ng=20
+
+* Limit, follower and its drain switch
+xnl1 nl   A    VSS  VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ pulls the follower drain out of triode within 40 ps
+xnl2 fd   S    nl   VSS sg13_lv_nmos w=30u  l=0.13u ng=6
+xpf  fd   VLNF G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
+
+* Limit hold, bias source
+xps  G    VBPS VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA, sets the follower tail and the kick recovery
+
+* VLNF decoupling
+xcf  VLNF VSS  cap_cmim w=30u l=33u                        $ 1.5 pF keeps the follower's charge step near 10 mV
+
+.ends legdrv_n
