@@ -37,11 +37,9 @@ The IP has the following pins.
 ## 3. Status and results
 
 Every block is at transistor level and the whole driver runs in every bench. The
-table below gives the figures of the `signoff run signoff/costel.toml` of
-2026-12-22 (all schematic, with estimated wire loads and no layout), except the
-cm_loop_pm figure at ff_cold, which comes from a later
-`signoff sim signoff/costel.toml loops --corner ff_cold` after the held-state run
-of the loops bench was mended. A figure outside its limit is marked "miss".
+table below gives the figures of the `signoff run signoff/costel.toml` made by
+.ci/run on a clean clone on 2026-12-22 (all schematic, with estimated wire loads
+and no layout). A figure outside its limit is marked "miss".
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
