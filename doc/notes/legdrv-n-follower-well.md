@@ -1,6 +1,6 @@
 # NMOS leg limit level below the servo's output range
 
-With the leg drivers' first cut in place, the emref block bench put VLNF at
+With the leg drivers' first cut in place, the emref block bench (signoff sim, schematic, tt) put VLNF at
 0.09 V at tt, and the leg-driver bench found 0.07 V needed at ss_cold. The
 N servo's output stage cannot pull that low and stay in saturation, so it lost
 gain and the replica ratio moved.
