@@ -8,7 +8,7 @@ import argparse
 import math
 import sys
 
-from .held import check_held, common_mode_offset, read_point, settle_time, value, worst
+from .held import check_point_held, common_mode_offset, read_point, settle_time, worst
 from .loop import loop_gain, phase_margin
 from .measure import measure_eye, measure_ranges
 from .wave import MeasureError, read_bits, read_wave
@@ -75,16 +75,14 @@ def run_loops(args) -> dict:
         frequency = wave.time
         for figure, prefix, state in cases:
             case = f"{prefix}_{label}"
-            check_held(case, state, value(point, f"{prefix}_dnp") - value(point, f"{prefix}_dnn"),
-                       value(point, f"{prefix}_dpp") - value(point, f"{prefix}_dpn"), args.swing)
+            check_point_held(case, point, f"{prefix}_", state, args.swing, points[label])
             margin = phase_margin(case, frequency, loop_gain(wave, f"{prefix}_d", f"{prefix}_r"))
             margins.setdefault(figure, []).append(margin)
             figures[f"{case}_pm_deg"] = margin.phase
             figures[f"{case}_fc_mhz"] = margin.crossover / 1e6
-    for figure, found in margins.items():
-        least = min(found, key=lambda margin: margin.phase)
-        figures = {f"{figure}_pm_deg": least.phase, **figures}
-    return figures
+    worst_margins = {f"{figure}_pm_deg": min(margin.phase for margin in found)
+                     for figure, found in margins.items()}
+    return {**worst_margins, **figures}
 
 
 def run_startup(args) -> dict:
@@ -93,8 +91,7 @@ def run_startup(args) -> dict:
         path, label = labelled(text)
         wave = read_wave(path)
         end  = {name: wave.column(name)[-1] for name in ("dnp", "dnn", "dpp", "dpn")}
-        check_held(f"startup_{label}", args.state, end["dnp"] - end["dnn"],
-                   end["dpp"] - end["dpn"], args.swing)
+        check_point_held(f"startup_{label}", end, "", args.state, args.swing, path)
         settle = settle_time(wave, "supply", args.vdd, ["vtrim", "vlpf", "vlnf"], "ct")
         times.append(settle.time)
         figures[f"settle_{label}_ns"] = settle.time * 1e9

@@ -70,13 +70,20 @@ class Offset:
     offset: float
 
 
-def common_mode_offset(case: str, point: dict, prefix: str, state: str, vdd: float,
-                       swing: float, path: str = "") -> Offset:
+def check_point_held(case: str, point: dict, prefix: str, state: str, swing: float,
+                     path: str = "") -> None:
+    """check_held on the latch outputs PREFIX dnp, dnn, dpp and dpn of a point."""
     def get(name):
         return value(point, f"{prefix}{name}", path)
 
     check_held(case, state, get("dnp") - get("dnn"), get("dpp") - get("dpn"), swing)
-    return Offset(case, (get("outp") + get("outn")) / 2 - vdd / 2)
+
+
+def common_mode_offset(case: str, point: dict, prefix: str, state: str, vdd: float,
+                       swing: float, path: str = "") -> Offset:
+    check_point_held(case, point, prefix, state, swing, path)
+    return Offset(case, (value(point, f"{prefix}outp", path) + value(point, f"{prefix}outn", path)) / 2
+                  - vdd / 2)
 
 
 def worst(values, key):
