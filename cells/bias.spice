@@ -2,7 +2,7 @@
 * bias.spice -- reference mirrors, range scaling and source biases
 * ==============================================================================
 
-.subckt bias VDD VSS IREF RANGE VTRIM VBP VBN VTRIMH VBT VBPS
+.subckt bias VDD VSS IREF RANGE VTRIM VBP VBN VTRIMH VBT VBPS VBLP VBLN
 
 * ------------------------------------------------------------------------------
 * Range logic
@@ -108,5 +108,21 @@ xss2   VBPS IREF VSS VSS sg13_lv_nmos w=4u l=2u
 xbps   VBPS VBPS VDD VDD sg13_lv_pmos w=4u l=0.5u
 xcbps  VBPS VDD  cap_cmim w=36u l=36u                       $ 2 pF against kick-back from the leg drivers
 xwbps  VBPS VSS  cparasitic c=50f
+
+* ------------------------------------------------------------------------------
+* VBLP and VBLN, limit follower biases, halved in the low range
+* ------------------------------------------------------------------------------
+
+* The low range needs the limit level about 40 mV nearer the rail, beyond
+* the follower's reach at its full current, so its bias halves with IT.
+xlp1   VBLP pmir VDD VDD sg13_lv_pmos w=8u l=2u             $ fixed unit, 25 uA
+xlp2   VBLP gpsw VDD VDD sg13_lv_pmos w=8u l=2u             $ switched unit, high range only
+xblp   VBLP VBLP VSS VSS sg13_lv_nmos w=2u l=0.5u           $ VBT unit, 50 uA (25 uA in the low range)
+xcblp  VBLP VSS  cap_cmim w=36u l=36u                       $ 2 pF against kick-back from the followers' sinks
+
+xln1   VBLN IREF VSS VSS sg13_lv_nmos w=4u l=2u             $ fixed unit, 25 uA
+xln2   VBLN gnsw VSS VSS sg13_lv_nmos w=4u l=2u             $ switched unit, high range only
+xbln   VBLN VBLN VDD VDD sg13_lv_pmos w=4u l=0.5u           $ VBPS unit
+xcbln  VBLN VDD  cap_cmim w=36u l=36u
 
 .ends bias

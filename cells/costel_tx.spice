@@ -13,7 +13,7 @@
 + DINP DINN CKP CKN RANGE IREF OUTP OUTN VTRIMO VTRIM VLPF VLPFR VLNF VLNFR
 
 * Bias and range
-xbias VDDB VSS IREF RANGE VTRIM VBP VBN VTRIMH VBT VBPS bias
+xbias VDDB VSS IREF RANGE VTRIM VBP VBN VTRIMH VBT VBPS VBLP VBLN bias
 
 * Clock buffer and flip-flops
 xck   VDDC VSS CKP  CKN  CKOP CKON VBT ckbuf
@@ -24,15 +24,15 @@ xdly  VDDC VSS DNP  DNN  CKOP CKON DPP DPN VBT cmldff
 xpre  VDDP VSS DNP DNN DPP DPN D DB P PB VBT predrv
 
 * Leg drivers
-xlpa  VDDL VSS GPA D  DB P  PB VLPF VBT  legdrv_p
-xlpb  VDDL VSS GPB DB D  PB P  VLPF VBT  legdrv_p
-xlna  VDDL VSS GNA DB D  PB P  VLNF VBPS legdrv_n
-xlnb  VDDL VSS GNB D  DB P  PB VLNF VBPS legdrv_n
+xlpa  VDDL VSS GPA D  DB P  PB VLPF VBLP legdrv_p
+xlpb  VDDL VSS GPB DB D  PB P  VLPF VBLP legdrv_p
+xlna  VDDL VSS GNA DB D  PB P  VLNF VBLN legdrv_n
+xlnb  VDDL VSS GNB D  DB P  PB VLNF VBLN legdrv_n
 
 * Output stage, common mode and limit levels
 xout  VDDO VSS OUTP OUTN CT VBP VBN VTRIM VTRIMH GPA GPB GNA GNB outstage
 xcm   VDDM VSS CT VTRIMO VBT cmota
-xemr  VDDE VSS VBP VBN VTRIM VTRIMH VBT VBPS VLPF VLPFR VLNF VLNFR emref
+xemr  VDDE VSS VBP VBN VTRIM VTRIMH VBT VBPS VBLP VBLN VLPF VLPFR VLNF VLNFR emref
 
 * Wire loads
 xwdn  DNP  VSS cparasitic c=15f

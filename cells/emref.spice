@@ -2,23 +2,26 @@
 * emref.spice -- limit-level servos on 1/10 replicas of the output stage
 * ==============================================================================
 
-.subckt emref VDD VSS VBP VBN VTRIM VTRIMH VBT VBPS VLPF VLPFR VLNF VLNFR
+.subckt emref VDD VSS VBP VBN VTRIM VTRIMH VBT VBPS VBLP VBLN VLPF VLPFR VLNF VLNFR
 
 * VLPFR and VLNFR are the replica followers' gates.  They are joined to VLPF
 * and VLNF at the top level and kept apart here so that the loops bench can
 * break each servo loop with the whole line load left on the OTA output.
 
 * ------------------------------------------------------------------------------
-* PMOS half: saturated copy and 3:2 target
+* PMOS half: saturated copy and 3:5 target
 * ------------------------------------------------------------------------------
 
-* The copy and the replica return through resistors in the ratio 2:3 to one
-* diode, so the servo balances at a replica current of 2/3 of the copy's and
-* the diode's own voltage cancels
+* The copy and the replica return through resistors in the ratio 3:5 to one
+* diode, so the servo balances at a replica current of 3/5 of the copy's and
+* the diode's own voltage cancels.  3:5 and not 2:3, because the charge that
+* TOP and BOT move at the end of a run boosts the transition above the copy's
+* current, and the servo offset adds about 0.02 to the ratio
 xmps  TOPS  VBP   VDD  VDD  sg13_lv_pmos w=40u l=0.3u ng=4    $ MP/10, same finger
 xlps  XPS   VSS   TOPS TOPS sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 fully on, as on a transition
-xrps1 XPS   rps   VSS  rppd w=4u l=2.9u b=0                   $ 2 units of 208 ohm
-xrps2 rps   VBR   VSS  rppd w=4u l=2.9u b=0
+xrps1 XPS   rps1  VSS  rppd w=6u l=2.9u b=0                   $ 3 units of 139 ohm
+xrps2 rps1  rps2  VSS  rppd w=6u l=2.9u b=0
+xrps3 rps2  VBR   VSS  rppd w=6u l=2.9u b=0
 xnb   VBR   VBR   VSS  VSS  sg13_lv_nmos w=48u l=0.5u ng=6    $ return diode for 1 mA, about 0.45 V
 
 * ------------------------------------------------------------------------------
@@ -32,11 +35,13 @@ xlpr  ORH   GPR   TOPR TOPR sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 held at t
 xfps1 fpa   VSS   VDD  VDD  sg13_lv_pmos w=30u l=0.13u ng=6   $ limit stack copy, always on
 xfps2 fpb   VSS   fpa  VDD  sg13_lv_pmos w=30u l=0.13u ng=6
 xfpn  fpb   VLPFR GPR  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ follower copy
-xfpk  GPR   VBT   VSS  VSS  sg13_lv_nmos w=6u  l=0.5u  ng=3   $ sink copy, 150 uA
+xfpk  GPR   VBLP  VSS  VSS  sg13_lv_nmos w=6u  l=0.5u  ng=3   $ sink copy, 150 uA
 
-xrpr1 ORH   rpr1  VSS  rppd w=4u l=2.9u b=0                   $ 3 units: ORH near the steady output high level
-xrpr2 rpr1  rpr2  VSS  rppd w=4u l=2.9u b=0
-xrpr3 rpr2  VBR   VSS  rppd w=4u l=2.9u b=0
+xrpr1 ORH   rpr1  VSS  rppd w=6u l=2.9u b=0                   $ 5 units: ORH near the steady output high level
+xrpr2 rpr1  rpr2  VSS  rppd w=6u l=2.9u b=0
+xrpr3 rpr2  rpr3  VSS  rppd w=6u l=2.9u b=0
+xrpr4 rpr3  rpr4  VSS  rppd w=6u l=2.9u b=0
+xrpr5 rpr4  VBR   VSS  rppd w=6u l=2.9u b=0
 
 * ------------------------------------------------------------------------------
 * PMOS half: servo on VLPF
@@ -51,15 +56,16 @@ xsp5  spt   VBT   VSS  VSS  sg13_lv_nmos w=2u  l=1u             $ about 20 uA ta
 xcvp  VLPF  VSS   cap_cmim w=50u l=50u                        $ 3.8 pF, dominant pole
 
 * ------------------------------------------------------------------------------
-* NMOS half: saturated copy and 3:2 target
+* NMOS half: saturated copy and 3:5 target
 * ------------------------------------------------------------------------------
 
 xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10
 xmnts BOTS  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1   $ MNT/10, each half
 xmnhs BOTS  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xlns  XNS   VDD    BOTS VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 fully on
-xrns1 VTR   rns    VSS  rppd w=4u l=2.9u b=0                  $ 2 units
-xrns2 rns   XNS    VSS  rppd w=4u l=2.9u b=0
+xrns1 VTR   rns1   VSS  rppd w=6u l=2.9u b=0                  $ 3 units
+xrns2 rns1  rns2   VSS  rppd w=6u l=2.9u b=0
+xrns3 rns2  XNS    VSS  rppd w=6u l=2.9u b=0
 xpb   VTR   VTR    VDD  VDD sg13_lv_pmos w=160u l=0.3u ng=16  $ return diode for 1 mA, about 0.45 V below VDD
 
 * ------------------------------------------------------------------------------
@@ -74,11 +80,13 @@ xlnr  ORL   GNR    BOTR VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 held at t
 xfns1 fna   VDD   VSS  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ limit stack copy, always on
 xfns2 fnb   VDD   fna  VSS  sg13_lv_nmos w=15u l=0.13u ng=3
 xfnp  fnb   VLNFR GNR  GNR  sg13_lv_pmos w=20u l=0.13u ng=4   $ follower copy
-xfnk  GNR   VBPS  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
+xfnk  GNR   VBLN  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
 
-xrnr1 VTR   rnr1   VSS  rppd w=4u l=2.9u b=0                  $ 3 units: ORL near the steady output low level
-xrnr2 rnr1  rnr2   VSS  rppd w=4u l=2.9u b=0
-xrnr3 rnr2  ORL    VSS  rppd w=4u l=2.9u b=0
+xrnr1 VTR   rnr1   VSS  rppd w=6u l=2.9u b=0                  $ 5 units: ORL near the steady output low level
+xrnr2 rnr1  rnr2   VSS  rppd w=6u l=2.9u b=0
+xrnr3 rnr2  rnr3   VSS  rppd w=6u l=2.9u b=0
+xrnr4 rnr3  rnr4   VSS  rppd w=6u l=2.9u b=0
+xrnr5 rnr4  ORL    VSS  rppd w=6u l=2.9u b=0
 
 * ------------------------------------------------------------------------------
 * NMOS half: servo on VLNF

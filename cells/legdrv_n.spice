@@ -2,7 +2,7 @@
 * legdrv_n.spice -- three-level NMOS leg gate driver
 * ==============================================================================
 
-.subckt legdrv_n VDD VSS G A AB S SB VLNF VBPS
+.subckt legdrv_n VDD VSS G A AB S SB VLNF VBLN
 
 * Off, pull-down
 xnd  G    AB   VSS  VSS sg13_lv_nmos w=36u  l=0.13u ng=6   $ slower than the pull-up, so the N legs cross high and BOT stays up
@@ -17,7 +17,7 @@ xnl2 fd   S    nl   VSS sg13_lv_nmos w=30u  l=0.13u ng=6
 xpf  fd   VLNF G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
 
 * Limit hold, bias source
-xps  G    VBPS VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA, sets the follower tail and the kick recovery
+xps  G    VBLN VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
 
 * VLNF decoupling
 xcf  VLNF VSS  cap_cmim w=30u l=33u                        $ 1.5 pF keeps the follower's charge step near 10 mV

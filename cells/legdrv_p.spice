@@ -2,7 +2,7 @@
 * legdrv_p.spice -- three-level PMOS leg gate driver
 * ==============================================================================
 
-.subckt legdrv_p VDD VSS G A AB S SB VLPF VBT
+.subckt legdrv_p VDD VSS G A AB S SB VLPF VBLP
 
 * Off, pull-up
 xpu  G    A    VDD  VDD sg13_lv_pmos w=60u  l=0.13u ng=12  $ slower than the pull-down, so the P legs cross low and TOP stays down
@@ -17,7 +17,7 @@ xpl2 fd   SB   pl   VDD sg13_lv_pmos w=60u  l=0.13u ng=12
 xnf  fd   VLPF G    VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ speed against the gate charge it dumps on VLPF
 
 * Limit hold, bias sink
-xns  G    VBT  VSS  VSS sg13_lv_nmos w=12u  l=0.5u  ng=6   $ 6 bias units, 300 uA, sets the follower tail and the kick recovery
+xns  G    VBLP VSS  VSS sg13_lv_nmos w=12u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
 
 * VLPF decoupling
 xcf  VLPF VSS  cap_cmim w=30u l=33u                        $ 1.5 pF keeps the follower's charge step near 10 mV

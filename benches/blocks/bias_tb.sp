@@ -24,7 +24,7 @@ vrange range  VSS   {vdd}
 * Bias, common-mode OTA and output stage
 * ------------------------------------------------------------------------------
 
-xbias  vddb VSS iref range vtrim vbp vbn vtrimh vbt vbps bias
+xbias  vddb VSS iref range vtrim vbp vbn vtrimh vbt vbps vblp vbln bias
 xcm    vddc VSS ct vtrim vbt cmota
 
 * Legs held in a transition, OUTP high

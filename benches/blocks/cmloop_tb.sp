@@ -14,7 +14,7 @@ Common-mode loop gain on the held output stage, pads and channel, both ranges
 .subckt cmcase VDDB VDDC VDDO VSS RANGE VO VT LINEP LINEN
 
 iref   VDDB   iref  100u
-xbias  VDDB VSS iref RANGE VT vbp vbn vth vbt vbps bias
+xbias  VDDB VSS iref RANGE VT vbp vbn vth vbt vbps vblp vbln bias
 xcm    VDDC VSS ct VO vbt cmota
 
 * Legs held in a transition, OUTP high

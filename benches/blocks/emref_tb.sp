@@ -23,13 +23,17 @@ ibt   VDD   VBT  50u
 xdt   VBT   VBT  VSS VSS sg13_lv_nmos w=2u  l=0.5u
 ibs   VBPS  VSS  50u
 xds   VBPS  VBPS VDD VDD sg13_lv_pmos w=4u  l=0.5u
+ibl   VDD   VBLP {range > 0.5 ? 50u : 25u}
+xdl   VBLP  VBLP VSS VSS sg13_lv_nmos w=2u  l=0.5u
+ibm   VBLN  VSS  {range > 0.5 ? 50u : 25u}
+xdm   VBLN  VBLN VDD VDD sg13_lv_pmos w=4u  l=0.5u
 etrim VTRIMH VSS VBN VSS {range > 0.5 ? 1 : 0}
 
 * ------------------------------------------------------------------------------
 * Block and its load
 * ------------------------------------------------------------------------------
 
-xemr vemr VSS VBP VBN VBN VTRIMH VBT VBPS VLPF VLPF VLNF VLNF emref
+xemr vemr VSS VBP VBN VBN VTRIMH VBT VBPS VBLP VBLN VLPF VLPF VLNF VLNF emref
 xwp  VLPF VSS cparasitic c=200f
 xwn  VLNF VSS cparasitic c=200f
 
