@@ -9,7 +9,8 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests/cases
 
-signoff:
+signoff: layout
+	signoff run signoff/outstage.toml
 	signoff run signoff/costel.toml
 
 eye:
@@ -17,3 +18,10 @@ eye:
 
 patterns:
 	python3 -m costel.patterns
+
+.PHONY: layout
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/outstage.tcl > magic.log 2>&1
+	! grep -E 'must be at least|Error' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py build/layout/outstage.gds outstage

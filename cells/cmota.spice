@@ -43,8 +43,9 @@ xt2h  t2g VBT t2h VSS sg13_lv_nmos w=2u l=0.5u
 xt2i  t2h VBT t2i VSS sg13_lv_nmos w=2u l=0.5u
 xt2j  t2i VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
 
-* Dominant pole
-xcc   VTRIM VSS   cap_cmim w=52u l=52u                      $ 4 pF: crossover under 6 MHz, low range with the channel
+* Dominant pole, and a zero near crossover
+xrz   VTRIM vcc   VSS rppd w=0.5u l=9.6u b=0                $ 5 kohm: zero at 8 MHz, phase back from the output common-mode pole
+xcc   vcc   VSS   cap_cmim w=52u l=52u                      $ 4 pF: crossover under 6 MHz, low range with the channel
 
 * Wire to the trim devices
 xwt   VTRIM VSS   cparasitic c=50f

@@ -26,11 +26,4 @@ xrtn CT OUTN VSS rppd w=10u l=1.65u b=0
 * common-mode resonance near 10 GHz, which the current sources cannot
 xcct CT VSS cap_cmim w=50u l=50u                             $ 3.8 pF, 25 ohm common mode above 2 GHz
 
-* Wire loads
-xwtop TOP  VSS cparasitic c=40f
-xwbot BOT  VSS cparasitic c=30f
-xwop  OUTP VSS cparasitic c=40f
-xwon  OUTN VSS cparasitic c=40f
-xwct  CT   VSS cparasitic c=10f
-
 .ends outstage
