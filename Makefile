@@ -4,6 +4,8 @@
 
 .PHONY: test pytest signoff eye patterns
 
+PYTHON_EXE ?= python3
+
 test: pytest signoff
 
 pytest:
