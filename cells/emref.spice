@@ -35,7 +35,8 @@ xlpr  ORH   GPR   TOPR TOPR sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 held at t
 xfps1 fpa   VSS   VDD  VDD  sg13_lv_pmos w=30u l=0.13u ng=6   $ limit stack copy, always on
 xfps2 fpb   VSS   fpa  VDD  sg13_lv_pmos w=30u l=0.13u ng=6
 xfpn  fpb   VLPFR GPR  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ follower copy
-xfpk  GPR   VBLP  VSS  VSS  sg13_lv_nmos w=6u  l=0.5u  ng=3   $ sink copy, 150 uA
+xfpe  GPR   VDD   fpk  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2   $ sink switch copy, always on
+xfpk  fpk   VBLP  VSS  VSS  sg13_lv_nmos w=6u  l=0.5u  ng=3   $ sink copy, 150 uA
 
 xrpr1 ORH   rpr1  VSS  rppd w=6u l=2.9u b=0                   $ 5 units: ORH near the steady output high level
 xrpr2 rpr1  rpr2  VSS  rppd w=6u l=2.9u b=0
@@ -80,7 +81,8 @@ xlnr  ORL   GNR    BOTR VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 held at t
 xfns1 fna   VDD   VSS  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ limit stack copy, always on
 xfns2 fnb   VDD   fna  VSS  sg13_lv_nmos w=15u l=0.13u ng=3
 xfnp  fnb   VLNFR GNR  GNR  sg13_lv_pmos w=20u l=0.13u ng=4   $ follower copy
-xfnk  GNR   VBLN  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
+xfne  GNR   VSS   fnk  VDD  sg13_lv_pmos w=12u l=0.13u ng=3  $ source switch copy, always on
+xfnk  fnk   VBLN  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
 
 xrnr1 VTR   rnr1   VSS  rppd w=6u l=2.9u b=0                  $ 5 units: ORL near the steady output low level
 xrnr2 rnr1  rnr2   VSS  rppd w=6u l=2.9u b=0

@@ -16,8 +16,10 @@ xnl1 nl   A    VSS  VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ pulls the follower 
 xnl2 fd   S    nl   VSS sg13_lv_nmos w=30u  l=0.13u ng=6
 xpf  fd   VLNF G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
 
-* Limit hold, bias source
-xps  G    VBLN VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
+* Limit hold, bias source, switched off with the leg so that it draws nothing
+* through the pull-down on an off bit
+xpse G    AB   ps   VDD sg13_lv_pmos w=24u  l=0.13u ng=6   $ 40 mV at 300 uA
+xps  ps   VBLN VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
 
 * VLNF decoupling
 xcf  VLNF VSS  cap_cmim w=30u l=33u                        $ 1.5 pF keeps the follower's charge step near 10 mV

@@ -17,3 +17,9 @@ the last one (0.42 against 0.40 Vppd at tt). A sink near 1 mA would give 60 ps,
 and it is affordable only if the sink is switched off outside the limit state
 (for example in series with a switch on A), since an always-on sink fights the
 pull-up on every off bit.
+
+The follower's bias sink now sits behind a switch driven by the leg's own data
+(A in legdrv_p, AB in legdrv_n), so it draws nothing through the pull-up or
+pull-down on an off bit. eye5 at tt (schematic core, extracted outstage) gave
+3.60 mA for the four leg drivers against 4.14 mA before, with the eye and the
+de-emphasis unchanged within 2 mV and 0.05 dB.
