@@ -16,36 +16,27 @@ xm2   VTRIM vref  s2 VSS sg13_lv_nmos w=10u l=2u ng=2
 xrdeg s1    s2    VSS rppd w=0.5u l=77u b=0                 $ 40 kohm between the sources sets the low Gm
 
 * Mirror load
-xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=4u l=1u            $ low VSG keeps xm1 out of triode with CT high at power-up
-xm4   VTRIM dmir  VDD VDD sg13_lv_pmos w=4u l=1u
+xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=8u l=1u            $ low VSG keeps xm1 out of triode with CT high at power-up
+xm4   VTRIM dmir  VDD VDD sg13_lv_pmos w=8u l=1u
 
-* Tails, ten VBT units stacked, about 4.5 uA each
-* Two tails leave no DC drop on the degeneration resistor.
+* Tails, five VBT units stacked, about 9 uA each
+* Two tails leave no DC drop on the degeneration resistor.  The tail current
+* sets the slew rate onto the compensation capacitor at power-up.
 xt1a  s1  VBT t1a VSS sg13_lv_nmos w=2u l=0.5u
 xt1b  t1a VBT t1b VSS sg13_lv_nmos w=2u l=0.5u
 xt1c  t1b VBT t1c VSS sg13_lv_nmos w=2u l=0.5u
 xt1d  t1c VBT t1d VSS sg13_lv_nmos w=2u l=0.5u
-xt1e  t1d VBT t1e VSS sg13_lv_nmos w=2u l=0.5u
-xt1f  t1e VBT t1f VSS sg13_lv_nmos w=2u l=0.5u
-xt1g  t1f VBT t1g VSS sg13_lv_nmos w=2u l=0.5u
-xt1h  t1g VBT t1h VSS sg13_lv_nmos w=2u l=0.5u
-xt1i  t1h VBT t1i VSS sg13_lv_nmos w=2u l=0.5u
-xt1j  t1i VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
+xt1e  t1d VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 xt2a  s2  VBT t2a VSS sg13_lv_nmos w=2u l=0.5u
 xt2b  t2a VBT t2b VSS sg13_lv_nmos w=2u l=0.5u
 xt2c  t2b VBT t2c VSS sg13_lv_nmos w=2u l=0.5u
 xt2d  t2c VBT t2d VSS sg13_lv_nmos w=2u l=0.5u
-xt2e  t2d VBT t2e VSS sg13_lv_nmos w=2u l=0.5u
-xt2f  t2e VBT t2f VSS sg13_lv_nmos w=2u l=0.5u
-xt2g  t2f VBT t2g VSS sg13_lv_nmos w=2u l=0.5u
-xt2h  t2g VBT t2h VSS sg13_lv_nmos w=2u l=0.5u
-xt2i  t2h VBT t2i VSS sg13_lv_nmos w=2u l=0.5u
-xt2j  t2i VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
+xt2e  t2d VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 * Dominant pole, and a zero near crossover
 xrz   VTRIM vcc   VSS rppd w=0.5u l=9.6u b=0                $ 5 kohm: zero at 8 MHz, phase back from the output common-mode pole
-xcc   vcc   VSS   cap_cmim w=52u l=52u                      $ 4 pF: crossover under 6 MHz, low range with the channel
+xcc   vcc   VSS   cap_cmim w=45u l=45u                      $ 3 pF: crossover under 7 MHz, low range with the channel
 
 * Wire to the trim devices
 xwt   VTRIM VSS   cparasitic c=50f

@@ -99,7 +99,7 @@ xsn1  snm   ORL   snt  VDD  sg13_lv_pmos w=40u l=2u ng=4   $ PMOS pair for the l
 xsn2  VLNF  XNS   snt  VDD  sg13_lv_pmos w=40u l=2u ng=4
 xsn3  snm   snm   VSS  VSS  sg13_lv_nmos w=40u l=2u ng=2
 xsn4  VLNF  snm   VSS  VSS  sg13_lv_nmos w=40u l=2u ng=2
-xsn5  snt   VBPS  VDD  VDD  sg13_lv_pmos w=2u  l=0.5u           $ 25 uA tail
+xsn5  snt   VBPS  VDD  VDD  sg13_lv_pmos w=4u  l=0.5u           $ 50 uA tail: VLNF settles last at power-up
 xcvn  VLNF  VSS   cap_cmim w=50u l=50u
 
 .ends emref
