@@ -3,28 +3,21 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* One chain: fT-doubler, two converters, rail buffers
+* One chain: input pair, two converters, rail buffers
 * ------------------------------------------------------------------------------
 
-.subckt predrv_chain VDD VSS INP INN OUT OUTB VREF VBT
+.subckt predrv_chain VDD VSS INP INN OUT OUTB VBT
 
-* fT-doubler loads
-xrlp VDD  op   VSS  rppd w=1u l=4.7u b=0                    $ 1.3 kohm: gain above one on a weak isolated bit
+* Input pair
+xrlp VDD  op   VSS  rppd w=1u l=4.7u b=0                    $ 1.3 kohm: 0.5 V swing, gain near two on a weak isolated bit
 xrln VDD  on   VSS  rppd w=1u l=4.7u b=0
-
-* Half pair A, signal on INP
-xm1  on   INP  sa   VSS sg13_lv_nmos w=8u l=0.13u ng=4      $ as the latch pair, steers on 0.2 V
-xm2  op   VREF sa   VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xm3  sa   VBT  VSS  VSS sg13_lv_nmos w=8u l=0.5u  ng=4      $ 4 bias units: 0.2 mA
-
-* Half pair B, signal on INN
-xm4  op   INN  sb   VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xm5  on   VREF sb   VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xm6  sb   VBT  VSS  VSS sg13_lv_nmos w=8u l=0.5u  ng=4
+xm1  on   INP  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ small gate load on the flip-flop, which sets the isolated bit
+xm2  op   INN  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xm3  sa   VBT  VSS  VSS sg13_lv_nmos w=16u l=0.5u ng=8      $ 8 bias units: 0.4 mA, less costs jitter at ss_hot
 
 * Converter for OUT, ya high when INP > INN
-xm7  xa   op   ca   VSS sg13_lv_nmos w=6u   l=0.13u ng=3    $ low overdrive, steers on a weak isolated bit
-xm8  ya   on   ca   VSS sg13_lv_nmos w=6u   l=0.13u ng=3
+xm7  xa   op   ca   VSS sg13_lv_nmos w=4u   l=0.13u ng=2    $ full input swing, small Miller load on op and on
+xm8  ya   on   ca   VSS sg13_lv_nmos w=4u   l=0.13u ng=2
 xm9  xa   xa   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2    $ mirror
 xm10 ya   xa   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
 xm11 ca   VBT  VSS  VSS sg13_lv_nmos w=12u  l=0.5u  ng=6    $ 6 bias units: 0.3 mA
@@ -32,8 +25,8 @@ xm12 xa   VBT  VSS  VSS sg13_lv_nmos w=1u   l=0.5u  ng=1    $ half unit keeps th
 xm13 ya   VBT  VSS  VSS sg13_lv_nmos w=1u   l=0.5u  ng=1    $ balances the bleed
 
 * Converter for OUTB, yb high when INN > INP
-xm14 xb   on   cb   VSS sg13_lv_nmos w=6u   l=0.13u ng=3
-xm15 yb   op   cb   VSS sg13_lv_nmos w=6u   l=0.13u ng=3
+xm14 xb   on   cb   VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+xm15 yb   op   cb   VSS sg13_lv_nmos w=4u   l=0.13u ng=2
 xm16 xb   xb   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
 xm17 yb   xb   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
 xm18 cb   VBT  VSS  VSS sg13_lv_nmos w=12u  l=0.5u  ng=6
@@ -41,18 +34,18 @@ xm19 xb   VBT  VSS  VSS sg13_lv_nmos w=1u   l=0.5u  ng=1
 xm20 yb   VBT  VSS  VSS sg13_lv_nmos w=1u   l=0.5u  ng=1
 
 * Buffer for OUT
-xi1n a1   ya   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1    $ threshold low, offsets the slow mirror edge
-xi1p a1   ya   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
+xi1n a1   ya   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1    $ NMOS as wide as the PMOS: low threshold, centred on the slow mirror edge
+xi1p a1   ya   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
 xi2n a2   a1   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 xi2p a2   a1   VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2
 xi3n a3   a2   VSS  VSS sg13_lv_nmos w=10u  l=0.13u ng=5
 xi3p a3   a2   VDD  VDD sg13_lv_pmos w=22u  l=0.13u ng=11
-xi4n OUT  a3   VSS  VSS sg13_lv_nmos w=36u  l=0.13u ng=18   $ about 45 ohm into 0.63 pF
+xi4n OUT  a3   VSS  VSS sg13_lv_nmos w=36u  l=0.13u ng=18   $ about 45 ohm into 0.6 pF, smaller costs jitter at ss_hot
 xi4p OUT  a3   VDD  VDD sg13_lv_pmos w=76u  l=0.13u ng=38
 
 * Buffer for OUTB
-xj1n b1   yb   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
-xj1p b1   yb   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
+xj1n b1   yb   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
+xj1p b1   yb   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
 xj2n b2   b1   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 xj2p b2   b1   VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2
 xj3n b3   b2   VSS  VSS sg13_lv_nmos w=10u  l=0.13u ng=5
@@ -82,16 +75,8 @@ xwon on   VSS  cparasitic c=5f
 
 .subckt predrv VDD VSS DNP DNN DPP DPN D DB P PB VBT
 
-* Reference at the flip-flop common mode
-xrr1 VDD  r1   VSS  rppd w=1u l=3.6u b=0                    $ 4 kohm at one bias unit: the latch common mode
-xrr2 r1   r2   VSS  rppd w=1u l=3.6u b=0
-xrr3 r2   r3   VSS  rppd w=1u l=3.6u b=0
-xrr4 r3   vref VSS  rppd w=1u l=3.6u b=0
-xmr  vref VBT  VSS  VSS sg13_lv_nmos w=2u l=0.5u ng=1       $ 50 uA, so vref = VDD - 0.2 V
-xcr  vref VSS  cap_cmim w=10u l=10u                         $ 150 fF against kick-back
-
 * Current and previous bit
-xdata VDD VSS DNP DNN D DB vref VBT predrv_chain
-xprev VDD VSS DPP DPN P PB vref VBT predrv_chain
+xdata VDD VSS DNP DNN D DB VBT predrv_chain
+xprev VDD VSS DPP DPN P PB VBT predrv_chain
 
 .ends predrv

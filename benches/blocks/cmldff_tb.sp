@@ -74,23 +74,19 @@ xff2   vddff VSS q1p  q1n  ckop ckon q2p q2n vbt cmldff
 .nodeset v(xff2.mqp)=0.8 v(xff2.mqn)=1.2 v(q2p)=0.8 v(q2n)=1.2
 
 * ------------------------------------------------------------------------------
-* Pre-driver load, one fT-doubler input per flip-flop
+* Pre-driver load, one input pair per flip-flop
 * ------------------------------------------------------------------------------
 
-vftd ftd VSS 1.0
-vfts fts VSS 0.45
+vftd ftd VSS 0.9
+vfts fts VSS 0.35
 
-xl1pa ftd q1p fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xl1pb ftd q1p fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xl1na ftd q1n fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xl1nb ftd q1n fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
+xl1p  ftd q1p fts VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xl1n  ftd q1n fts VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xw1p  q1p VSS cparasitic c=15f
 xw1n  q1n VSS cparasitic c=15f
 
-xl2pa ftd q2p fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xl2pb ftd q2p fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xl2na ftd q2n fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xl2nb ftd q2n fts VSS sg13_lv_nmos w=8u l=0.13u ng=4
+xl2p  ftd q2p fts VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xl2n  ftd q2n fts VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xw2p  q2p VSS cparasitic c=15f
 xw2n  q2n VSS cparasitic c=15f
 

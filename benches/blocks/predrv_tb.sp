@@ -71,20 +71,22 @@ xw2n q2n VSS cparasitic c=15f
 .nodeset v(xff2.mqp)=0.8 v(xff2.mqn)=1.2 v(q2p)=0.8 v(q2n)=1.2
 
 * ------------------------------------------------------------------------------
-* Rail loads, four leg-driver switch gates and wire each
+* Rail loads, the leg-driver switch gates and wire on each
 * ------------------------------------------------------------------------------
 
-xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=60u l=0.13u ng=6
-xldp1 vddld d     vddld vddld sg13_lv_pmos w=60u l=0.13u ng=6
+* D and DB drive 146u NMOS and 220u PMOS of leg-driver gates, P and PB 110u and
+* 160u, each as tied gate capacitance here.
+xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=146u l=0.13u ng=20
+xldp1 vddld d     vddld vddld sg13_lv_pmos w=220u l=0.13u ng=40
 xldw1 d     VSS   cparasitic c=30f
-xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=60u l=0.13u ng=6
-xldp2 vddld db    vddld vddld sg13_lv_pmos w=60u l=0.13u ng=6
+xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=146u l=0.13u ng=20
+xldp2 vddld db    vddld vddld sg13_lv_pmos w=220u l=0.13u ng=40
 xldw2 db    VSS   cparasitic c=30f
-xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=60u l=0.13u ng=6
-xldp3 vddld p     vddld vddld sg13_lv_pmos w=60u l=0.13u ng=6
+xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=110u l=0.13u ng=20
+xldp3 vddld p     vddld vddld sg13_lv_pmos w=160u l=0.13u ng=40
 xldw3 p     VSS   cparasitic c=30f
-xldn4 VSS   pb    VSS   VSS   sg13_lv_nmos w=60u l=0.13u ng=6
-xldp4 vddld pb    vddld vddld sg13_lv_pmos w=60u l=0.13u ng=6
+xldn4 VSS   pb    VSS   VSS   sg13_lv_nmos w=110u l=0.13u ng=20
+xldp4 vddld pb    vddld vddld sg13_lv_pmos w=160u l=0.13u ng=40
 xldw4 pb    VSS   cparasitic c=30f
 
 * ------------------------------------------------------------------------------

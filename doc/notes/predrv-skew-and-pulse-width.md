@@ -19,3 +19,7 @@ skew is now under 5 ps at tt.
 A third cross-coupled pair at the first inverter outputs brought the skew to
 1 ps at tt but was removed: at ss_cold it added enough hysteresis to swallow
 isolated bits whose converter pulse was short.
+
+The first inverter was later made 3u/3u for the slow-corner fix in
+predrv-lost-isolated-bits.md. The skew stays under 10 ps at every corner in the
+block testbench (9.4 ps at ff_cold, 6.8 ps at tt).
