@@ -27,3 +27,29 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/outstage.tcl > magic.log 2>&1
 	! grep -E 'must be at least|Error' build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/outstage.gds outstage
+
+# ------------------------------------------------------------------------------
+# Crossings and long sweeps, outside CI; each writes its own record in doc/
+# ------------------------------------------------------------------------------
+
+JOBS   ?= 2
+CORNER ?= tt
+
+.PHONY: crossings sweeps sweep-mismatch sweep-ramp sweep-range sweep-held
+
+crossings:
+	python3 -m costel.sweeps crossings --jobs $(JOBS)
+
+sweeps: sweep-mismatch sweep-ramp sweep-range sweep-held
+
+sweep-mismatch:
+	python3 -m costel.sweeps sweep-mismatch --corner tt --samples 30 --jobs $(JOBS) $(if $(AGAIN),--again)
+
+sweep-ramp:
+	python3 -m costel.sweeps sweep-ramp --corner $(CORNER) $(if $(AGAIN),--again)
+
+sweep-range:
+	python3 -m costel.sweeps sweep-range --corner $(CORNER) $(if $(AGAIN),--again)
+
+sweep-held:
+	python3 -m costel.sweeps sweep-held --corner $(CORNER) $(if $(AGAIN),--again)

@@ -1,0 +1,118 @@
+# Costel Long Sweeps
+
+These runs are too long for CI and are recorded here by their make targets (`make
+sweeps`, or one of sweep-mismatch, sweep-ramp, sweep-range and sweep-held). Each
+target runs one bench of signoff/sweeps.toml through `signoff sim` and rewrites its
+own section below. The figures are not judged by signoff. Where a figure has a limit
+in the specification, the limit is shown beside it. Every run is on the schematics
+with estimated wire loads.
+
+## 1. Levels over mismatch
+
+The levels bench is run over fixed-seed mismatch samples (signoff's seeds, with the
+kit's mismatch models), so that the spread of the swing and the de-emphasis in each
+range can be set against the specification's window. A sample whose run or
+measurement fails counts as outside the limit.
+
+The table below gives the spread over 30 samples at tt (run on 2026-12-22 22:13 at
+commit 9edc337 with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
+cells/cmota.spice, cells/outstage.spice, cells/predrv.spice, schematic).
+
+| Figure | Limit | Mean | Sigma | Least | Greatest | Within the limit |
+|---|---|---|---|---|---|---|
+| Swing, high range (mVppd) | 510 to 690 | 575 | 13.1 | 553 | 614 | 30 of 30 |
+| Swing, low range (mVppd) | 255 to 345 | 309 | 13.2 | 281 | 322 | 30 of 30 |
+| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.77 | 0.14 | 3.51 | 4.04 | 30 of 30 |
+| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.61 | 0.17 | 3.37 | 4.03 | 30 of 30 |
+
+## 2. Slow supply ramp
+
+The start-up bench is repeated with a 100 ns supply ramp in place of 10 ns. The
+clock gives three edges once VDD is up (105, 106 and 107 ns) and the data is held at
+one. The settling time runs from the supply at 90% to VTRIM, VLPF and VLNF within 1%
+of their final values and CT within 40 mV of VDD/2.
+
+The table below gives the settling time at tt (run on 2026-12-22 23:01 at commit
+c54881c with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
+cells/predrv.spice, schematic).
+
+| Figure | Limit | tt |
+|---|---|---|
+| Settling, high range (ns) | at most 1000 | 331 |
+| Settling, low range (ns) | at most 1000 | 588 |
+| Settling, worse range (ns) | at most 1000 | 588 |
+
+## 3. RANGE change in traffic
+
+PRBS7 at 5 Gb/s drives the reference load (pads, package and 100 ohm, no channel).
+RANGE falls 2 PRBS7 periods after a 16-bit preamble and rises again 20 periods
+later, each edge 100 ps long, and the run ends 20 periods after that. Bit errors are
+counted on the mean differential level over the middle 40% of each bit. Each bit
+after a step is compared with the like bit (same last eight bits) of the last period
+before the next step. The swing has settled once every such bit lies within 2% of
+its settled level, and the common mode once within 5 mV. A settling time is trusted
+only where both end in the first half of the window, because a slower drift would
+also have moved the reference period. The simulation step is limited to 5 ps (1 ps
+in levels), which moved the levels figures by less than 0.2%.
+
+The table below gives the figures at tt (run on 2026-12-22 23:01 at commit c54881c
+with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
+cells/predrv.spice, schematic). Before the step means the last PRBS7 period before
+RANGE falls.
+
+| Figure | Limit | tt |
+|---|---|---|
+| Bit errors |  | 11 |
+| Bit errors before RANGE falls |  | 0 |
+| Bit errors while RANGE is low |  | 0 |
+| Bit errors after RANGE rises |  | 11 |
+| Bits judged |  | 5335 |
+| Swing before the step, high range (mVppd) | 510 to 690 | 595 |
+| De-emphasis before the step, high range (dB) | 2.5 to 4.5 | 2.66 |
+| Common mode less VDD/2 before the step (mV) | -40 to 40 | 26.6 |
+| Swing settling after RANGE falls (ns) |  | 158 |
+| Common-mode settling after RANGE falls (ns) |  | 198 |
+| Settled in the first half of the window after the fall (1 yes, 0 no) |  | 1 |
+| Largest level departure after RANGE falls (%) |  | 87.6 |
+| Largest common-mode departure after RANGE falls (mV) |  | 242 |
+| Settled swing, low range (mVppd) | 255 to 345 | 306 |
+| Settled de-emphasis, low range (dB) | 2.5 to 4.5 | 2.57 |
+| Settled common mode less VDD/2, low range (mV) | -40 to 40 | -4.05 |
+| Swing settling after RANGE rises (ns) |  | 91.3 |
+| Common-mode settling after RANGE rises (ns) |  | 131 |
+| Settled in the first half of the window after the rise (1 yes, 0 no) |  | 1 |
+| Largest level departure after RANGE rises (%) |  | -107 |
+| Largest common-mode departure after RANGE rises (mV) |  | 277 |
+| Settled swing, high range again (mVppd) | 510 to 690 | 596 |
+| Settled de-emphasis, high range again (dB) | 2.5 to 4.5 | 2.65 |
+| Settled common mode less VDD/2, high range again (mV) | -40 to 40 | -5.25 |
+
+The transition swing here is over all transitions of a PRBS7 period, so it is not
+the worse of 0101 data and run ends that the levels bench gives.
+
+## 4. Held data, then traffic
+
+DIN is held at one for 5000 bits (1 us) with the 5 GHz clock running, then PRBS7
+follows for 12 periods into the reference load, high range. The first 8 transition
+bits after the hold are set against the like bits of the last period. Settling is
+judged as in the RANGE change, from the start of the first bit that differs from the
+held one.
+
+The table below gives the figures at tt (run on 2026-12-22 23:17 at commit c54881c
+with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
+cells/predrv.spice, schematic).
+
+| Figure | Limit | tt |
+|---|---|---|
+| Bit errors |  | 0 |
+| Bits judged |  | 1518 |
+| Differential level at the end of the hold (mV) |  | 192 |
+| Common mode less VDD/2 at the end of the hold (mV) | -40 to 40 | -5.84 |
+| Swing of the first transitions (mVppd) | 510 to 690 | 587 |
+| Swing of the like bits, settled (mVppd) | 510 to 690 | 593 |
+| First over settled, less one (%) |  | -0.91 |
+| Swing settling (ns) |  | 0 |
+| Common-mode settling (ns) |  | 84.8 |
+| Settled in the first half of the window (1 yes, 0 no) |  | 1 |
+| Largest level departure (%) |  | -1.15 |
+| Largest common-mode departure (mV) |  | 86.6 |
