@@ -12,16 +12,19 @@
 * PMOS half: saturated copy and 3:5 target
 * ------------------------------------------------------------------------------
 
-* The copy and the replica return through resistors in the ratio 3:5 to one
-* diode, so the servo balances at a replica current of 3/5 of the copy's and
-* the diode's own voltage cancels.  3:5 and not 2:3, because the charge that
-* TOP and BOT move at the end of a run boosts the transition above the copy's
-* current, and the servo offset adds about 0.02 to the ratio
-xmps  TOPS  VBP   VDD  VDD  sg13_lv_pmos w=40u l=0.3u ng=4    $ MP/10, same finger
-xlps  XPS   VSS   TOPS TOPS sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 fully on, as on a transition
-xrps1 XPS   rps1  VSS  rppd w=6u l=2.9u b=0                   $ 3 units of 139 ohm
+* The copy (MP/20) and the replica (MP/10) return through 6 and 5 resistor
+* units to one diode, so the servo balances at a replica current of 3/5 of
+* MP/10 and the diode's own voltage cancels.  3/5 and not 2/3, because the
+* charge that TOP and BOT move at the end of a run boosts the transition above
+* the copy's current, and the servo offset adds about 0.02 to the ratio
+xmps  TOPS  VBP   VDD  VDD  sg13_lv_pmos w=20u l=0.3u ng=2    $ MP/20, same finger
+xlps  XPS   VSS   TOPS TOPS sg13_lv_pmos w=15u l=0.13u ng=3   $ leg/20 fully on, as on a transition
+xrps1 XPS   rps1  VSS  rppd w=6u l=2.9u b=0                   $ 6 units of 139 ohm at half the current
 xrps2 rps1  rps2  VSS  rppd w=6u l=2.9u b=0
-xrps3 rps2  VBR   VSS  rppd w=6u l=2.9u b=0
+xrps3 rps2  rps3  VSS  rppd w=6u l=2.9u b=0
+xrps4 rps3  rps4  VSS  rppd w=6u l=2.9u b=0
+xrps5 rps4  rps5  VSS  rppd w=6u l=2.9u b=0
+xrps6 rps5  VBR   VSS  rppd w=6u l=2.9u b=0
 xnb   VBR   VBR   VSS  VSS  sg13_lv_nmos w=48u l=0.5u ng=6    $ return diode for 1 mA, about 0.45 V
 
 * ------------------------------------------------------------------------------
@@ -60,7 +63,7 @@ xcvp  VLPF  VSS   cap_cmim w=50u l=50u                        $ 3.8 pF, dominant
 * NMOS half: saturated copy and 3:5 target
 * ------------------------------------------------------------------------------
 
-xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10
+xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10, kept at 1/10 because narrower fingers carry 10 to 16% less
 xmnts BOTS  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1   $ MNT/10, each half
 xmnhs BOTS  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xlns  XNS   VDD    BOTS VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 fully on

@@ -5,15 +5,15 @@
 .subckt legdrv_n VDD VSS G A AB S SB VLNF VBLN
 
 * Off, pull-down
-xnd  G    AB   VSS  VSS sg13_lv_nmos w=36u  l=0.13u ng=6   $ slower than the pull-up, so the N legs cross high and BOT stays up
+xnd  G    AB   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=2   $ slow, so an N leg leaving the limit level turns off after the other turns on
 
 * Full on, pull-up stack
-xpu1 pu   AB   VDD  VDD sg13_lv_pmos w=100u l=0.13u ng=20  $ 0.5 pF to 50 mV of VDD in 85 ps from the rail edge
-xpu2 G    S    pu   VDD sg13_lv_pmos w=100u l=0.13u ng=20
+xpu1 pu   AB   VDD  VDD sg13_lv_pmos w=70u  l=0.13u ng=20  $ sized for the eye at ss_hot, not the fastest edge: each switch gate loads the pre-driver
+xpu2 G    S    pu   VDD sg13_lv_pmos w=70u  l=0.13u ng=20
 
 * Limit, follower and its drain switch
-xnl1 nl   A    VSS  VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ pulls the follower drain out of triode within 40 ps
-xnl2 fd   S    nl   VSS sg13_lv_nmos w=30u  l=0.13u ng=6
+xnl1 nl   A    VSS  VSS sg13_lv_nmos w=21u  l=0.13u ng=6   $ pulls the follower drain out of triode before the gate reaches the limit level
+xnl2 fd   S    nl   VSS sg13_lv_nmos w=21u  l=0.13u ng=6
 xpf  fd   VLNF G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
 
 * Limit hold, bias source, switched off with the leg so that it draws nothing

@@ -5,15 +5,15 @@
 .subckt legdrv_p VDD VSS G A AB S SB VLPF VBLP
 
 * Off, pull-up
-xpu  G    A    VDD  VDD sg13_lv_pmos w=60u  l=0.13u ng=12  $ slower than the pull-down, so the P legs cross low and TOP stays down
+xpu  G    A    VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ slower than the pull-down, so the P legs cross low and TOP stays down
 
 * Full on, pull-down stack
-xnd1 G    A    nd   VSS sg13_lv_nmos w=80u  l=0.13u ng=16  $ 0.75 pF to 50 mV of VSS in 75 ps from the rail edge
-xnd2 nd   SB   VSS  VSS sg13_lv_nmos w=80u  l=0.13u ng=16
+xnd1 G    A    nd   VSS sg13_lv_nmos w=56u  l=0.13u ng=16  $ sized for the eye at ss_hot, not the fastest edge: each switch gate loads the pre-driver
+xnd2 nd   SB   VSS  VSS sg13_lv_nmos w=56u  l=0.13u ng=16
 
 * Limit, follower and its drain switch
-xpl1 pl   AB   VDD  VDD sg13_lv_pmos w=60u  l=0.13u ng=12  $ lifts the follower drain out of triode within 40 ps
-xpl2 fd   SB   pl   VDD sg13_lv_pmos w=60u  l=0.13u ng=12
+xpl1 pl   AB   VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ lifts the follower drain out of triode before the gate reaches the limit level
+xpl2 fd   SB   pl   VDD sg13_lv_pmos w=42u  l=0.13u ng=12
 xnf  fd   VLPF G    VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ speed against the gate charge it dumps on VLPF
 
 * Limit hold, bias sink, switched off with the leg so that it draws nothing

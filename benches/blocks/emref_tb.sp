@@ -55,7 +55,8 @@ rcm  CT    cmfix 1
 
 .control
 op
-let isat_p  = @n.xemr.xmps.nsg13_lv_pmos[ids]
+* The P copy is MP/20, the N copy MN/10
+let isat_p  = 2*@n.xemr.xmps.nsg13_lv_pmos[ids]
 let irep_p  = @n.xemr.xmpr.nsg13_lv_pmos[ids]
 let isat_n  = @n.xemr.xmns.nsg13_lv_nmos[ids]
 let irep_n  = @n.xemr.xmnr.nsg13_lv_nmos[ids]
