@@ -11,15 +11,17 @@ fastest gate edge rather than for the eye. emref's saturated copies ran at 1/10
 of the sources, and the clock buffer had been raised to 1.1 mA for the slow
 corners.
 
-Attempts, each measured by eye5 at tt and ss_hot:
+Switching the follower sinks off on off bits came first and took 0.5 mW off
+(26.8 to 26.3 mW with the earlier pre-driver). The later attempts, in the order
+they were made, each measured by eye5 at tt and at ss_hot, are listed below.
 
-| Change | Power at tt (mW) | Eye at ss_hot (mV) | Jitter at ss_hot (ps) |
+| Design | Power at tt (mW) | Eye at ss_hot (mV) | Jitter at ss_hot (ps) |
 |---|---|---|---|
-| None | 26.6 | 304 | 31 |
-| Follower sinks switched off on off bits | 26.3 | 350 (tt) | 18 (tt) |
+| Pre-driver fixed, legdrv_n pull-down 16u | 26.6 | 304 | 31 |
+| legdrv_n pull-down 10u | 26.6 | 309 | 22 |
 | Leg-driver switches and the pre-driver's last two stages at 0.7 of their width | 24.5 | 309 | 23 |
 | Also the PMOS saturated copy in emref at MP/20 | 24.1 | 310 | 23 |
-| Also the clock buffer at 0.92 mA | 23.8 | 308 | 19 |
+| Also the clock buffer at 0.92 mA and the pull-down at 7u | 23.8 | 308 | 19 |
 
 Fix: all of the above. The NMOS copy in emref stays at MN/10, because at MN/20
 its 2.5 um and 1.25 um fingers carried 10 to 16% less than a 5 um finger of MN
