@@ -37,16 +37,17 @@ The findings are listed in the order in which they were raised.
        de-emphasis reaches 4 to 6 dB.
      - Blocks de-emphasis
      - Off gates go to the rails through the CMOS drivers.
-     - levels at ff_cold in both ranges. The crossing at ff, 85 C, 1.26 V is
-       not run yet.
+     - levels at ff_cold in both ranges, and levels at the ff, 85 C, 1.26 V
+       crossing (``make crossings``, doc/crossings.md). No bench prints the
+       off-leg current yet.
    * - 3
      - With MNT/10 inside a replica servoed to a fixed current, VTRIM no longer
        moves the steady N current, and replica mismatch drives VTRIM to a rail.
      - Blocks common mode after idle
      - Each replica's target is 2/3 of a saturated 1/10 copy of its own source,
        MN with MNT, so VTRIM moves both states in proportion.
-     - cm and loops in both held states. The run of held data followed by
-       PRBS7 is not built yet.
+     - cm and loops in both held states; 1 us of held data followed by PRBS7
+       (``make sweep-held``, doc/sweeps.md).
    * - 4
      - An unreset CML latch settles balanced with a static clock, so Dn and Dp
        are zero and cm and loops measure a state that never occurs.
@@ -88,8 +89,8 @@ The findings are listed in the order in which they were raised.
      - Costs margin
      - k = 10; the channel has under 0.2 dB of DC loss; swing and de-emphasis
        are taken on the reference load.
-     - levels at every corner; the channel's pytest case. Levels over mismatch
-       samples is not run yet.
+     - levels at every corner; the channel's pytest case; levels over 30
+       mismatch samples at tt (``make sweep-mismatch``, doc/sweeps.md).
    * - 10
      - The floating far end leaves the channel's shunt capacitance on the
        output common-mode node, so a common-mode loop judged with pads alone
@@ -142,8 +143,9 @@ The findings are listed in the order in which they were raised.
      - The budget left out the rail buffers and undercounted emref, so the
        total reaches 25 to 28 mW against 24 mW.
      - Blocks power
-     - eye5 prints every block group's supply current; power is recovered
-       where the figures show it.
+     - eye5 prints every block group's supply current; power was recovered
+       in the leg-driver switches and the pre-driver's last stages, emref's
+       PMOS copy and the clock buffer.
      - power at tt in CI.
    * - 18
      - A RANGE change leaves VTRIM at the old range's value and moves the
@@ -151,4 +153,8 @@ The findings are listed in the order in which they were raised.
      - Costs margin after a RANGE change
      - MNT and its emref copies are in halves, one turned off by RANGE
        through VTRIMH.
-     - The run with a RANGE change during PRBS7 is not built yet.
+     - A RANGE change during PRBS7 (``make sweep-range``, doc/sweeps.md). The
+       common mode still moves by some hundred millivolts after each change,
+       because the limit levels take 100 to 150 ns to reach their new range,
+       and bits are lost after RANGE rises; this stands open in
+       signoff/pending.
