@@ -13,7 +13,7 @@ limit level that does this is set by servos on 1/10 replicas of the output stage
  DINP/N -> xret (cmldff) -Dn-+-> xpre (predrv) -D,P rails-> xlp[ab] (legdrv_p) -GPA,GPB-> xout (outstage) -> OUTP/N
  CKP/N  -> xck (ckbuf) -CK->  |                             xln[ab] (legdrv_n) -GNA,GNB->    CT -> xcm (cmota) -> VTRIM
                              +-> xdly (cmldff) -Dp-> xpre
- IREF, RANGE -> xbias (bias) -> VBP, VBN, VTRIMH, VBT, VBPS
+ IREF, RANGE -> xbias (bias) -> VBP, VBN, VTRIMH, VBT, VBPS, VBLP, VBLN
                 xemr (emref) -> VLPF, VLNF (limit levels of the leg drivers)
 ```
 
@@ -36,52 +36,82 @@ The IP has the following pins.
 
 ## 3. Status and results
 
-Every block is at transistor level and the whole driver runs in every bench. The
-table below gives the figures of the `signoff run signoff/costel.toml` made by
-.ci/run on a clean clone on 2026-12-22 (all schematic, with estimated wire loads
-and no layout). A figure outside its limit is marked "miss".
+Every block is at transistor level and the whole driver runs in every bench.
+The output stage is drawn (layout/outstage.tcl) and every bench simulates it from
+its capacitance extraction; the other blocks are simulated as schematics. The
+table below gives the figures of `signoff run signoff/costel.toml` of
+2026-12-23, commit a7cdac7 (schematic blocks with the extracted output stage).
+Every binding row is met at every corner except the two named after the table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 565 | 330 miss | 82 miss | 569 |
-| swing_low (mVppd) | 255 to 345 | 288 | 186 miss | 51 miss | 283 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 2.78 | -2.07 miss | -2.30 miss | 2.85 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 2.50 | -1.84 miss | -2.82 miss | 2.38 miss |
-| eye_5g (mV) | at least 200 | 340 | -406 miss | -389 miss | 367 |
-| jitter_5g (ps) | at most 30 | 24 | 144 miss | 181 miss | 10 |
-| function, bit errors | 0 | 0 | 16 miss | 22 miss | 0 |
-| power (mW), tt only | at most 24 | 27.0 miss | | | |
-| cm_offset (mV) | -40 to 40 | -6.6 | 3.0 | 1.3 | -11.5 |
-| cm_offset_traffic (mV) | -40 to 40 | 18.6 | -81 miss | -224 miss | 25.7 |
-| cm_loop_pm (deg) | at least 55 | 61.7 | 59.5 | 68.0 | 50.9 miss |
-| emphasis_loop_p_pm (deg) | at least 55 | 88.8 | 88.1 | 91.2 | 86.7 |
-| emphasis_loop_n_pm (deg) | at least 55 | 92.4 | 91.9 | 94.7 | 91.6 |
-| startup (ns) | at most 1000 | 902 | 798 | 1056 miss | 726 |
+| swing_high (mVppd) | 510 to 690 | 558 | 563 | 552 | 563 |
+| swing_low (mVppd) | 255 to 345 | 325 | 331 | 336 | 321 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.61 | 3.39 | 3.37 | 3.88 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.56 | 3.49 | 3.74 | 3.69 |
+| eye_5g (mV) | at least 200 | 357 | 326 | 308 | 370 |
+| jitter_5g (ps) | at most 30 | 17.5 | 3.5 | 19.3 | 19.2 |
+| function, bit errors | 0 | 0 | 0 | 0 | 0 |
+| power (mW), tt only | at most 24 | 23.80 | | | |
+| cm_offset (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.7 |
+| cm_offset_traffic (mV) | -40 to 40 | 1.4 | 21.5 | 11.2 | -6.9 |
+| cm_loop_pm (deg) | at least 55 | 75.6 | 79.4 | 78.4 | 71.8 |
+| emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
+| emphasis_loop_n_pm (deg) | at least 55 | 93.0 | 92.6 | 99.8 | 90.3 |
+| startup (ns) | at most 1000 | 681 | 608 | 826 | 526 |
+| eye_10g (mV), stretch | at least 150 | -379 | -370 | -382 | -385 |
+| jitter_10g (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
 
-The 30 fixed-seed mismatch samples of cm at each corner gave -19.9 to +10.6 mV in
-114 of 120 samples. The other 6 lost the held transition state (the delay
-flip-flop's slave follows its master with the clock stopped) and gave no figure.
-The stretch rows at 10 Gb/s are missed at every corner (eye -404 to -429 mV).
+The 30 fixed-seed mismatch samples of cm at each corner (cm_offset_mismatch)
+gave -25.5 to +15.4 mV in 116 of 120 samples. In the other four (ss_cold sample
+9, ff_cold samples 3, 22 and 26) the transient's starting point, with the latch
+states clamped by .ic, did not converge, ngspice fell back to an operating point
+without the clamps, and the held state was lost, so the row stands open. The cm
+deck has since been given starting values for emref's servo nodes, which made
+two of the four converge when they were rerun alone. model_agreement waits for
+the SystemVerilog model, which is not built yet. The stretch rows at 10 Gb/s are
+missed, because the CML flip-flops and pre-driver do not keep up at that rate.
 
-At the slow corners the pre-driver loses isolated bits, so the P legs turn off
-together and the outputs collapse towards VSS. This one fault is behind most of
-the misses at ss_cold and ss_hot. Every miss, every part not built (the model,
-the drawn output stage, the planted faults, the crossings and the long sweeps)
-and the reason for each stand in signoff/pending, which CI prints. The design
-failures met so far and their fixes are in doc/notes/, and the design review of
-the plan in doc/design_review.rst.
+eye5 prints the supply current of each block group. At tt (same run) they were:
+
+| Block group | Current (mA) |
+|---|---|
+| Output stage (outstage) | 5.24 |
+| Leg drivers (four) | 3.14 |
+| Pre-driver | 6.13 |
+| CML flip-flops and clock buffer | 2.66 |
+| emref | 2.01 |
+| Common-mode OTA | 0.03 |
+| Bias | 0.52 |
+| IREF | 0.10 |
+| Total | 19.84 (23.80 mW at 1.2 V) |
+
+The drawn output stage measures 91.7 by 77.3 um; `signoff run
+signoff/outstage.toml` checks its DRC, LVS and extraction and one row on the
+stage alone (the held swing into 100 ohm), and catches the planted layout fault.
+Its layout is shown in doc/plots/outstage_layout.png (made by layout/plot.py).
+
+The crossings of the specification's ranges (doc/crossings.md) and the longer
+sweeps (doc/sweeps.md) are run outside CI by make targets that write those pages
+themselves. Every open item and its reason stand in signoff/pending, which CI
+prints. The design failures met so far and their fixes are in doc/notes/, and
+the design review of the plan in doc/design_review.rst.
 
 ## 4. Commands
 
 signoff is a tool the project needs (installed on the build machine). It runs
 the benches at the corners of signoff/corners.toml and judges each figure. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The run now ends
-SIGNOFF OPEN, because the items of signoff/pending are open.
+last line is the verdict, and only SIGNOFF PASS is signed off. The run of
+signoff/costel.toml now ends SIGNOFF OPEN, because the items of signoff/pending
+are open; that of signoff/outstage.toml ends SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
 | `make eye` | The main job: the 5 Gb/s PRBS7 eye through the channel at tt, printing eye height, jitter, bit errors, common mode, power and each block's supply current (about 3 minutes) |
-| `make test` | The tests: `python3 -m pytest -q tests/cases`, then `signoff run signoff/costel.toml` (about 12 minutes on 8 cores) |
+| `make test` | The tests: `python3 -m pytest -q tests/cases`, then `make layout` and `signoff run` of signoff/outstage.toml and signoff/costel.toml (about 20 minutes on 8 cores) |
+| `make layout` | Draws the output stage from layout/outstage.tcl into build/layout/outstage.gds |
+| `make crossings` | The short benches at the corner crossings, written to doc/crossings.md (outside CI) |
+| `make sweeps` | The long sweeps (levels over mismatch, 100 ns supply ramp, RANGE change in traffic, held data then PRBS7), written to doc/sweeps.md (outside CI) |
 
 ## 5. Benches and measurement
 
@@ -93,6 +123,9 @@ sources, the pad and package (1.2 pF, 1 nH, 0.3 pF), the lumped channel and the
 insertion loss at DC, 5.98 dB at 2.5 GHz and 8.95 dB at 5 GHz between 100 ohm
 ends. The PRBS7 and levels patterns in benches/patterns/ are generated by
 costel/patterns.py (`make patterns`).
+The block decks are benches of signoff/costel.toml with no row, run by
+`signoff sim` while a block is designed. The emref block deck reads the output
+stage's device currents by name, so it is run with `--schematic`.
 
 Waveforms are measured by the Python package costel (numpy): eye height, jitter,
 bit errors and common mode; bit levels, swing and de-emphasis; held data states,
