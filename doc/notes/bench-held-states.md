@@ -17,3 +17,22 @@ the latch outputs held by .ic, and reads it 3 ns after they are released. The
 loops bench (benches/loops.py) runs that transient first and uses its last point
 as a .nodeset for every node of the .op and .ac, so the AC run sees the held
 state. The post scripts still check Dn and Dp on the result.
+
+## Starting point with the latch states clamped
+
+In the signoff run of 2026-12-23 (schematic blocks, extracted output stage), 4
+of the 120 mismatch samples of cm gave no figure: ss_cold sample 9 and ff_cold
+samples 3, 22 and 26. In each, the transient's starting point with the latch
+outputs clamped by .ic failed dynamic and true gmin stepping (one reported a
+singular matrix at an emref return resistor), ngspice fell back to a transient
+operating point that drops the clamps, and the delay flip-flop came up in its
+master's state, so the held-state check failed the case. The same samples
+without the .ic lines converged at the first gmin stepping. In every sample
+whose starting point converged, every latch held its state.
+
+Tried: starting values (.nodeset) on emref's servo nodes, and more gmin and
+source steps. The first made two of the four converge but moved the failure to
+other samples (4 of 60 at ss_cold and ff_cold); the second made all four worse.
+Neither was kept. Loading the states with clock edges before the reading, as the
+startup deck does, avoids the clamps, but the common mode then needs about 10 ns
+to settle after the last edge; it is not built yet.
