@@ -47,15 +47,13 @@ xrfar RLP   RLN   far_end
 * so both slaves hold what these set and both masters follow their inputs.
 * An .op with .nodeset alone lands on either latch state, so each case is the
 * initial point of a transient, solved with the latch outputs held by .ic, and
-* is read 3 ns after they are let go (the last row of each file).
-.ic      v(xtr.xcore.xret.mqp)={vdd}   v(xtr.xcore.xret.mqn)={vdd-0.4}
-.ic      v(xtr.xcore.dnp)={vdd}        v(xtr.xcore.dnn)={vdd-0.4}
-.ic      v(xtr.xcore.xdly.mqp)={vdd}   v(xtr.xcore.xdly.mqn)={vdd-0.4}
-.ic      v(xtr.xcore.dpp)={vdd-0.4}    v(xtr.xcore.dpn)={vdd}
-.ic      v(xrp.xcore.xret.mqp)={vdd}   v(xrp.xcore.xret.mqn)={vdd-0.4}
-.ic      v(xrp.xcore.dnp)={vdd}        v(xrp.xcore.dnn)={vdd-0.4}
-.ic      v(xrp.xcore.xdly.mqp)={vdd}   v(xrp.xcore.xdly.mqn)={vdd-0.4}
-.ic      v(xrp.xcore.dpp)={vdd}        v(xrp.xcore.dpn)={vdd-0.4}
+* is read 3 ns after they are let go (the last row of each file).  Only the
+* low output of each latch is clamped: clamping both sides left the starting
+* point unsolvable in some mismatch samples, and ngspice then drops the .ic.
+.ic      v(xtr.xcore.xret.mqn)={vdd-0.4}  v(xtr.xcore.dnn)={vdd-0.4}
+.ic      v(xtr.xcore.xdly.mqn)={vdd-0.4}  v(xtr.xcore.dpp)={vdd-0.4}
+.ic      v(xrp.xcore.xret.mqn)={vdd-0.4}  v(xrp.xcore.dnn)={vdd-0.4}
+.ic      v(xrp.xcore.xdly.mqn)={vdd-0.4}  v(xrp.xcore.dpn)={vdd-0.4}
 
 * Rails, leg gates and source nodes of each state, so that Newton starts near it
 .nodeset v(xtr.xcore.d)={vdd} v(xtr.xcore.db)=0 v(xtr.xcore.p)=0 v(xtr.xcore.pb)={vdd}

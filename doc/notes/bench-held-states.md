@@ -33,6 +33,8 @@ whose starting point converged, every latch held its state.
 Tried: starting values (.nodeset) on emref's servo nodes, and more gmin and
 source steps. The first made two of the four converge but moved the failure to
 other samples (4 of 60 at ss_cold and ff_cold); the second made all four worse.
-Neither was kept. Loading the states with clock edges before the reading, as the
-startup deck does, avoids the clamps, but the common mode then needs about 10 ns
-to settle after the last edge; it is not built yet.
+Neither was kept. The third attempt was kept: only the low output of each latch
+is clamped, so the clamp no longer fights the load resistor that holds the high
+output at VDD. All four samples then converged at the first gmin stepping and
+held their states (offsets of -17.0, -17.7, -21.1 and +7.8 mV), and cm at tt
+gave the same -7.33 mV as before.
