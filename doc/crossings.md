@@ -24,38 +24,37 @@ libraries (typ where none is named).
 
 ## 2. Results
 
-The table below gives each figure at each crossing (run on 2026-12-22 23:01 at
-commit c54881c with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
-cells/predrv.spice, schematic, with estimated wire loads). A figure outside the
-specification's limit is marked miss, and a run that crashed or whose measurement
-failed is marked failed.
+The table below gives each figure at each crossing (run on 2026-12-23 00:39 at
+commit a7cdac7, schematic blocks and the extracted output stage). A figure outside
+the specification's limit is marked miss, and a run that crashed or whose
+measurement failed is marked failed.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_hot_high | ss_cold_bcs | ff_cold_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 632 | 562 | 584 | 527 | 691 miss | 622 | 550 |
-| swing_low (mVppd) | 255 to 345 | 330 | 289 | 316 | 287 | 340 | 329 | 280 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 3.62 | 3.73 | 3.81 | 3.43 | 3.76 | 3.69 | 3.41 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 3.27 | 3.55 | 3.53 | 3.21 | 3.46 | 3.29 | 3.13 |
-| cm_offset (mV) | -40 to 40 | -3.53 | failed | failed | failed | failed | -6.55 | -10.9 |
-| startup (ns) | at most 1000 | 625 | 658 | 681 | 566 | 554 | 606 | 646 |
+| swing_high (mVppd) | 510 to 690 | 627 | 539 | 560 | 517 | 686 | 567 | 540 |
+| swing_low (mVppd) | 255 to 345 | 340 | 278 | 319 | 287 | 346 miss | 331 | 281 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.60 | 3.66 | 3.76 | 3.51 | 3.71 | 3.61 | 3.43 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.54 | 3.58 | 3.59 | 3.57 | 3.59 | 3.31 | 3.39 |
+| cm_offset (mV) | -40 to 40 | -3.69 | failed | failed | failed | failed | -6.55 | -11.2 |
+| startup (ns) | at most 1000 | 634 | 676 | 699 | 576 | 562 | 617 | 657 |
 
 ## 3. Misses and failed runs
 
 The following figures miss the specification's limit.
 
-- swing_high at ff_cold_wcs: 691 mVppd against 510 to 690
+- swing_low at ff_cold_wcs: 346 mVppd against 255 to 345
 
 The following runs failed and gave no figure. Their logs are under the folder named.
 
-- cm at ff_hot_low: costel cm: error: transition_high: Dp is +395 mV, not beyond
+- cm at ff_hot_low: costel cm: error: transition_high: Dp is +396 mV, not beyond
   -320 mV as the transition state needs (latch not held?)
   (build/signoff/crossings/cm.ff_hot_low)
-- cm at ff_hot_high: costel cm: error: transition_high: Dp is -285 mV, not beyond
+- cm at ff_hot_high: costel cm: error: transition_high: Dp is -306 mV, not beyond
   -320 mV as the transition state needs (latch not held?)
   (build/signoff/crossings/cm.ff_hot_high)
-- cm at ss_cold_bcs: costel cm: error: transition_high: Dp is -303 mV, not beyond
+- cm at ss_cold_bcs: costel cm: error: transition_high: Dp is -308 mV, not beyond
   -320 mV as the transition state needs (latch not held?)
   (build/signoff/crossings/cm.ss_cold_bcs)
-- cm at ff_cold_wcs: costel cm: error: transition_low: Dp is +521 mV, not beyond
+- cm at ff_cold_wcs: costel cm: error: transition_low: Dp is +523 mV, not beyond
   -320 mV as the transition state needs (latch not held?)
   (build/signoff/crossings/cm.ff_cold_wcs)

@@ -4,8 +4,8 @@ These runs are too long for CI and are recorded here by their make targets (`mak
 sweeps`, or one of sweep-mismatch, sweep-ramp, sweep-range and sweep-held). Each
 target runs one bench of signoff/sweeps.toml through `signoff sim` and rewrites its
 own section below. The figures are not judged by signoff. Where a figure has a limit
-in the specification, the limit is shown beside it. Every run is on the schematics
-with estimated wire loads.
+in the specification, the limit is shown beside it. Every run is on the schematic
+blocks with the extracted output stage.
 
 ## 1. Levels over mismatch
 
@@ -32,15 +32,14 @@ clock gives three edges once VDD is up (105, 106 and 107 ns) and the data is hel
 one. The settling time runs from the supply at 90% to VTRIM, VLPF and VLNF within 1%
 of their final values and CT within 40 mV of VDD/2.
 
-The table below gives the settling time at tt (run on 2026-12-22 23:01 at commit
-c54881c with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
-cells/predrv.spice, schematic).
+The table below gives the settling time at tt (run on 2026-12-23 00:39 at commit
+a7cdac7, schematic blocks, extracted output stage).
 
 | Figure | Limit | tt |
 |---|---|---|
-| Settling, high range (ns) | at most 1000 | 331 |
-| Settling, low range (ns) | at most 1000 | 588 |
-| Settling, worse range (ns) | at most 1000 | 588 |
+| Settling, high range (ns) | at most 1000 | 333 |
+| Settling, low range (ns) | at most 1000 | 602 |
+| Settling, worse range (ns) | at most 1000 | 602 |
 
 ## 3. RANGE change in traffic
 

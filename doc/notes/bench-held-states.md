@@ -34,7 +34,7 @@ Tried: starting values (.nodeset) on emref's servo nodes, and more gmin and
 source steps. The first made two of the four converge but moved the failure to
 other samples (4 of 60 at ss_cold and ff_cold); the second made all four worse.
 Neither was kept. The third attempt was kept: only the low output of each latch
-is clamped, so the clamp no longer fights the load resistor that holds the high
-output at VDD. All four samples then converged at the first gmin stepping and
+is clamped, and the high output is left to its load resistor, which holds it at
+VDD. All four samples then converged at the first gmin stepping and
 held their states (offsets of -17.0, -17.7, -21.1 and +7.8 mV), and cm at tt
 gave the same -7.33 mV as before.
