@@ -33,8 +33,13 @@ whose starting point converged, every latch held its state.
 Tried: starting values (.nodeset) on emref's servo nodes, and more gmin and
 source steps. The first made two of the four converge but moved the failure to
 other samples (4 of 60 at ss_cold and ff_cold); the second made all four worse.
-Neither was kept. The third attempt was kept: only the low output of each latch
-is clamped, and the high output is left to its load resistor, which holds it at
-VDD. All four samples then converged at the first gmin stepping and
-held their states (offsets of -17.0, -17.7, -21.1 and +7.8 mV), and cm at tt
-gave the same -7.33 mV as before.
+Neither was kept. In the third attempt only the low output of each latch is
+clamped, and the high output is left to its load resistor. The four samples
+then converged and held their states (offsets of -17.0, -17.7, -21.1 and
++7.8 mV), and cm at tt gave the same -7.33 mV as before. Over all 120 samples,
+though, 4 others failed the same way (ss_cold samples 1 and 3, ss_hot sample 19,
+ff_cold sample 23), and the 116 that converged lay within -25.5 to +15.4 mV.
+The change was kept because it clamps fewer nodes and fails no more often, and
+the row stays open. Loading the states with clock edges before the reading, as
+the startup deck does, avoids the clamps, but the common mode then needs about
+10 ns to settle after the last edge; it is not built yet.
