@@ -39,9 +39,11 @@ The IP has the following pins.
 Every block is at transistor level and the whole driver runs in every bench.
 The output stage is drawn (layout/outstage.tcl) and every bench simulates it from
 its capacitance extraction; the other blocks are simulated as schematics. The
-table below gives the figures of `signoff run signoff/costel.toml` of
-2026-12-23, commit a7cdac7 (schematic blocks with the extracted output stage).
-Every binding row is met at every corner except the two named after the table.
+table below gives the figures of `signoff run signoff/costel.toml` made by
+.ci/run on a clean clone of commit 93d572e on 2026-12-23 (schematic blocks with
+the extracted output stage; 64 pytest cases passed, SIGNOFF OPEN, 1051 s of wall
+time on 8 cores). Every binding row is met at every corner except the two named
+after the table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -63,16 +65,16 @@ Every binding row is met at every corner except the two named after the table.
 | jitter_10g (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
 
 The 30 fixed-seed mismatch samples of cm at each corner (cm_offset_mismatch)
-gave -25.5 to +15.4 mV in 116 of 120 samples. In the other four (ss_cold sample
-9, ff_cold samples 3, 22 and 26) the transient's starting point, with the latch
-states clamped by .ic, did not converge, ngspice fell back to an operating point
-without the clamps, and the held state was lost, so the row stands open. The cm
-deck has since been given starting values for emref's servo nodes, which made
-two of the four converge when they were rerun alone. model_agreement waits for
-the SystemVerilog model, which is not built yet. The stretch rows at 10 Gb/s are
-missed, because the CML flip-flops and pre-driver do not keep up at that rate.
+gave -25.5 to +15.4 mV in 116 of 120 samples. In the other four the transient's
+starting point, with the latch outputs clamped by .ic, did not converge; ngspice
+then falls back to an operating point without the clamps, the held state is
+lost and the sample gives no figure, so the row stands open. Three attempts at
+the deck each moved the failures to other samples (doc/notes/bench-held-states.md).
+model_agreement waits for the SystemVerilog model, which is not built yet. The
+stretch rows at 10 Gb/s are missed, because the CML flip-flops and pre-driver
+do not keep up at that rate.
 
-eye5 prints the supply current of each block group. At tt (same run) they were:
+eye5 prints the supply current of each block group. At tt (eye5 of the same run) they were:
 
 | Block group | Current (mA) |
 |---|---|
