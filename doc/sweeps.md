@@ -14,16 +14,15 @@ kit's mismatch models), so that the spread of the swing and the de-emphasis in e
 range can be set against the specification's window. A sample whose run or
 measurement fails counts as outside the limit.
 
-The table below gives the spread over 30 samples at tt (run on 2026-12-22 22:13 at
-commit 9edc337 with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
-cells/cmota.spice, cells/outstage.spice, cells/predrv.spice, schematic).
+The table below gives the spread over 30 samples at tt (run on 2026-12-23 00:39 at
+commit a7cdac7, schematic blocks, extracted output stage).
 
 | Figure | Limit | Mean | Sigma | Least | Greatest | Within the limit |
 |---|---|---|---|---|---|---|
-| Swing, high range (mVppd) | 510 to 690 | 575 | 13.1 | 553 | 614 | 30 of 30 |
-| Swing, low range (mVppd) | 255 to 345 | 309 | 13.2 | 281 | 322 | 30 of 30 |
-| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.77 | 0.14 | 3.51 | 4.04 | 30 of 30 |
-| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.61 | 0.17 | 3.37 | 4.03 | 30 of 30 |
+| Swing, high range (mVppd) | 510 to 690 | 559 | 9.17 | 535 | 574 | 30 of 30 |
+| Swing, low range (mVppd) | 255 to 345 | 324 | 9.82 | 277 | 335 | 30 of 30 |
+| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.61 | 0.11 | 3.36 | 3.79 | 30 of 30 |
+| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.56 | 0.14 | 3.28 | 3.87 | 30 of 30 |
 
 ## 2. Slow supply ramp
 
