@@ -53,37 +53,36 @@ only where both end in the first half of the window, because a slower drift woul
 also have moved the reference period. The simulation step is limited to 5 ps (1 ps
 in levels), which moved the levels figures by less than 0.2%.
 
-The table below gives the figures at tt (run on 2026-12-22 23:01 at commit c54881c
-with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
-cells/predrv.spice, schematic). Before the step means the last PRBS7 period before
-RANGE falls.
+The table below gives the figures at tt (run on 2026-12-23 00:15 at commit a7cdac7,
+schematic blocks, extracted output stage). Before the step means the last PRBS7
+period before RANGE falls.
 
 | Figure | Limit | tt |
 |---|---|---|
-| Bit errors |  | 11 |
+| Bit errors |  | 13 |
 | Bit errors before RANGE falls |  | 0 |
 | Bit errors while RANGE is low |  | 0 |
-| Bit errors after RANGE rises |  | 11 |
+| Bit errors after RANGE rises |  | 13 |
 | Bits judged |  | 5335 |
-| Swing before the step, high range (mVppd) | 510 to 690 | 595 |
-| De-emphasis before the step, high range (dB) | 2.5 to 4.5 | 2.66 |
-| Common mode less VDD/2 before the step (mV) | -40 to 40 | 26.6 |
-| Swing settling after RANGE falls (ns) |  | 158 |
-| Common-mode settling after RANGE falls (ns) |  | 198 |
+| Swing before the step, high range (mVppd) | 510 to 690 | 570 |
+| De-emphasis before the step, high range (dB) | 2.5 to 4.5 | 2.65 |
+| Common mode less VDD/2 before the step (mV) | -40 to 40 | -5.85 |
+| Swing settling after RANGE falls (ns) |  | 160 |
+| Common-mode settling after RANGE falls (ns) |  | 204 |
 | Settled in the first half of the window after the fall (1 yes, 0 no) |  | 1 |
-| Largest level departure after RANGE falls (%) |  | 87.6 |
-| Largest common-mode departure after RANGE falls (mV) |  | 242 |
-| Settled swing, low range (mVppd) | 255 to 345 | 306 |
-| Settled de-emphasis, low range (dB) | 2.5 to 4.5 | 2.57 |
-| Settled common mode less VDD/2, low range (mV) | -40 to 40 | -4.05 |
+| Largest level departure after RANGE falls (%) |  | 96.3 |
+| Largest common-mode departure after RANGE falls (mV) |  | 224 |
+| Settled swing, low range (mVppd) | 255 to 345 | 299 |
+| Settled de-emphasis, low range (dB) | 2.5 to 4.5 | 2.95 |
+| Settled common mode less VDD/2, low range (mV) | -40 to 40 | -7.10 |
 | Swing settling after RANGE rises (ns) |  | 91.3 |
-| Common-mode settling after RANGE rises (ns) |  | 131 |
+| Common-mode settling after RANGE rises (ns) |  | 133 |
 | Settled in the first half of the window after the rise (1 yes, 0 no) |  | 1 |
-| Largest level departure after RANGE rises (%) |  | -107 |
-| Largest common-mode departure after RANGE rises (mV) |  | 277 |
-| Settled swing, high range again (mVppd) | 510 to 690 | 596 |
-| Settled de-emphasis, high range again (dB) | 2.5 to 4.5 | 2.65 |
-| Settled common mode less VDD/2, high range again (mV) | -40 to 40 | -5.25 |
+| Largest level departure after RANGE rises (%) |  | -119 |
+| Largest common-mode departure after RANGE rises (mV) |  | 403 |
+| Settled swing, high range again (mVppd) | 510 to 690 | 569 |
+| Settled de-emphasis, high range again (dB) | 2.5 to 4.5 | 2.67 |
+| Settled common mode less VDD/2, high range again (mV) | -40 to 40 | -9.49 |
 
 The transition swing here is over all transitions of a PRBS7 period, so it is not
 the worse of 0101 data and run ends that the levels bench gives.
@@ -96,21 +95,20 @@ bits after the hold are set against the like bits of the last period. Settling i
 judged as in the RANGE change, from the start of the first bit that differs from the
 held one.
 
-The table below gives the figures at tt (run on 2026-12-22 23:17 at commit c54881c
-with uncommitted changes to cells/ckbuf.spice, cells/cmllatch.spice,
-cells/predrv.spice, schematic).
+The table below gives the figures at tt (run on 2026-12-23 00:15 at commit a7cdac7,
+schematic blocks, extracted output stage).
 
 | Figure | Limit | tt |
 |---|---|---|
 | Bit errors |  | 0 |
 | Bits judged |  | 1518 |
 | Differential level at the end of the hold (mV) |  | 192 |
-| Common mode less VDD/2 at the end of the hold (mV) | -40 to 40 | -5.84 |
-| Swing of the first transitions (mVppd) | 510 to 690 | 587 |
-| Swing of the like bits, settled (mVppd) | 510 to 690 | 593 |
-| First over settled, less one (%) |  | -0.91 |
+| Common mode less VDD/2 at the end of the hold (mV) | -40 to 40 | -5.86 |
+| Swing of the first transitions (mVppd) | 510 to 690 | 584 |
+| Swing of the like bits, settled (mVppd) | 510 to 690 | 577 |
+| First over settled, less one (%) |  | 1.27 |
 | Swing settling (ns) |  | 0 |
-| Common-mode settling (ns) |  | 84.8 |
+| Common-mode settling (ns) |  | 26.2 |
 | Settled in the first half of the window (1 yes, 0 no) |  | 1 |
-| Largest level departure (%) |  | -1.15 |
-| Largest common-mode departure (mV) |  | 86.6 |
+| Largest level departure (%) |  | 1.82 |
+| Largest common-mode departure (mV) |  | 16.4 |
