@@ -138,13 +138,17 @@ def build_parser() -> argparse.ArgumentParser:
         command.add_argument("--swing", type=float, default=0.4, help="CML swing in V")
 
     for command in (eye, levels):
-        command.add_argument("--bits", required=True, help="bit file, bit 0 first")
-        command.add_argument("--ui", type=float, required=True, help="unit interval in s")
-        command.add_argument("--t0", type=float, required=True, help="start of bit 0 in s")
-        command.add_argument("--pos", required=True, help="positive output vector")
-        command.add_argument("--neg", required=True, help="negative output vector")
-        command.add_argument("--vdd", type=float, required=True, help="supply in V")
+        add_bit_arguments(command)
     return parser
+
+
+def add_bit_arguments(command) -> None:
+    command.add_argument("--bits", required=True, help="bit file, bit 0 first")
+    command.add_argument("--ui", type=float, required=True, help="unit interval in s")
+    command.add_argument("--t0", type=float, required=True, help="start of bit 0 in s")
+    command.add_argument("--pos", required=True, help="positive output vector")
+    command.add_argument("--neg", required=True, help="negative output vector")
+    command.add_argument("--vdd", type=float, required=True, help="supply in V")
 
 
 def format_value(value) -> str:

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .__main__ import add_bit_arguments
 from .measure import LEVEL_WINDOW, classify, differential, find_latency
 from .patterns import EDGE_PS, T0_PS, alternate, prbs7, pwl_points
 from .wave import MeasureError, Wave, read_bits, read_wave
@@ -924,12 +925,7 @@ def main(argv=None) -> int:
 
     for command in (range_step, held):
         command.add_argument("--wave", required=True, help="ngspice wrdata file")
-        command.add_argument("--bits", required=True, help="bit file, bit 0 first")
-        command.add_argument("--ui", type=float, required=True, help="unit interval in s")
-        command.add_argument("--t0", type=float, required=True, help="start of bit 0 in s")
-        command.add_argument("--pos", required=True, help="positive output vector")
-        command.add_argument("--neg", required=True, help="negative output vector")
-        command.add_argument("--vdd", type=float, required=True, help="supply in V")
+        add_bit_arguments(command)
 
     args = parser.parse_args(argv)
     try:
