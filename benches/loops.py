@@ -9,7 +9,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,31 +16,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
+from costel.spice import deck, flatten, simulate  # noqa: E402
 
 CASES  = [("cm", "cmtp", "transition"), ("cm", "cmrp", "repeat"), ("cm", "cmtc", "transition"),
           ("cm", "cmrc", "repeat"), ("emp", "emp", "transition"), ("emn", "emn", "transition")]
 RANGES = {"high": 1, "low": 0}
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"dc solution failed|no such command", re.I | re.M)
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-def flatten(path: Path, top: bool = True) -> list[str]:
-    lines = path.read_text().splitlines()
-    if top:
-        lines = lines[1:]
-    body = []
-    for line in lines:
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            body += flatten(path.parent / match[1], top=False)
-        elif line.strip().lower() != ".end":
-            body.append(line)
-    return body
-
 
 def circuit(range_value: int, held: bool) -> str:
     lines = flatten(ROOT / "benches" / "loops.sp")
@@ -54,25 +38,6 @@ def circuit(range_value: int, held: bool) -> str:
     else:
         lines = [line for line in lines if not line.startswith(".ic ")]
     return "\n".join(lines)
-
-
-def deck(title: str, body: str, control: str) -> str:
-    header  = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.control\n{control}\n.endc\n.end\n"
-
-
-def simulate(folder: Path, name: str, text: str) -> None:
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                          text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problem = FAILED.search(log)
-    if done.returncode != 0 or problem:
-        what = problem[0].strip() if problem else f"exit {done.returncode}"
-        sys.exit(f"loops: {name} failed ({what}); see {folder / (name + '.log')}")
 
 
 # ------------------------------------------------------------------------------
@@ -123,7 +88,7 @@ def main() -> int:
     waves, points = [], []
     for label, value in RANGES.items():
         simulate(folder, f"hold_{label}", deck(title, circuit(value, True),
-                 f"set filetype=ascii\ntran 10p 3n\nwrite hold_{label}.raw"))
+                 f"set filetype=ascii\ntran 10p 3n\nwrite hold_{label}.raw"), "loops")
         start = nodesets(last_point(folder / f"hold_{label}.raw"))
 
         held = [f"v(x{prefix}.{node})" for _, prefix, _ in CASES for node in ("dnp", "dnn", "dpp", "dpn")]
@@ -136,7 +101,7 @@ def main() -> int:
         control = (f"set wr_vecnames\nset wr_singlescale\nop\n{lets}\n"
                    f"wrdata loops_op_{label} {' '.join(keep)}\n"
                    f"ac dec 20 1k 10G\n{acs}\nwrdata loops_ac_{label} {columns}")
-        simulate(folder, f"loops_{label}", deck(title, circuit(value, False) + "\n" + start, control))
+        simulate(folder, f"loops_{label}", deck(title, circuit(value, False) + "\n" + start, control), "loops")
         waves.append(f"{folder / ('loops_ac_' + label)}:{label}")
         points.append(f"{folder / ('loops_op_' + label)}:{label}")
 

@@ -1,0 +1,60 @@
+# ==============================================================================
+# spice.py -- decks and ngspice runs for command benches
+# ==============================================================================
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"dc solution failed|no such command", re.I | re.M)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def flatten(path: Path, top: bool = True) -> list[str]:
+    lines = path.read_text().splitlines()
+    if top:
+        lines = lines[1:]
+    body = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            body += flatten(path.parent / match[1], top=False)
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    return body
+
+
+def deck(title: str, body: str, control: str | None = None, cells: bool = True) -> str:
+    """A deck with signoff's corner header and, unless cells is False, its netlist.
+    With no control, the body brings its own .control block."""
+    included = [f".include {os.environ['SIGNOFF_HEADER']}"]
+    if cells:
+        included.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    closing = [] if control is None else [".control", control, ".endc"]
+    return "\n".join([title, *included, body, *closing, ".end", ""])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 3600) -> None:
+    """Run one deck in folder; any failure stops the bench with a non-zero exit."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                          text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problem = FAILED.search(log)
+    if done.returncode != 0 or problem:
+        what = problem[0].strip() if problem else f"exit {done.returncode}"
+        sys.exit(f"{who}: {name} failed ({what}); see {folder / (name + '.log')}")

@@ -1,0 +1,222 @@
+// ==============================================================================
+// costel_tx.sv -- real-number model of the Costel driver
+// ==============================================================================
+
+`timescale 1ps/1fs
+
+module costel_tx (
+  input  wire DINP,
+  input  wire DINN,
+  input  wire CKP,
+  input  wire CKN,
+  input  wire RANGE,
+  output real OUTP,
+  output real OUTN
+);
+
+  // Icarus folds 0.0 / 0.0 to a quiet NaN, which marks a parameter as unset
+  localparam real UNSET = 0.0 / 0.0;
+  localparam real PS    = 1e-12;
+
+  // ----------------------------------------------------------------------------
+  // Parameters
+  // ----------------------------------------------------------------------------
+
+  // Output stage halves
+  parameter real IT_P_HIGH = UNSET,  IT_N_HIGH = UNSET,  IT_P_LOW = UNSET,  IT_N_LOW = UNSET;
+  parameter real IS_P_HIGH = UNSET,  IS_N_HIGH = UNSET,  IS_P_LOW = UNSET,  IS_N_LOW = UNSET;
+  parameter real QR_P_HIGH = UNSET,  QR_N_HIGH = UNSET,  QR_P_LOW = UNSET,  QR_N_LOW = UNSET;
+  parameter real TR_P_HIGH = UNSET,  TR_N_HIGH = UNSET,  TR_P_LOW = UNSET,  TR_N_LOW = UNSET;
+  parameter real QF_P_HIGH = UNSET,  QF_N_HIGH = UNSET,  QF_P_LOW = UNSET,  QF_N_LOW = UNSET;
+  parameter real TF_P_HIGH = UNSET,  TF_N_HIGH = UNSET,  TF_P_LOW = UNSET,  TF_N_LOW = UNSET;
+
+  // Timing
+  parameter real EDGE    = UNSET;
+  parameter real LATENCY = UNSET;
+  parameter real STEP    = 1e-12;
+
+  // Pin load, placed by the network outside and only checked here
+  parameter real VCM     = UNSET;
+  parameter real R_TERM  = UNSET;
+  parameter real C_OUT   = UNSET;
+
+  // A linear ramp spends 0.6 of its length between 20% and 80%
+  localparam real RAMP = EDGE / 0.6;
+
+  // ----------------------------------------------------------------------------
+  // Parameter check
+  // ----------------------------------------------------------------------------
+
+  string rejected = "";
+
+  function automatic bit finite(real value);
+    return value - value == 0.0;
+  endfunction
+
+  function automatic bit positive(real value);
+    return value > 0.0 && finite(value);
+  endfunction
+
+  task automatic require(string name, real value, bit valid);
+    if (value != value)
+      rejected = {rejected, " ", name, " (unset)"};
+    else if (!valid)
+      rejected = {rejected, " ", name, " (invalid)"};
+  endtask
+
+  task automatic require_half(string half, real it, is, qr, tr, qf, tf);
+    require({"IT_", half}, it, positive(it));
+    require({"IS_", half}, is, positive(is));
+    require({"QR_", half}, qr, finite(qr));
+    require({"TR_", half}, tr, positive(tr));
+    require({"QF_", half}, qf, finite(qf));
+    require({"TF_", half}, tf, positive(tf));
+  endtask
+
+  task check_parameters;
+    require_half("P_HIGH", IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QF_P_HIGH, TF_P_HIGH);
+    require_half("N_HIGH", IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QF_N_HIGH, TF_N_HIGH);
+    require_half("P_LOW",  IT_P_LOW,  IS_P_LOW,  QR_P_LOW,  TR_P_LOW,  QF_P_LOW,  TF_P_LOW);
+    require_half("N_LOW",  IT_N_LOW,  IS_N_LOW,  QR_N_LOW,  TR_N_LOW,  QF_N_LOW,  TF_N_LOW);
+
+    // An unset EDGE leaves the ramp limit on LATENCY undecided, so it passes
+    require("EDGE",    EDGE,    positive(EDGE));
+    require("LATENCY", LATENCY, positive(LATENCY) && !(LATENCY <= RAMP / 2.0));
+    require("STEP",    STEP,    positive(STEP));
+    require("VCM",     VCM,     positive(VCM));
+    require("R_TERM",  R_TERM,  positive(R_TERM));
+    require("C_OUT",   C_OUT,   positive(C_OUT));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Flip-flops and output delay
+  // ----------------------------------------------------------------------------
+
+  logic       dn, dp;
+  logic [1:0] ramp_bits, state_bits;
+
+  // Data is x unless both pairs are complementary. CKN is read at the CKP
+  // edge, so a CKN that lags CKP by any delay turns every bit to x.
+  always @(posedge CKP) begin : sample
+    logic data;
+
+    if (CKP === 1'b1 && CKN === 1'b0 && (DINP ^ DINN) === 1'b1)
+      data = DINP;
+    else
+      data = 1'bx;
+
+    // Blocking, so that the pair sent on below is the one after this edge.
+    // Nothing else reads dn or dp.
+    dp = dn;
+    dn = data;
+
+    // Transport delay keeps every bit in flight
+    ramp_bits  <= #((LATENCY - RAMP / 2.0) / PS) {dn, dp};
+    state_bits <= #(LATENCY / PS)                {dn, dp};
+  end
+
+  // ----------------------------------------------------------------------------
+  // Polarity
+  // ----------------------------------------------------------------------------
+
+  real w_from     = UNSET;
+  real w_to       = UNSET;
+  real ramp_start = 0.0;
+
+  function automatic real polarity(real now);
+    real fraction;
+
+    fraction = (now - ramp_start) / (RAMP / PS);
+    if (fraction > 1.0)
+      fraction = 1.0;
+    return w_from + (w_to - w_from) * fraction;
+  endfunction
+
+  // Every transition changes ramp_bits, because consecutive pairs share a bit
+  always @(ramp_bits) begin : ramp
+    real w_now;
+
+    w_now      = polarity($realtime);
+    ramp_start = $realtime;
+
+    // An unknown bit holds the polarity and the first known bit sets it
+    // without a ramp. The NaN at the pins comes from state_bits.
+    if ($isunknown(ramp_bits[1])) begin
+      w_from = w_now;
+      w_to   = w_now;
+    end else if ($isunknown(ramp_bits[0])) begin
+      w_from = ramp_bits[1];
+      w_to   = ramp_bits[1];
+    end else begin
+      w_from = w_now;
+      w_to   = ramp_bits[1];
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Magnitude
+  // ----------------------------------------------------------------------------
+
+  real x_p = 0.0, x_n = 0.0;
+  real m_p, m_n, w;
+
+  function automatic real settle(real x, bit repeated, real tr, tf);
+    if (repeated)
+      return 1.0 - (1.0 - x) * $exp(-STEP / tf);
+    return x * $exp(-STEP / tr);
+  endfunction
+
+  function automatic real magnitude(real x, bit repeated, real it, is, qr, tr, qf, tf);
+    if (repeated)
+      return is + qf / tf * (1.0 - x);
+    return it + qr / tr * x;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Output update
+  // ----------------------------------------------------------------------------
+
+  // RANGE swaps the parameter set at the next step. The settling of the
+  // limit levels after a range change is not modelled.
+  task update;
+    bit repeated;
+
+    // Hold the settle state while the output is unknown
+    if ($isunknown(state_bits) || $isunknown(RANGE)) begin
+      OUTP = UNSET;
+      OUTN = UNSET;
+      disable update;
+    end
+
+    repeated = state_bits[1] == state_bits[0];
+    if (RANGE) begin
+      x_p = settle(x_p, repeated, TR_P_HIGH, TF_P_HIGH);
+      x_n = settle(x_n, repeated, TR_N_HIGH, TF_N_HIGH);
+      m_p = magnitude(x_p, repeated, IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QF_P_HIGH, TF_P_HIGH);
+      m_n = magnitude(x_n, repeated, IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QF_N_HIGH, TF_N_HIGH);
+    end else begin
+      x_p = settle(x_p, repeated, TR_P_LOW, TF_P_LOW);
+      x_n = settle(x_n, repeated, TR_N_LOW, TF_N_LOW);
+      m_p = magnitude(x_p, repeated, IT_P_LOW, IS_P_LOW, QR_P_LOW, TR_P_LOW, QF_P_LOW, TF_P_LOW);
+      m_n = magnitude(x_n, repeated, IT_N_LOW, IS_N_LOW, QR_N_LOW, TR_N_LOW, QF_N_LOW, TF_N_LOW);
+    end
+
+    w    = polarity($realtime);
+    OUTP = w * m_p - (1.0 - w) * m_n;
+    OUTN = (1.0 - w) * m_p - w * m_n;
+  endtask
+
+  initial begin
+    OUTP = UNSET;
+    OUTN = UNSET;
+    check_parameters();
+    if (rejected != "")
+      $fatal(1, "%m: bad parameters:%s", rejected);
+
+    forever begin
+      #(STEP / PS);
+      update();
+    end
+  end
+
+endmodule
