@@ -2,7 +2,7 @@
 # Makefile -- Costel everyday targets
 # ==============================================================================
 
-.PHONY: test pytest signoff eye patterns
+.PHONY: test pytest signoff eye patterns plots
 
 PYTHON_EXE ?= python3
 
@@ -20,6 +20,12 @@ eye:
 
 patterns:
 	python3 -m costel.patterns
+
+# Datasheet plots: the model bench at tt, then its waveforms and the layout
+plots: layout
+	signoff sim signoff/costel.toml model --corner tt
+	python3 benches/plots.py build/signoff/costel.sim.model/spec/model/tt doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout/outstage.gds doc/plots/outstage_layout.png
 
 .PHONY: layout
 layout:

@@ -26,6 +26,7 @@ class Half:
     steady:      float   # A
     release:     float   # C, above the transition current after a full run
     release_tau: float   # s
+    edge_charge: float   # C, above the transition current on every transition
     tail:        float   # C, above the steady current after a change to repeated bits
     tail_tau:    float   # s
 
@@ -48,6 +49,7 @@ class Drive:
                 f"is_{r}_ma":  half.steady * 1e3,
                 f"qr_{r}_fc":  half.release * 1e15,
                 f"tr_{r}_ps":  half.release_tau * 1e12,
+                f"qe_{r}_fc":  half.edge_charge * 1e15,
                 f"qf_{r}_fc":  half.tail * 1e15,
                 f"tf_{r}_ps":  half.tail_tau * 1e12,
             })
@@ -229,6 +231,20 @@ def characterise(wave: Wave, bits: np.ndarray, ui: float, t0: float, which: str,
     release_sum = seen / ramp_moments(release_tau, ramp, window)[0]
     release_diff = float(np.trapezoid(shape(common, after_run, False) - shape(common, plain, False), t))
 
+    # Edge charge: what a whole transition bit carries above its flat level,
+    # whose mid-bit mean also holds part of the edge charge's decay.  The flat
+    # level loses a quarter ramp at each end of the bit.  It is shared equally
+    # by the halves, since the common-mode current at an edge is ruled by the
+    # skew between the P and N legs' switching, not by either half's charge.
+    charge = float(np.mean([(difference.integral(start[i] + ui) - difference.integral(start[i]))
+                            * sign[i] for i in np.flatnonzero(plain)]))
+    in_window = (math.exp(-LEVEL_WINDOW[0] * ui / release_tau)
+                 - math.exp(-LEVEL_WINDOW[1] * ui / release_tau)) \
+        / ((LEVEL_WINDOW[1] - LEVEL_WINDOW[0]) * ui)
+    edge_sum = (charge - sum_transition * (ui - ramp / 2)) \
+        / (ramp_moments(release_tau, ramp, ui)[0] - in_window * (ui - ramp / 2))
+    sum_transition -= edge_sum * in_window
+
     # Tail after a change to repeated bits.  It is taken against the level of
     # the run's bits 4 to 6, since the last bit already carries the next edge's
     # first movement, which would swamp the tail's mean time.
@@ -262,6 +278,7 @@ def characterise(wave: Wave, bits: np.ndarray, ui: float, t0: float, which: str,
             steady      = (sum_steady + side * diff_steady) / 2,
             release     = (release_sum + side * release_diff) / 2,
             release_tau = release_tau,
+            edge_charge = edge_sum / 2,
             tail        = (tail_sum + side * tail_diff) / 2,
             tail_tau    = tail_tau,
         )
@@ -287,6 +304,7 @@ def parameters(drives: dict[str, Drive], load: Load, timing: str = "high") -> di
                 f"IS_{suffix}": half.steady,
                 f"QR_{suffix}": half.release,
                 f"TR_{suffix}": half.release_tau,
+                f"QE_{suffix}": half.edge_charge,
                 f"QF_{suffix}": half.tail,
                 f"TF_{suffix}": half.tail_tau,
             })

@@ -27,6 +27,7 @@ module costel_tx (
   parameter real IS_P_HIGH = UNSET,  IS_N_HIGH = UNSET,  IS_P_LOW = UNSET,  IS_N_LOW = UNSET;
   parameter real QR_P_HIGH = UNSET,  QR_N_HIGH = UNSET,  QR_P_LOW = UNSET,  QR_N_LOW = UNSET;
   parameter real TR_P_HIGH = UNSET,  TR_N_HIGH = UNSET,  TR_P_LOW = UNSET,  TR_N_LOW = UNSET;
+  parameter real QE_P_HIGH = UNSET,  QE_N_HIGH = UNSET,  QE_P_LOW = UNSET,  QE_N_LOW = UNSET;
   parameter real QF_P_HIGH = UNSET,  QF_N_HIGH = UNSET,  QF_P_LOW = UNSET,  QF_N_LOW = UNSET;
   parameter real TF_P_HIGH = UNSET,  TF_N_HIGH = UNSET,  TF_P_LOW = UNSET,  TF_N_LOW = UNSET;
 
@@ -64,20 +65,21 @@ module costel_tx (
       rejected = {rejected, " ", name, " (invalid)"};
   endtask
 
-  task automatic require_half(string half, real it, is, qr, tr, qf, tf);
+  task automatic require_half(string half, real it, is, qr, tr, qe, qf, tf);
     require({"IT_", half}, it, positive(it));
     require({"IS_", half}, is, positive(is));
     require({"QR_", half}, qr, finite(qr));
     require({"TR_", half}, tr, positive(tr));
+    require({"QE_", half}, qe, finite(qe));
     require({"QF_", half}, qf, finite(qf));
     require({"TF_", half}, tf, positive(tf));
   endtask
 
   task check_parameters;
-    require_half("P_HIGH", IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QF_P_HIGH, TF_P_HIGH);
-    require_half("N_HIGH", IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QF_N_HIGH, TF_N_HIGH);
-    require_half("P_LOW",  IT_P_LOW,  IS_P_LOW,  QR_P_LOW,  TR_P_LOW,  QF_P_LOW,  TF_P_LOW);
-    require_half("N_LOW",  IT_N_LOW,  IS_N_LOW,  QR_N_LOW,  TR_N_LOW,  QF_N_LOW,  TF_N_LOW);
+    require_half("P_HIGH", IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QE_P_HIGH, QF_P_HIGH, TF_P_HIGH);
+    require_half("N_HIGH", IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QE_N_HIGH, QF_N_HIGH, TF_N_HIGH);
+    require_half("P_LOW",  IT_P_LOW,  IS_P_LOW,  QR_P_LOW,  TR_P_LOW,  QE_P_LOW,  QF_P_LOW,  TF_P_LOW);
+    require_half("N_LOW",  IT_N_LOW,  IS_N_LOW,  QR_N_LOW,  TR_N_LOW,  QE_N_LOW,  QF_N_LOW,  TF_N_LOW);
 
     // An unset EDGE leaves the ramp limit on LATENCY undecided, so it passes
     require("EDGE",    EDGE,    positive(EDGE));
@@ -158,6 +160,7 @@ module costel_tx (
   // ----------------------------------------------------------------------------
 
   real x_p = 0.0, x_n = 0.0;
+  real e_p = 0.0, e_n = 0.0;
   real m_p, m_n, w;
 
   function automatic real settle(real x, bit repeated, real tr, tf);
@@ -166,20 +169,37 @@ module costel_tx (
     return x * $exp(-STEP / tr);
   endfunction
 
-  function automatic real magnitude(real x, bit repeated, real it, is, qr, tr, qf, tf);
+  // A fresh edge decays in its first step as well, as x does, because the
+  // bit changed up to one step earlier
+  function automatic real edge_left(real e, bit fresh, real tr);
+    if (fresh)
+      return $exp(-STEP / tr);
+    return e * $exp(-STEP / tr);
+  endfunction
+
+  function automatic real magnitude(real x, e, bit repeated, real it, is, qr, tr, qe, qf, tf);
     if (repeated)
-      return is + qf / tf * (1.0 - x);
-    return it + qr / tr * x;
+      return is + qf / tf * (1.0 - x) + qe / tr * e;
+    return it + qr / tr * x + qe / tr * e;
   endfunction
 
   // ----------------------------------------------------------------------------
   // Output update
   // ----------------------------------------------------------------------------
 
+  logic [1:0] shown_bits;
+  bit         bit_changed = 1'b0;
+
   // RANGE swaps the parameter set at the next step. The settling of the
   // limit levels after a range change is not modelled.
   task update;
-    bit repeated;
+    bit repeated, fresh;
+
+    // A change seen while the output is unknown is kept, so that a
+    // transition bit whose start was hidden by RANGE still gets its edge
+    if (state_bits !== shown_bits)
+      bit_changed = 1'b1;
+    shown_bits = state_bits;
 
     // Hold the settle state while the output is unknown
     if ($isunknown(state_bits) || $isunknown(RANGE)) begin
@@ -188,17 +208,23 @@ module costel_tx (
       disable update;
     end
 
-    repeated = state_bits[1] == state_bits[0];
+    repeated    = state_bits[1] == state_bits[0];
+    fresh       = bit_changed && !repeated;
+    bit_changed = 1'b0;
     if (RANGE) begin
       x_p = settle(x_p, repeated, TR_P_HIGH, TF_P_HIGH);
       x_n = settle(x_n, repeated, TR_N_HIGH, TF_N_HIGH);
-      m_p = magnitude(x_p, repeated, IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QF_P_HIGH, TF_P_HIGH);
-      m_n = magnitude(x_n, repeated, IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QF_N_HIGH, TF_N_HIGH);
+      e_p = edge_left(e_p, fresh, TR_P_HIGH);
+      e_n = edge_left(e_n, fresh, TR_N_HIGH);
+      m_p = magnitude(x_p, e_p, repeated, IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QE_P_HIGH, QF_P_HIGH, TF_P_HIGH);
+      m_n = magnitude(x_n, e_n, repeated, IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QE_N_HIGH, QF_N_HIGH, TF_N_HIGH);
     end else begin
       x_p = settle(x_p, repeated, TR_P_LOW, TF_P_LOW);
       x_n = settle(x_n, repeated, TR_N_LOW, TF_N_LOW);
-      m_p = magnitude(x_p, repeated, IT_P_LOW, IS_P_LOW, QR_P_LOW, TR_P_LOW, QF_P_LOW, TF_P_LOW);
-      m_n = magnitude(x_n, repeated, IT_N_LOW, IS_N_LOW, QR_N_LOW, TR_N_LOW, QF_N_LOW, TF_N_LOW);
+      e_p = edge_left(e_p, fresh, TR_P_LOW);
+      e_n = edge_left(e_n, fresh, TR_N_LOW);
+      m_p = magnitude(x_p, e_p, repeated, IT_P_LOW, IS_P_LOW, QR_P_LOW, TR_P_LOW, QE_P_LOW, QF_P_LOW, TF_P_LOW);
+      m_n = magnitude(x_n, e_n, repeated, IT_N_LOW, IS_N_LOW, QR_N_LOW, TR_N_LOW, QE_N_LOW, QF_N_LOW, TF_N_LOW);
     end
 
     w    = polarity($realtime);

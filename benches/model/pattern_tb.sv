@@ -47,6 +47,11 @@ module pattern_tb;
         $fatal(1, "pattern_tb: bit %0d of %s is not 0 or 1", k, bits_path);
     range_sel = range_bit[0];
     stop_ps   = t0_ps + (count + 4) * ui_ps;
+
+    file = $fopen(out_path, "w");
+    if (file == 0)
+      $fatal(1, "pattern_tb: cannot write %s", out_path);
+    $fwrite(file, "time i(outp) i(outn)\n");
   end
 
   // ----------------------------------------------------------------------------
@@ -83,11 +88,6 @@ module pattern_tb;
 
   initial begin : record
     real now_ps;
-    #0;
-    file = $fopen(out_path, "w");
-    if (file == 0)
-      $fatal(1, "pattern_tb: cannot write %s", out_path);
-    $fwrite(file, "time i(outp) i(outn)\n");
     #(SHIFT);
     forever begin
       now_ps = $realtime - SHIFT;

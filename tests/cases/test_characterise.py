@@ -19,9 +19,9 @@ CENTRE = "v(ct)"
 
 KNOWN = {
     "p": dict(transition=6.0e-3, steady=4.0e-3, release=30e-15, release_tau=40e-12,
-              tail=150e-15, tail_tau=100e-12),
+              edge_charge=60e-15, tail=150e-15, tail_tau=100e-12),
     "n": dict(transition=5.4e-3, steady=3.7e-3, release=20e-15, release_tau=40e-12,
-              tail=110e-15, tail_tau=100e-12),
+              edge_charge=35e-15, tail=110e-15, tail_tau=100e-12),
 }
 LATENCY, EDGE, VCM = 450e-12, 20e-12, 0.6
 
@@ -40,9 +40,12 @@ def synthetic(halves=KNOWN, swap_pins=False, stop_bits=None) -> Wave:
     # Polarity ramp and bit state
     polarity = np.full(time.size, float(bits[0]))
     state = np.zeros(time.size, dtype=int)                 # 1 on transition bits
+    edge  = np.zeros(time.size, dtype=bool)                # first step of a transition bit
     for k in range(1, len(bits)):
         after = time >= crossing[k]
         state[after] = int(bits[k] != bits[k - 1])
+        if bits[k] != bits[k - 1]:
+            edge[np.argmax(after)] = True
         if bits[k] != bits[k - 1]:
             share = np.clip((time - crossing[k] + ramp / 2) / ramp, 0, 1)
             moving = time >= crossing[k] - ramp / 2
@@ -50,14 +53,17 @@ def synthetic(halves=KNOWN, swap_pins=False, stop_bits=None) -> Wave:
 
     magnitude = {}
     for side, half in halves.items():
-        settle, values = 1.0, np.empty(time.size)
+        settle, fresh, values = 1.0, 0.0, np.empty(time.size)
+        decay = math.exp(-STEP / half["release_tau"])
         for j in range(time.size):
+            fresh = 1.0 if edge[j] else fresh * decay
+            extra = half["edge_charge"] / half["release_tau"] * fresh
             if state[j]:
-                settle *= math.exp(-STEP / half["release_tau"])
-                values[j] = half["transition"] + half["release"] / half["release_tau"] * settle
+                settle *= decay
+                values[j] = half["transition"] + half["release"] / half["release_tau"] * settle + extra
             else:
                 settle = 1 - (1 - settle) * math.exp(-STEP / half["tail_tau"])
-                values[j] = half["steady"] + half["tail"] / half["tail_tau"] * (1 - settle)
+                values[j] = half["steady"] + half["tail"] / half["tail_tau"] * (1 - settle) + extra
         magnitude[side] = values
 
     plus  = polarity * magnitude["p"] - (1 - polarity) * magnitude["n"]
@@ -104,6 +110,8 @@ def test_charges(drive, side):
     assert half.tail == pytest.approx(KNOWN[side]["tail"], rel=0.1)
     assert half.tail_tau == pytest.approx(KNOWN[side]["tail_tau"], rel=0.15)
     assert half.release == pytest.approx(KNOWN[side]["release"], abs=8e-15)
+    shared = (KNOWN["p"]["edge_charge"] + KNOWN["n"]["edge_charge"]) / 2
+    assert half.edge_charge == pytest.approx(shared, abs=5e-15)
 
 
 def test_timing(drive):

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model" / "costel_tx.sv"
 BENCHES = ROOT / "tests" / "model"
 
-# Five checks on unknown outputs, then 24 for each of the four range sections
-CHECKS = 5 + 4 * 24
+# Five checks on unknown outputs, then 28 for each of the four range sections
+CHECKS = 5 + 4 * 28
 
 
 # ------------------------------------------------------------------------------

@@ -14,6 +14,7 @@ module costel_tx_tb;
   localparam real IS_P_HIGH = 4.0e-3,    IS_N_HIGH = 4.5e-3,    IS_P_LOW = 2.4e-3,    IS_N_LOW = 2.8e-3;
   localparam real QR_P_HIGH = 0.25e-12,  QR_N_HIGH = 0.18e-12,  QR_P_LOW = 0.12e-12,  QR_N_LOW = 0.09e-12;
   localparam real TR_P_HIGH = 40e-12,    TR_N_HIGH = 30e-12,    TR_P_LOW = 35e-12,    TR_N_LOW = 25e-12;
+  localparam real QE_P_HIGH = 0.10e-12,  QE_N_HIGH = 0.07e-12,  QE_P_LOW = 0.05e-12,  QE_N_LOW = -0.03e-12;
   localparam real QF_P_HIGH = 0.15e-12,  QF_N_HIGH = 0.10e-12,  QF_P_LOW = 0.06e-12,  QF_N_LOW = -0.04e-12;
   localparam real TF_P_HIGH = 120e-12,   TF_N_HIGH = 90e-12,    TF_P_LOW = 110e-12,   TF_N_LOW = 80e-12;
 
@@ -45,6 +46,7 @@ module costel_tx_tb;
     .IS_P_HIGH (IS_P_HIGH), .IS_N_HIGH (IS_N_HIGH), .IS_P_LOW (IS_P_LOW), .IS_N_LOW (IS_N_LOW),
     .QR_P_HIGH (QR_P_HIGH), .QR_N_HIGH (QR_N_HIGH), .QR_P_LOW (QR_P_LOW), .QR_N_LOW (QR_N_LOW),
     .TR_P_HIGH (TR_P_HIGH), .TR_N_HIGH (TR_N_HIGH), .TR_P_LOW (TR_P_LOW), .TR_N_LOW (TR_N_LOW),
+    .QE_P_HIGH (QE_P_HIGH), .QE_N_HIGH (QE_N_HIGH), .QE_P_LOW (QE_P_LOW), .QE_N_LOW (QE_N_LOW),
     .QF_P_HIGH (QF_P_HIGH), .QF_N_HIGH (QF_N_HIGH), .QF_P_LOW (QF_P_LOW), .QF_N_LOW (QF_N_LOW),
     .TF_P_HIGH (TF_P_HIGH), .TF_N_HIGH (TF_N_HIGH), .TF_P_LOW (TF_P_LOW), .TF_N_LOW (TF_N_LOW),
     .EDGE      (EDGE),      .LATENCY   (LATENCY),   .STEP     (STEP),
@@ -239,8 +241,9 @@ module costel_tx_tb;
 
   task automatic check_section(int s, bit high);
     string range;
-    real it_p, it_n, is_p, is_n, qr_p, qr_n, tr_p, tr_n, qf_p, qf_n, tf_p, tf_n;
+    real it_p, it_n, is_p, is_n, qr_p, qr_n, tr_p, tr_n, qe_p, qe_n, qf_p, qf_n, tf_p, tf_n;
     real x_p, x_n, window_p, window_n, start, emphasis, steady, swing;
+    real middle_p, middle_n, between_p, between_n, left_p, left_n;
 
     range = high ? "high" : "low";
     it_p  = high ? IT_P_HIGH : IT_P_LOW;
@@ -251,20 +254,45 @@ module costel_tx_tb;
     qr_n  = high ? QR_N_HIGH : QR_N_LOW;
     tr_p  = (high ? TR_P_HIGH : TR_P_LOW) / PS;
     tr_n  = (high ? TR_N_HIGH : TR_N_LOW) / PS;
+    qe_p  = high ? QE_P_HIGH : QE_P_LOW;
+    qe_n  = high ? QE_N_HIGH : QE_N_LOW;
     qf_p  = high ? QF_P_HIGH : QF_P_LOW;
     qf_n  = high ? QF_N_HIGH : QF_N_LOW;
     tf_p  = (high ? TF_P_HIGH : TF_P_LOW) / PS;
     tf_n  = (high ? TF_N_HIGH : TF_N_LOW) / PS;
 
-    // Transition bits carry IT of the half driving each pin
-    check_current({range, " 0101 one, OUTP"},    pin_p(s + 6),   it_p);
-    check_current({range, " 0101 one, OUTN"},    pin_n(s + 6),  -it_n);
-    check_current({range, " 0101 zero, OUTP"},   pin_p(s + 7),  -it_n);
-    check_current({range, " 0101 zero, OUTN"},   pin_n(s + 7),   it_p);
-    check_current({range, " tail one, OUTP"},    pin_p(s + 30),  it_p);
-    check_current({range, " tail one, OUTN"},    pin_n(s + 30), -it_n);
-    check_current({range, " tail zero, OUTP"},   pin_p(s + 31), -it_n);
-    check_current({range, " tail zero, OUTN"},   pin_n(s + 31),  it_p);
+    // Charges released with TR are measured between the ramps and scaled
+    // up by the share released there. Some edge charge is left at the end
+    // of a bit and runs on into a following run.
+    between_p = $exp(-RAMP / 2.0 / tr_p) - $exp(-(UI - RAMP / 2.0) / tr_p);
+    between_n = $exp(-RAMP / 2.0 / tr_n) - $exp(-(UI - RAMP / 2.0) / tr_n);
+    left_p    = qe_p * $exp(-UI / tr_p);
+    left_n    = qe_n * $exp(-UI / tr_n);
+
+    // Transition bits carry IT of the half driving each pin, plus the edge
+    // charge that has not yet died out at mid-bit
+    middle_p = it_p + qe_p / (tr_p * PS) * $exp(-UI / 2.0 / tr_p);
+    middle_n = it_n + qe_n / (tr_n * PS) * $exp(-UI / 2.0 / tr_n);
+    check_current({range, " 0101 one, OUTP"},    pin_p(s + 6),   middle_p);
+    check_current({range, " 0101 one, OUTN"},    pin_n(s + 6),  -middle_n);
+    check_current({range, " 0101 zero, OUTP"},   pin_p(s + 7),  -middle_n);
+    check_current({range, " 0101 zero, OUTN"},   pin_n(s + 7),   middle_p);
+    check_current({range, " tail one, OUTP"},    pin_p(s + 30),  middle_p);
+    check_current({range, " tail one, OUTN"},    pin_n(s + 30), -middle_n);
+    check_current({range, " tail zero, OUTP"},   pin_p(s + 31), -middle_n);
+    check_current({range, " tail zero, OUTN"},   pin_n(s + 31),  middle_p);
+
+    // Edge charge of 0101 bits
+    start = output_time(s + 6) + RAMP / 2.0;
+    check_charge({range, " edge on a one, P"},
+                 charge(1.0, 0.0, it_p, start, start + UI - RAMP) / between_p, qe_p);
+    check_charge({range, " edge on a one, N"},
+                 charge(0.0, -1.0, it_n, start, start + UI - RAMP) / between_n, qe_n);
+    start = output_time(s + 7) + RAMP / 2.0;
+    check_charge({range, " edge on a zero, P"},
+                 charge(0.0, 1.0, it_p, start, start + UI - RAMP) / between_p, qe_p);
+    check_charge({range, " edge on a zero, N"},
+                 charge(-1.0, 0.0, it_n, start, start + UI - RAMP) / between_n, qe_n);
 
     // Last bit of each run carries IS
     check_current({range, " run of ones, OUTP"},  pin_p(s + 15),  is_p);
@@ -272,8 +300,8 @@ module costel_tx_tb;
     check_current({range, " run of zeros, OUTP"}, pin_p(s + 23), -is_n);
     check_current({range, " run of zeros, OUTN"}, pin_n(s + 23),  is_p);
 
-    // De-emphasis
-    emphasis = 20.0 * $log10((is_p + is_n) / (it_p + it_n));
+    // De-emphasis at mid-bit
+    emphasis = 20.0 * $log10((is_p + is_n) / (middle_p + middle_n));
     steady   = pin_p(s + 15) - pin_n(s + 15);
     swing    = pin_p(s + 6) - pin_n(s + 6);
     check({range, " de-emphasis, ones"}, 20.0 * $log10(abs(steady / swing)), emphasis, 0.05, "dB");
@@ -292,21 +320,19 @@ module costel_tx_tb;
     window_p = 1.0 - $exp(-(7.0 * UI - RAMP / 2.0) / tf_p);
     window_n = 1.0 - $exp(-(7.0 * UI - RAMP / 2.0) / tf_n);
     check_charge({range, " tail in ones, P"},
-                 charge(1.0, 0.0, is_p, start, start + 7.0 * UI - RAMP / 2.0), qf_p * window_p);
+                 charge(1.0, 0.0, is_p, start, start + 7.0 * UI - RAMP / 2.0), qf_p * window_p + left_p);
     check_charge({range, " tail in ones, N"},
-                 charge(0.0, -1.0, is_n, start, start + 7.0 * UI - RAMP / 2.0), qf_n * window_n);
+                 charge(0.0, -1.0, is_n, start, start + 7.0 * UI - RAMP / 2.0), qf_n * window_n + left_n);
 
-    // Release on the first zero. The window lies between the ramps, so the
-    // measured charge is scaled up by the share released inside it.
+    // Release on the first zero. The edge charge decays with it and is
+    // taken off.
     x_p   = 1.0 - $exp(-7.0 * UI / tf_p);
     x_n   = 1.0 - $exp(-7.0 * UI / tf_n);
     start = output_time(s + 16) + RAMP / 2.0;
-    window_p = $exp(-RAMP / 2.0 / tr_p) - $exp(-(UI - RAMP / 2.0) / tr_p);
-    window_n = $exp(-RAMP / 2.0 / tr_n) - $exp(-(UI - RAMP / 2.0) / tr_n);
     check_charge({range, " release after ones, P"},
-                 charge(0.0, 1.0, it_p, start, start + UI - RAMP) / window_p, qr_p * x_p);
+                 charge(0.0, 1.0, it_p, start, start + UI - RAMP) / between_p - qe_p, qr_p * x_p);
     check_charge({range, " release after ones, N"},
-                 charge(-1.0, 0.0, it_n, start, start + UI - RAMP) / window_n, qr_n * x_n);
+                 charge(-1.0, 0.0, it_n, start, start + UI - RAMP) / between_n - qe_n, qr_n * x_n);
 
     // Tail through the run of zeros, from what the release left behind
     x_p   = x_p * $exp(-UI / tr_p);
@@ -314,19 +340,19 @@ module costel_tx_tb;
     start = output_time(s + 17);
     check_charge({range, " tail in zeros, P"},
                  charge(0.0, 1.0, is_p, start, start + 7.0 * UI - RAMP / 2.0),
-                 qf_p * (1.0 - x_p) * (1.0 - $exp(-(7.0 * UI - RAMP / 2.0) / tf_p)));
+                 qf_p * (1.0 - x_p) * (1.0 - $exp(-(7.0 * UI - RAMP / 2.0) / tf_p)) + left_p);
     check_charge({range, " tail in zeros, N"},
                  charge(-1.0, 0.0, is_n, start, start + 7.0 * UI - RAMP / 2.0),
-                 qf_n * (1.0 - x_n) * (1.0 - $exp(-(7.0 * UI - RAMP / 2.0) / tf_n)));
+                 qf_n * (1.0 - x_n) * (1.0 - $exp(-(7.0 * UI - RAMP / 2.0) / tf_n)) + left_n);
 
     // Release on the first one of the tail
     x_p   = 1.0 - (1.0 - x_p) * $exp(-7.0 * UI / tf_p);
     x_n   = 1.0 - (1.0 - x_n) * $exp(-7.0 * UI / tf_n);
     start = output_time(s + 24) + RAMP / 2.0;
     check_charge({range, " release after zeros, P"},
-                 charge(1.0, 0.0, it_p, start, start + UI - RAMP) / window_p, qr_p * x_p);
+                 charge(1.0, 0.0, it_p, start, start + UI - RAMP) / between_p - qe_p, qr_p * x_p);
     check_charge({range, " release after zeros, N"},
-                 charge(0.0, -1.0, it_n, start, start + UI - RAMP) / window_n, qr_n * x_n);
+                 charge(0.0, -1.0, it_n, start, start + UI - RAMP) / between_n - qe_n, qr_n * x_n);
   endtask
 
   // Samples within two steps of a bit boundary may show either bit

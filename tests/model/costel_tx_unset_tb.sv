@@ -17,6 +17,7 @@ module costel_tx_unset_tb;
     .IS_P_HIGH (4.0e-3),    .IS_N_HIGH (4.5e-3),    .IS_P_LOW (2.4e-3),    .IS_N_LOW (2.8e-3),
     .QR_P_HIGH (0.25e-12),  .QR_N_HIGH (0.18e-12),  .QR_P_LOW (0.0),       .QR_N_LOW (0.09e-12),
     .TR_P_HIGH (40e-12),    .TR_N_HIGH (30e-12),    .TR_P_LOW (35e-12),    .TR_N_LOW (25e-12),
+    .QE_P_HIGH (0.10e-12),  .QE_N_HIGH (0.0),       .QE_P_LOW (0.05e-12),  .QE_N_LOW (-0.03e-12),
     .QF_P_HIGH (0.15e-12),  .QF_N_HIGH (-0.10e-12), .QF_P_LOW (0.06e-12),
     .TF_P_HIGH (120e-12),   .TF_N_HIGH (90e-12),    .TF_P_LOW (110e-12),   .TF_N_LOW (80e-12),
 `ifdef SHORT_LATENCY
