@@ -74,8 +74,11 @@ The findings are listed in the order in which they were raised.
        bit.
      - Costs emphasis and eye margin, model agreement
      - MP and MN at 0.3 um; levels has a 0101 lead-in and prints both
-       transition swings; the model is to carry the charge per change.
-     - levels at every corner. The model is not built yet.
+       transition swings; the model carries the charge released on the first
+       transition after a run and the settling tail after each change, each
+       half apart, measured at each corner.
+     - levels at every corner; model and model_levels, whose block runs
+       measure those charges.
    * - 8
      - A follower level shift cannot give the swing the pairs need at
        ss_cold.

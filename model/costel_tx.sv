@@ -192,6 +192,14 @@ module costel_tx (
 
   // RANGE swaps the parameter set at the next step. The settling of the
   // limit levels after a range change is not modelled.
+  // One half's step with its range's parameters
+  task automatic step_half(inout real x, e, output real m, input bit repeated, fresh,
+                           input real it, is, qr, tr, qe, qf, tf);
+    x = settle(x, repeated, tr, tf);
+    e = edge_left(e, fresh, tr);
+    m = magnitude(x, e, repeated, it, is, qr, tr, qe, qf, tf);
+  endtask
+
   task update;
     bit repeated, fresh;
 
@@ -212,19 +220,15 @@ module costel_tx (
     fresh       = bit_changed && !repeated;
     bit_changed = 1'b0;
     if (RANGE) begin
-      x_p = settle(x_p, repeated, TR_P_HIGH, TF_P_HIGH);
-      x_n = settle(x_n, repeated, TR_N_HIGH, TF_N_HIGH);
-      e_p = edge_left(e_p, fresh, TR_P_HIGH);
-      e_n = edge_left(e_n, fresh, TR_N_HIGH);
-      m_p = magnitude(x_p, e_p, repeated, IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QE_P_HIGH, QF_P_HIGH, TF_P_HIGH);
-      m_n = magnitude(x_n, e_n, repeated, IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QE_N_HIGH, QF_N_HIGH, TF_N_HIGH);
+      step_half(x_p, e_p, m_p, repeated, fresh,
+                IT_P_HIGH, IS_P_HIGH, QR_P_HIGH, TR_P_HIGH, QE_P_HIGH, QF_P_HIGH, TF_P_HIGH);
+      step_half(x_n, e_n, m_n, repeated, fresh,
+                IT_N_HIGH, IS_N_HIGH, QR_N_HIGH, TR_N_HIGH, QE_N_HIGH, QF_N_HIGH, TF_N_HIGH);
     end else begin
-      x_p = settle(x_p, repeated, TR_P_LOW, TF_P_LOW);
-      x_n = settle(x_n, repeated, TR_N_LOW, TF_N_LOW);
-      e_p = edge_left(e_p, fresh, TR_P_LOW);
-      e_n = edge_left(e_n, fresh, TR_N_LOW);
-      m_p = magnitude(x_p, e_p, repeated, IT_P_LOW, IS_P_LOW, QR_P_LOW, TR_P_LOW, QE_P_LOW, QF_P_LOW, TF_P_LOW);
-      m_n = magnitude(x_n, e_n, repeated, IT_N_LOW, IS_N_LOW, QR_N_LOW, TR_N_LOW, QE_N_LOW, QF_N_LOW, TF_N_LOW);
+      step_half(x_p, e_p, m_p, repeated, fresh,
+                IT_P_LOW,  IS_P_LOW,  QR_P_LOW,  TR_P_LOW,  QE_P_LOW,  QF_P_LOW,  TF_P_LOW);
+      step_half(x_n, e_n, m_n, repeated, fresh,
+                IT_N_LOW,  IS_N_LOW,  QR_N_LOW,  TR_N_LOW,  QE_N_LOW,  QF_N_LOW,  TF_N_LOW);
     end
 
     w    = polarity($realtime);

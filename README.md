@@ -39,11 +39,16 @@ The IP has the following pins.
 Every block is at transistor level and the whole driver runs in every bench.
 The output stage is drawn (layout/outstage.tcl) and every bench simulates it from
 its capacitance extraction; the other blocks are simulated as schematics. The
-table below gives the figures of `signoff run signoff/costel.toml` made by
-.ci/run on a clean clone of commit 93d572e on 2026-12-23 (schematic blocks with
-the extracted output stage; 64 pytest cases passed, SIGNOFF OPEN, 1051 s of wall
-time on 8 cores). Every binding row is met at every corner except the two named
-after the table.
+real-number SystemVerilog model (model/costel_tx.sv) takes its parameters from
+block runs at each corner and is held to the transistors' eye. The datasheet,
+doc/datasheet.md, gives the design, the figures at every corner, the plots, the
+model and what is not met.
+
+The table below gives the figures of `signoff run signoff/costel.toml` made by
+.ci/run on a clean clone of commit d5cd092 on 2026-12-23 (schematic blocks with
+the extracted output stage, except the two model rows; 80 pytest cases passed,
+SIGNOFF OPEN, 1421 s of wall time on 8 cores). Every binding row is met at every
+corner except cm_offset_mismatch, named after the table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -55,26 +60,33 @@ after the table.
 | jitter_5g (ps) | at most 30 | 17.5 | 3.5 | 19.3 | 19.2 |
 | function, bit errors | 0 | 0 | 0 | 0 | 0 |
 | power (mW), tt only | at most 24 | 23.80 | | | |
-| cm_offset (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.7 |
+| cm_offset (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.6 |
 | cm_offset_traffic (mV) | -40 to 40 | 1.4 | 21.5 | 11.2 | -6.9 |
 | cm_loop_pm (deg) | at least 55 | 75.6 | 79.4 | 78.4 | 71.8 |
 | emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
 | emphasis_loop_n_pm (deg) | at least 55 | 93.0 | 92.6 | 99.8 | 90.3 |
 | startup (ns) | at most 1000 | 681 | 608 | 826 | 526 |
+| model_agreement (%), model | -10 to 10 | -5.3 | -0.9 | +0.7 | -4.9 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.56 | 3.41 | 3.39 | 3.99 |
 | eye_10g (mV), stretch | at least 150 | -379 | -370 | -382 | -385 |
 | jitter_10g (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
 
-The 30 fixed-seed mismatch samples of cm at each corner (cm_offset_mismatch)
-gave -25.5 to +15.4 mV in 116 of 120 samples. In the other four the transient's
-starting point, with the latch outputs clamped by .ic, did not converge; ngspice
-then falls back to an operating point without the clamps, the held state is
-lost and the sample gives no figure, so the row stands open. Three attempts at
-the deck each moved the failures to other samples (doc/notes/bench-held-states.md).
-model_agreement waits for the SystemVerilog model, which is not built yet. The
-stretch rows at 10 Gb/s are missed, because the CML flip-flops and pre-driver
-do not keep up at that rate.
+The four planted faults of signoff/costel.toml (cmota inputs swapped, emref's
+target made 1:1 against both deemphasis_high and the model's own de-emphasis,
+and the previous-bit inputs of legdrv_p's limit stack swapped) were each caught
+at all four corners, and the layout fault of signoff/outstage.toml by LVS.
 
-eye5 prints the supply current of each block group. At tt (eye5 of the same run) they were:
+The 30 fixed-seed mismatch samples of cm at each corner (cm_offset_mismatch)
+gave -25.5 to +15.4 mV in 116 of 120 samples (CI run of 93d572e, whose circuits
+and cm bench are unchanged). In the other four the transient's starting point,
+with the latch outputs clamped by .ic, did not converge; ngspice then falls back
+to an operating point without the clamps, the held state is lost and the sample
+gives no figure, so the row stands open, and the run of d5cd092 lost the same
+four. Three attempts at the deck each moved the failures to other samples
+(doc/notes/bench-held-states.md). The stretch rows at 10 Gb/s are missed,
+because the CML flip-flops and pre-driver do not keep up at that rate.
+
+eye5 prints the supply current of each block group. At tt (eye5 of the same run) they were as follows.
 
 | Block group | Current (mA) |
 |---|---|
@@ -110,8 +122,10 @@ are open; that of signoff/outstage.toml ends SIGNOFF PASS.
 | Command | What it does |
 |---|---|
 | `make eye` | The main job: the 5 Gb/s PRBS7 eye through the channel at tt, printing eye height, jitter, bit errors, common mode, power and each block's supply current (about 3 minutes) |
-| `make test` | The tests: `python3 -m pytest -q tests/cases`, then `make layout` and `signoff run` of signoff/outstage.toml and signoff/costel.toml (about 20 minutes on 8 cores) |
+| `make test` | The tests: `python3 -m pytest -q tests/cases`, then `make layout` and `signoff run` of signoff/outstage.toml and signoff/costel.toml (about 25 minutes on 8 cores) |
 | `make layout` | Draws the output stage from layout/outstage.tcl into build/layout/outstage.gds |
+| `make plots` | Runs the model bench at tt and draws doc/plots/eye_5g_tt.png and levels_tt.png with benches/plots.py, and the layout picture with layout/plot.py |
+| `signoff sim signoff/costel.toml model --corner tt` | The model's block runs, the model under Icarus and the transistor eye, printing eye_error_pct and every parameter (about 6 minutes) |
 | `make crossings` | The short benches at the corner crossings, written to doc/crossings.md (outside CI) |
 | `make sweeps` | The long sweeps (levels over mismatch, 100 ns supply ramp, RANGE change in traffic, held data then PRBS7), written to doc/sweeps.md (outside CI) |
 
@@ -133,3 +147,15 @@ Waveforms are measured by the Python package costel (numpy): eye height, jitter,
 bit errors and common mode; bit levels, swing and de-emphasis; held data states,
 common-mode offset, loop phase margin and start-up settling. Its pytest cases in
 tests/cases/ use synthetic waveforms with known answers.
+
+The model benches are two command benches of benches/model.py. `model` runs the
+output stage's impedance and the whole driver on the levels pattern in both
+ranges (benches/model/zout.sp and drive.sp), turns the pin currents into the
+model's parameters (costel/characterise.py), runs the model under Icarus with
+benches/model/pattern_tb.sv, loads its currents into the pad, package, channel
+and far end (benches/model/network.sp) and into the reference load
+(reference.sp), runs the transistor eye and prints eye_error_pct.
+`model_levels` stops after the model's own levels, so the fault aimed at it
+reruns quickly. The model's self-checking testbench is in tests/model/, and
+pytest runs it under Icarus (tests/cases/test_model.py). Icarus Verilog
+(iverilog and vvp) and matplotlib, for `make plots`, are installed by .ci/run.
