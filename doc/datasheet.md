@@ -330,6 +330,9 @@ The following items stand open in signoff/pending, which CI prints.
 | Corner crossings | swing_low is 346 mVppd at ff_cold with worst-case resistors against 345 mVppd; the cm bench gives no figure at four crossings; no bench prints the off-leg current at ff, 85 C and 1.26 V (doc/crossings.md). |
 | RANGE change in traffic | 13 bit errors after RANGE rises, and common-mode departures of 224 and 403 mV that settle in 204 and 133 ns, because the limit levels take 100 to 150 ns to reach the new range (doc/sweeps.md). |
 
-The crossings and the sweeps were run outside CI at commit a7cdac7 and have not
-been rerun since. The model does not cover the RANGE change either (section
+`signoff run signoff/costel.toml --release` on the clean clone of d5cd092 ended
+SIGNOFF FAIL with the mismatch row as its one open row (again 116 of 120
+samples, -25.5 to +15.4 mV, the same four without a figure), the two stretch
+rows printed as missed and the four faults caught. The crossings and the sweeps
+were run outside CI at commit a7cdac7 and have not been rerun since. The model does not cover the RANGE change either (section
 9.3).
