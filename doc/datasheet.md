@@ -251,9 +251,9 @@ The parameters of the CI run of commit d5cd092 are given in the following table
 | C_OUT (fF) | 355 | 358 | 360 | 350 |
 
 At ss_hot the release time constant stands at the top of its search (three
-times the 140 ps window), because the transitions after a run differ from the
-0101 transitions over the whole window there rather than just after the
-crossing. The low-range parameters are printed by the same runs. The P and N
+times the 140 ps window). There the difference between the transitions after a
+run and the 0101 transitions has its mean time at 111 ps, late in the window,
+so the fit finds no short release, and the eye still agrees within 1%. The low-range parameters are printed by the same runs. The P and N
 halves differ by up to 1.3 mA on transition bits, and the difference flows in
 the common mode, which the model's load holds at VCM.
 
@@ -294,8 +294,8 @@ table, at tt.
 
 The model does not follow a RANGE change in traffic (the limit levels take 100
 to 150 ns to reach their new range on the transistors), a supply or temperature
-other than its corner's, the common-mode current at the edges, or the glitch
-that the transistors' pre-driver puts on the current just before an edge.
+other than its corner's, the common-mode current at the edges, or the bump
+that the transistors' output current shows just before an edge.
 
 ## 10. Logic
 
@@ -334,5 +334,5 @@ The following items stand open in signoff/pending, which CI prints.
 SIGNOFF FAIL with the mismatch row as its one open row (again 116 of 120
 samples, -25.5 to +15.4 mV, the same four without a figure), the two stretch
 rows printed as missed and the four faults caught. The crossings and the sweeps
-were run outside CI at commit a7cdac7 and have not been rerun since. The model does not cover the RANGE change either (section
-9.3).
+were run outside CI at commit a7cdac7 and have not been rerun since. The model
+does not cover the RANGE change either (section 9.3).
