@@ -10,8 +10,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from costel.__main__ import format_value  # noqa: E402
 from costel.characterise import Load, characterise, output_load, parameters  # noqa: E402
 from costel.measure import measure_eye, measure_ranges  # noqa: E402
-from costel.spice import deck, flatten, simulate  # noqa: E402
+from costel.spice import deck, flatten, run_logged, simulate  # noqa: E402
 from costel.wave import MeasureError, read_bits, read_wave  # noqa: E402
 
 BENCH    = ROOT / "benches" / "model"
@@ -77,29 +75,19 @@ def write_parameters(folder: Path, values: dict, corner: str) -> None:
 # Model runs
 # ------------------------------------------------------------------------------
 
-def run_tool(folder: Path, name: str, command: list[str]) -> None:
-    if shutil.which(command[0]) is None:
-        sys.exit(f"model: {command[0]} not found on PATH")
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"model: {name} failed (exit {done.returncode}); see {folder / (name + '.log')}")
-
-
 def model_currents(folder: Path, pattern: str, label: str) -> Path:
     bits = read_bits(PATTERNS / f"{pattern}.bits")
     memory = folder / f"{pattern}.mem"
     memory.write_text("\n".join(str(bit) for bit in bits) + "\n")
     out = folder / f"model_{pattern}_{label}_currents.txt"
-    run_tool(folder, f"vvp_{pattern}_{label}",
-             ["vvp", "-n", "model.vvp", f"+bits={memory.name}", f"+count={len(bits)}",
-              f"+range={RANGES[label]}", f"+out={out.name}", f"+ui_ps={round(UI * 1e12)}",
-              f"+t0_ps={round(T0 * 1e12)}"])
+    run_logged(folder, f"vvp_{pattern}_{label}",
+               ["vvp", "-n", "model.vvp", f"+bits={memory.name}", f"+count={len(bits)}",
+                f"+range={RANGES[label]}", f"+out={out.name}", f"+ui_ps={round(UI * 1e12)}",
+                f"+t0_ps={round(T0 * 1e12)}"], "model", 600)
     return out
 
 
-def sources(currents: Path) -> str:
-    wave = read_wave(currents)
+def sources(wave) -> str:
     lines = []
     for name, node, column in (("iop", "OUTP", "i(outp)"), ("ion", "OUTN", "i(outn)")):
         values = wave.column(column)
@@ -111,16 +99,16 @@ def sources(currents: Path) -> str:
 
 def load_run(folder: Path, network: str, currents: Path, values: dict, name: str,
              vectors: str, extra: str = "") -> Path:
-    stop = read_wave(currents).stop
+    wave = read_wave(currents)
     body = "\n".join([
         *flatten(BENCH / network),
         f".param rterm = {values['R_TERM']:.9e}",
         f".param cout  = {values['C_OUT']:.9e}",
         f".param vcm   = {values['VCM']:.9e}",
         extra,
-        sources(currents),
+        sources(wave),
     ])
-    control = (f"set wr_vecnames\nset wr_singlescale\ntran 1p {stop:.6e}\n"
+    control = (f"set wr_vecnames\nset wr_singlescale\ntran 1p {wave.stop:.6e}\n"
                f"wrdata {name}.txt {vectors}")
     simulate(folder, name, deck(f"Costel model load, {name}", body, control, cells=False), "model")
     return folder / f"{name}.txt"
@@ -130,27 +118,26 @@ def load_run(folder: Path, network: str, currents: Path, values: dict, name: str
 # Figures
 # ------------------------------------------------------------------------------
 
-def model_levels(folder: Path, values: dict, vdd: float) -> dict:
+def level_figures(waves: list, vdd: float) -> dict:
     bits = read_bits(PATTERNS / "levels.bits")
+    figures = {}
+    for result in measure_ranges(waves, bits, UI, T0, "v(lp)", "v(ln)", "v(range)", vdd):
+        figures.update(result.figures())
+    return figures
+
+
+def model_levels(folder: Path, values: dict, vdd: float) -> dict:
     waves = []
     for label, value in RANGES.items():
         currents = model_currents(folder, "levels", label)
         waves.append(read_wave(load_run(folder, "reference.sp", currents, values,
                                         f"model_levels_{label}", "v(lp) v(ln) v(range)",
                                         f"vrng RANGE VSS {value * vdd}")))
-    figures = {}
-    for result in measure_ranges(waves, bits, UI, T0, "v(lp)", "v(ln)", "v(range)", vdd):
-        figures.update(result.figures())
-    return figures
+    return level_figures(waves, vdd)
 
 
 def transistor_levels(folder: Path, vdd: float) -> dict:
-    bits = read_bits(PATTERNS / "levels.bits")
-    waves = [read_wave(folder / f"drive_{label}.txt") for label in RANGES]
-    figures = {}
-    for result in measure_ranges(waves, bits, UI, T0, "v(lp)", "v(ln)", "v(range)", vdd):
-        figures.update(result.figures())
-    return figures
+    return level_figures([read_wave(folder / f"drive_{label}.txt") for label in RANGES], vdd)
 
 
 def eyes(folder: Path, values: dict, vdd: float) -> dict:
@@ -194,8 +181,8 @@ def main(argv: list[str]) -> int:
         drives = drive_runs(folder, load)
         values = parameters(drives, load)
         write_parameters(folder, values, corner)
-        run_tool(folder, "iverilog", ["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp",
-                                      str(MODEL), str(BENCH / "pattern_tb.sv")])
+        run_logged(folder, "iverilog", ["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp",
+                                        str(MODEL), str(BENCH / "pattern_tb.sv")], "model", 600)
 
         figures = {}
         if argv[1] == "eye":

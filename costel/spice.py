@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,15 +47,22 @@ def deck(title: str, body: str, control: str | None = None, cells: bool = True) 
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 3600) -> None:
-    """Run one deck in folder; any failure stops the bench with a non-zero exit."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                          text=True, timeout=timeout)
+def run_logged(folder: Path, name: str, command: list[str], who: str, timeout: int,
+               failed: re.Pattern | None = None) -> None:
+    """Run a tool in folder into NAME.log; an exit code or a line matching
+    failed stops the bench with a non-zero exit."""
+    if shutil.which(command[0]) is None:
+        sys.exit(f"{who}: {command[0]} not found on PATH")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problem = FAILED.search(log)
+    problem = failed.search(log) if failed else None
     if done.returncode != 0 or problem:
         what = problem[0].strip() if problem else f"exit {done.returncode}"
         sys.exit(f"{who}: {name} failed ({what}); see {folder / (name + '.log')}")
+
+
+def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 1800) -> None:
+    """Run one deck in folder with ngspice."""
+    (folder / f"{name}.sp").write_text(text)
+    run_logged(folder, name, ["ngspice", "-b", f"{name}.sp"], who, timeout, FAILED)
