@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
-from costel.spice import deck, flatten, simulate  # noqa: E402
+from costel.spice import deck, flatten, simulate, with_range  # noqa: E402
 
 CASES  = [("cm", "cmtp", "transition"), ("cm", "cmrp", "repeat"), ("cm", "cmtc", "transition"),
           ("cm", "cmrc", "repeat"), ("emp", "emp", "transition"), ("emn", "emn", "transition")]
@@ -28,8 +28,8 @@ RANGES = {"high": 1, "low": 0}
 # ------------------------------------------------------------------------------
 
 def circuit(range_value: int, held: bool) -> str:
-    lines = flatten(ROOT / "benches" / "loops.sp")
-    lines = [re.sub(r"^\.param range = 1$", f".param range = {range_value}", line) for line in lines]
+    source = ROOT / "benches" / "loops.sp"
+    lines = with_range(flatten(source), range_value, source)
     if held:
         # The 1 GH breaks and 1 F injection caps stall a transient, and the
         # loops are closed at DC either way

@@ -9,7 +9,6 @@
 # from an earlier run.
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -21,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from costel.__main__ import format_value  # noqa: E402
 from costel.characterise import Load, characterise, output_load, parameters  # noqa: E402
 from costel.measure import measure_eye, measure_ranges  # noqa: E402
-from costel.spice import deck, flatten, run_logged, simulate  # noqa: E402
+from costel.spice import deck, flatten, run_logged, simulate, with_range  # noqa: E402
 from costel.wave import MeasureError, read_bits, read_wave  # noqa: E402
 
 BENCH    = ROOT / "benches" / "model"
@@ -53,8 +52,7 @@ def drive_runs(folder: Path, load: Load) -> dict:
     bits = read_bits(PATTERNS / "levels.bits")
     drives = {}
     for label, value in RANGES.items():
-        lines = flatten(BENCH / "drive.sp")
-        lines = [re.sub(r"^\.param range = 1$", f".param range = {value}", line) for line in lines]
+        lines = with_range(flatten(BENCH / "drive.sp"), value, BENCH / "drive.sp")
         lines = [line.replace("drive.txt", f"drive_{label}.txt") for line in lines]
         simulate(folder, f"drive_{label}", deck("Costel output currents, levels pattern",
                                                 "\n".join(lines)), "model")

@@ -29,7 +29,7 @@ MODEL = "SystemVerilog model"
 
 
 # ------------------------------------------------------------------------------
-# Far-end eye
+# Corner supply
 # ------------------------------------------------------------------------------
 
 def supply(folder: Path) -> float:
@@ -45,11 +45,12 @@ def supply(folder: Path) -> float:
 
 def eye_plot(folder: Path, out: Path) -> None:
     bits = read_bits(ROOT / "benches" / "patterns" / "prbs7.bits")
+    vdd = supply(folder)
     figure, axes = plt.subplots(figsize=(7.0, 4.2))
     for name, colour, label, width in (("eye5.txt", "tab:blue", TRANSISTOR, 0.6),
                                        ("model_eye.txt", "tab:orange", MODEL, 0.6)):
         wave = read_wave(folder / name)
-        eye = measure_eye(wave, bits, UI, T0, "v(farp)", "v(farn)", supply(folder), SKIP)
+        eye = measure_eye(wave, bits, UI, T0, "v(farp)", "v(farn)", vdd, SKIP)
         origin = T0 + eye.latency + eye.phase - UI
         diff = wave.column("v(farp)") - wave.column("v(farn)")
         first = origin + SKIP * UI

@@ -33,6 +33,15 @@ def flatten(path: Path, top: bool = True) -> list[str]:
     return body
 
 
+def with_range(lines: list[str], value: int, where: Path) -> list[str]:
+    """The deck's lines with its one `.param range = 1` line set to value."""
+    pattern = re.compile(r"^\.param range = 1$")
+    found = sum(1 for line in lines if pattern.match(line))
+    if found != 1:
+        sys.exit(f"{where}: {found} lines '.param range = 1', expected one")
+    return [pattern.sub(f".param range = {value}", line) for line in lines]
+
+
 def deck(title: str, body: str, control: str | None = None, cells: bool = True) -> str:
     """A deck with signoff's corner header and, unless cells is False, its netlist.
     With no control, the body brings its own .control block."""
