@@ -2,11 +2,20 @@
 # Makefile -- Costel everyday targets
 # ==============================================================================
 
-.PHONY: test pytest signoff eye patterns plots
+.PHONY: setup test pytest signoff eye model patterns plots
 
 PYTHON_EXE ?= python3
 
-test: pytest signoff
+# Python packages, and Icarus Verilog for the model from the distribution if missing
+setup:
+	python3 -m pip install --quiet -r requirements.txt
+	$(PYTHON_EXE) -c 'import klayout.db' 2> /dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
+	command -v iverilog > /dev/null && command -v vvp > /dev/null || \
+	  { sudo=$$( [ "$$(id -u)" -eq 0 ] || echo sudo ); \
+	    $$sudo apt-get update -qq && $$sudo apt-get install -y -qq iverilog; }
+
+test: setup
+	$(MAKE) pytest signoff
 
 pytest:
 	python3 -m pytest -q tests/cases
@@ -15,14 +24,17 @@ signoff: layout
 	signoff run signoff/outstage.toml
 	signoff run signoff/costel.toml
 
-eye:
+eye: setup layout
 	signoff sim signoff/costel.toml eye5 --corner tt
+
+model: setup layout
+	signoff sim signoff/costel.toml model --corner tt
 
 patterns:
 	python3 -m costel.patterns
 
 # Datasheet plots: the model bench at tt, then its waveforms and the layout
-plots: layout
+plots: setup layout
 	signoff sim signoff/costel.toml model --corner tt
 	python3 benches/plots.py build/signoff/costel.sim.model/spec/model/tt doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout/outstage.gds doc/plots/outstage_layout.png
