@@ -1,5 +1,5 @@
 # ==============================================================================
-# sweeps.py -- crossings, long sweeps and their records
+# sweeps.py -- long sweeps and their records
 # ==============================================================================
 
 from __future__ import annotations
@@ -13,7 +13,6 @@ import subprocess
 import sys
 import textwrap
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,7 +21,7 @@ import numpy as np
 from .__main__ import add_bit_arguments
 from .measure import LEVEL_WINDOW, classify, differential, find_latency
 from .patterns import EDGE_PS, T0_PS, alternate, prbs7, pwl_points
-from .wave import MeasureError, Wave, read_bits, read_wave
+from .wave import MeasureError, Trace, Wave, read_bits, read_wave
 
 ROOT     = Path(__file__).resolve().parent.parent
 PERIOD   = 127        # PRBS7 bits
@@ -32,6 +31,9 @@ TAIL     = 4
 
 SWING_BAND = 0.02     # share of the bit's settled differential level
 CM_BAND    = 0.005    # V about the bit's settled common mode
+CM_WINDOW  = 0.040    # V about VDD/2
+CM_MEAN    = 1e-9     # s, centred running mean of the output common mode
+CM_STEP    = 50e-12   # s between running-mean points
 
 
 # ------------------------------------------------------------------------------
@@ -220,6 +222,48 @@ def recovery(levels: BitLevels, bits: np.ndarray, event: float, start: int, stop
 
 
 # ------------------------------------------------------------------------------
+# Valid data and common mode after an event
+# ------------------------------------------------------------------------------
+
+def last_error_end(levels: BitLevels, bits: np.ndarray, event: float, start: int, stop: int) -> float:
+    """Time from the event to the end of the last wrong bit of start..stop, zero if none."""
+    judged = levels.index[(levels.index >= start) & (levels.index < stop)]
+    if judged.size == 0:
+        raise MeasureError(f"no bit between {start} and {stop} is covered by the waveform")
+    wrong = judged[(levels.diff[judged] > 0) != (bits[judged] == 1)]
+    if wrong.size == 0:
+        return 0.0
+    return max(0.0, float(levels.start(wrong[-1] + 1) - event))
+
+
+def running_mean(trace: Trace, start: float, stop: float, window: float = CM_MEAN,
+                 step: float = CM_STEP) -> tuple[np.ndarray, np.ndarray]:
+    """Centred running mean of a trace at points from start to stop."""
+    if start - window / 2 < trace.time[0] or stop + window / 2 > trace.time[-1]:
+        raise MeasureError(f"the running mean from {start * 1e9:.3f} to {stop * 1e9:.3f} ns needs "
+                           f"{window * 1e9:g} ns of waveform about it, which runs from "
+                           f"{trace.time[0] * 1e9:.3f} to {trace.time[-1] * 1e9:.3f} ns")
+    if stop - start < 2 * step:
+        raise MeasureError(f"running mean from {start * 1e9:.3f} to {stop * 1e9:.3f} ns: span too short")
+    points = np.linspace(start, stop, int(round((stop - start) / step)) + 1)
+    return points, trace.mean(points - window / 2, points + window / 2)
+
+
+def time_within(trace: Trace, centre: float, band: float, event: float, stop: float) -> float:
+    """Time from the event until the running mean stays within centre +/- band up to stop."""
+    points, mean = running_mean(trace, event, stop)
+    excess = np.abs(mean - centre) - band
+    outside = np.flatnonzero(excess > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(points) - 1:
+        return float(stop - event)
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return float(points[last] + share * (points[last + 1] - points[last]) - event)
+
+
+# ------------------------------------------------------------------------------
 # RANGE steps in traffic
 # ------------------------------------------------------------------------------
 
@@ -257,6 +301,7 @@ def measure_range_step(wave: Wave, bits: np.ndarray, ui: float, t0: float, pos: 
         return int(math.floor((when - levels.origin) / ui))
 
     end = min(int(levels.index[-1]) + 1, len(bits) - TAIL)
+    _, common = differential(wave, pos, neg)
     cuts = [skip, first_after(edges[0][0]), first_after(edges[1][0]), len(bits)]
     for name, start, stop in zip(("high", "low", "back"), cuts[:-1], cuts[1:]):
         figures[f"errors_{name}"] = count_errors(levels, bits, start, stop)[0]
@@ -274,9 +319,19 @@ def measure_range_step(wave: Wave, bits: np.ndarray, ui: float, t0: float, pos: 
         name = "low" if direction == "low" else "back"
         found = recovery(levels, bits, when, start, stop, period)
         transition, steady = class_swings(levels, bits, stop - period, stop)
+
+        # Valid data and the common mode within its window, trusted as the settling times are
+        half = float(levels.start(start + (stop - start) // 2)) - when
+        valid = last_error_end(levels, bits, when, last_before(when), stop)
+        window_end = float(levels.start(stop)) - CM_MEAN
+        cm_within = time_within(common, vdd / 2, CM_WINDOW, when, window_end)
+        complete = found.complete and valid <= half and cm_within <= half
+
+        figures[f"valid_{name}_ns"] = valid * 1e9
+        figures[f"cm_within_{name}_ns"] = cm_within * 1e9
         figures[f"settle_swing_{name}_ns"] = found.swing_time * 1e9
         figures[f"settle_cm_{name}_ns"] = found.cm_time * 1e9
-        figures[f"settled_{name}"] = int(found.complete)
+        figures[f"settled_{name}"] = int(complete)
         figures[f"cm_peak_{name}_mv"] = found.cm_peak * 1e3
         figures[f"swing_peak_{name}_pct"] = found.swing_peak * 1e2
         figures[f"swing_{name}_mvppd"] = transition * 1e3
@@ -392,13 +447,11 @@ def read_values(path: Path) -> dict:
     return figures
 
 
-RECORDS = ROOT / "build" / "sweeps"
-
-
 def simulate(config: str, bench: str, corner: str, out: Path, samples: int = 0,
              cores: int = 1, again: bool = False) -> tuple[str, int]:
     """Run signoff sim and keep what it printed; with again, read what the last run printed."""
-    log, status = RECORDS / f"{out.name}.log", RECORDS / f"{out.name}.exit"
+    records = out.parent / "records"
+    log, status = records / f"{out.name}.log", records / f"{out.name}.exit"
     if again:
         if not log.exists() or not status.exists():
             raise MeasureError(f"{log.relative_to(ROOT)}: no earlier run to record")
@@ -408,20 +461,21 @@ def simulate(config: str, bench: str, corner: str, out: Path, samples: int = 0,
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    RECORDS.mkdir(parents=True, exist_ok=True)
+    records.mkdir(parents=True, exist_ok=True)
     log.write_text(text)
     status.write_text(f"{done.returncode}\n")
     return text, done.returncode
 
 
-def stamp_of(key: str, again: bool) -> str:
+def stamp_of(args, key: str) -> str:
     """Provenance taken as the run starts, and kept for a later record of the same run."""
-    path = RECORDS / f"{key}.stamp"
-    if again:
+    records = run_folder(args, "records")
+    path = records / f"{key}.stamp"
+    if args.again:
         if not path.exists():
             raise MeasureError(f"{path.relative_to(ROOT)}: no earlier run to record")
         return path.read_text().strip()
-    RECORDS.mkdir(parents=True, exist_ok=True)
+    records.mkdir(parents=True, exist_ok=True)
     stamp = provenance()
     path.write_text(stamp + "\n")
     return stamp
@@ -479,11 +533,6 @@ def limit_text(row: dict) -> str:
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def within(row: dict, value: float) -> bool:
-    return (row.get("min") is None or value >= row["min"]) and \
-           (row.get("max") is None or value <= row["max"])
-
-
 def number(value: float) -> str:
     if float(value).is_integer() and abs(value) < 1e6:
         return str(int(value))
@@ -521,107 +570,6 @@ def table(header: list[str], rows: list[list[str]]) -> list[str]:
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return lines
-
-
-def passives(corner: dict) -> str:
-    found = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
-    return found.pop() if len(found) == 1 else " ".join(f"{key} {corner.get(key, 'typ')}"
-                                                        for key in ("res", "cap", "hbt"))
-
-
-# ------------------------------------------------------------------------------
-# Crossings
-# ------------------------------------------------------------------------------
-
-CROSSINGS = "signoff/crossings.toml"
-
-
-def run_crossings(args) -> int:
-    settings = load_toml(ROOT / CROSSINGS)
-    corners = settings.get("corner", [])
-    benches = [bench["name"] for bench in settings.get("bench", [])]
-    if not corners or not benches:
-        raise MeasureError(f"{CROSSINGS}: no corner or no bench")
-    limits = spec_limits()
-    stamp = provenance()
-    jobs = [(bench, corner["name"]) for corner in corners for bench in benches]
-    out = ROOT / "build" / "signoff" / "crossings"
-    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        runs = list(pool.map(lambda job: run_one(CROSSINGS, job[0], job[1], out / f"{job[0]}.{job[1]}"),
-                             jobs))
-    found = {(run.bench, run.corner): run for run in runs}
-
-    rows, misses = [], []
-    for figure, row in limits.items():
-        bench, _, name = figure.partition(".")
-        if bench not in benches:
-            continue
-        cells = []
-        for corner in corners:
-            run = found[(bench, corner["name"])]
-            if run.fault:
-                cells.append("failed")
-            elif name not in run.figures:
-                cells.append("none")
-                misses.append(f"{row['name']} at {corner['name']}: {bench} printed no {name}")
-            else:
-                value = run.figures[name]
-                good = within(row, value)
-                cells.append(number(value) + ("" if good else " miss"))
-                if not good:
-                    misses.append(f"{row['name']} at {corner['name']}: {number(value)} {row.get('unit', '')}"
-                                  f" against {limit_text(row)}")
-        rows.append([f"{row['name']} ({row.get('unit', '')})", limit_text(row)] + cells)
-
-    faults = [run for run in runs if run.fault]
-    write_crossings(corners, benches, rows, faults, misses, stamp)
-    return 0
-
-
-def write_crossings(corners, benches, rows, faults, misses, stamp) -> None:
-    lines = [
-        "# Costel Corner Crossings",
-        "",
-        "The specification's corners (tt, ss_cold, ss_hot, ff_cold) leave out some",
-        "combinations that its supply (1.14 to 1.26 V), temperature (-40 to 85 C) and",
-        "process ranges allow. The shortest benches that exercise each block with a figure",
-        f"({', '.join(benches)}) are run once at each crossing below, outside CI. The",
-        f"figures are judged against the specification's limits. This page is written by",
-        "`make crossings`, which runs `signoff sim` on signoff/crossings.toml.",
-        "",
-        "## 1. Crossings",
-        "",
-        "The crossings are the following corners. Passives are the res, cap and hbt corner",
-        "libraries (typ where none is named).",
-        "",
-    ]
-    lines += table(["Crossing", "MOS", "VDD (V)", "Temperature (C)", "Passives"],
-                   [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
-                     passives(corner)] for corner in corners])
-    lines += [
-        "",
-        "## 2. Results",
-        "",
-        f"The table below gives each figure at each crossing ({stamp}, schematic blocks",
-        "and the extracted output stage). A figure outside the specification's limit is marked",
-        "miss, and a run that crashed or whose measurement failed is marked failed.",
-        "",
-    ]
-    lines += table(["Row", "Limit"] + [corner["name"] for corner in corners], rows)
-    lines += ["", "## 3. Misses and failed runs", ""]
-    if not misses and not faults:
-        lines.append("Every figure is within its limit at every crossing.")
-    if misses:
-        lines += ["The following figures miss the specification's limit.", ""]
-        lines += [f"- {miss}" for miss in misses]
-        lines.append("")
-    if faults:
-        lines += ["The following runs failed and gave no figure. Their logs are under the",
-                  "folder named.", ""]
-        lines += [f"- {run.bench} at {run.corner}: {run.fault} ({run.folder})" for run in faults]
-        lines.append("")
-    (ROOT / "doc" / "crossings.md").write_text("\n".join(reflow(lines)).rstrip() + "\n")
-    print("wrote doc/crossings.md")
 
 
 # ------------------------------------------------------------------------------
@@ -677,15 +625,16 @@ def figure_rows(figures: dict, names: list[tuple[str, str, str]]) -> list[list[s
         if name not in figures:
             rows.append([about, limit, "none"])
             continue
-        value = figures[name]
-        mark = "" if row is None or within(row, value) else " miss"
-        rows.append([about, limit, number(value) + mark])
+        rows.append([about, limit, number(figures[name])])
     return rows
 
 
-def single_run(bench: str, corner: str, key: str, again: bool) -> Run:
-    out = ROOT / "build" / "signoff" / "sweeps" / key
-    return run_one(SWEEPS, bench, corner, out, again)
+def run_folder(args, key: str) -> Path:
+    return ROOT / args.out / key
+
+
+def single_run(args, bench: str, key: str) -> Run:
+    return run_one(SWEEPS, bench, args.corner, run_folder(args, key), args.again)
 
 
 def failed_lines(run: Run) -> list[str]:
@@ -693,8 +642,8 @@ def failed_lines(run: Run) -> list[str]:
 
 
 def run_mismatch(args) -> int:
-    out = ROOT / "build" / "signoff" / "sweeps" / "mismatch"
-    stamp = stamp_of("mismatch", args.again)
+    out = run_folder(args, "mismatch")
+    stamp = stamp_of(args, "mismatch")
     text, code = simulate(SWEEPS, "levels", args.corner, out, samples=args.samples, cores=args.jobs,
                           again=args.again)
     folders = sorted((out / "spec" / "levels").glob(f"{args.corner}_sample_*"),
@@ -718,23 +667,22 @@ def run_mismatch(args) -> int:
         values = [sample[name] for sample in samples]
         row = limits[limit_figure]
         if len(values) < 2:
-            rows.append([about, limit_text(row), "none", "none", "none", "none", f"0 of {args.samples}"])
+            rows.append([about, limit_text(row), "none", "none", "none", "none", f"{len(values)}"])
             continue
-        inside = sum(within(row, value) for value in values)
         rows.append([about, limit_text(row), number(statistics.mean(values)),
                      number(statistics.stdev(values)), number(min(values)), number(max(values)),
-                     f"{inside} of {args.samples}"])
+                     f"{len(values)}"])
     body = [
         "The levels bench is run over fixed-seed mismatch samples (signoff's seeds, with the",
         "kit's mismatch models), so that the spread of the swing and the de-emphasis in each",
         "range can be set against the specification's window. A sample whose run or",
-        "measurement fails counts as outside the limit.",
+        "measurement fails gives no figure and is listed below the table.",
         "",
         f"The table below gives the spread over {args.samples} samples at {args.corner} "
         f"({stamp}, schematic blocks, extracted output stage).",
         "",
     ]
-    body += table(["Figure", "Limit", "Mean", "Sigma", "Least", "Greatest", "Within the limit"], rows)
+    body += table(["Figure", "Limit", "Mean", "Sigma", "Least", "Greatest", "Samples"], rows)
     body.append("")
     if failed:
         body += [f"{len(failed)} of {args.samples} samples failed and gave no figure "
@@ -746,8 +694,8 @@ def run_mismatch(args) -> int:
 
 
 def run_ramp(args) -> int:
-    stamp = stamp_of("ramp", args.again)
-    run = single_run("startup_ramp", args.corner, "ramp", args.again)
+    stamp = stamp_of(args, "ramp")
+    run = single_run(args, "startup_ramp", "ramp")
     body = [
         "The start-up bench is repeated with a 100 ns supply ramp in place of 10 ns. The",
         "clock gives three edges once VDD is up (105, 106 and 107 ns) and the data is held",
@@ -768,8 +716,8 @@ def run_ramp(args) -> int:
 
 
 def run_range(args) -> int:
-    stamp = stamp_of("range", args.again)
-    run = single_run("range_step", args.corner, "range", args.again)
+    stamp = stamp_of(args, "range")
+    run = single_run(args, "range_step", "range")
     body = [
         "PRBS7 at 5 Gb/s drives the reference load (pads, package and 100 ohm, no",
         f"channel). RANGE falls {RANGE_LEAD} PRBS7 periods after a 16-bit preamble and",
@@ -778,10 +726,18 @@ def run_range(args) -> int:
         "differential level over the middle 40% of each bit. Each bit after a step is",
         "compared with the like bit (same last eight bits) of the last period before the",
         f"next step. The swing has settled once every such bit lies within {SWING_BAND:.0%} of",
-        f"its settled level, and the common mode once within {CM_BAND * 1e3:g} mV. A settling",
-        "time is trusted only where both end in the first half of the window, because a",
-        "slower drift would also have moved the reference period. The simulation step is",
-        "limited to 5 ps (1 ps in levels), which moved the levels figures by less than 0.2%.",
+        f"its settled level, and the common mode once within {CM_BAND * 1e3:g} mV.",
+        "",
+        "Because RANGE is a static pin, two recovery times are given for each edge. The data",
+        "are valid from the end of the last wrong bit after the edge (zero if none). The",
+        f"common mode is back within {CM_WINDOW * 1e3:g} mV of VDD/2 from the last time that",
+        f"its {CM_MEAN * 1e9:g} ns running mean (centred, (v(lp) + v(ln))/2 at the load, every",
+        f"{CM_STEP * 1e12:g} ps) leaves that window before the next edge or the end of the run.",
+        "",
+        "Every time after an edge is trusted only where it ends in the first half of the",
+        "window, because a slower drift would also have moved the reference period. The",
+        "simulation step is limited to 5 ps (1 ps in levels), which moved the levels figures",
+        "by less than 0.2%.",
         "",
         f"The table below gives the figures at {args.corner} ({stamp}, schematic blocks, extracted output stage).",
         "Before the step means the last PRBS7 period before RANGE falls.",
@@ -798,6 +754,8 @@ def run_range(args) -> int:
         ("swing_before_mvppd", "Swing before the step, high range (mVppd)", "levels.swing_high_mvppd"),
         ("emph_before_db", "De-emphasis before the step, high range (dB)", "levels.emph_high_db"),
         ("cm_before_mv", "Common mode less VDD/2 before the step (mV)", "cm.offset_mv"),
+        ("valid_low_ns", "Data valid after RANGE falls (ns)", ""),
+        ("cm_within_low_ns", "Common mode within 40 mV of VDD/2 after RANGE falls (ns)", ""),
         ("settle_swing_low_ns", "Swing settling after RANGE falls (ns)", ""),
         ("settle_cm_low_ns", "Common-mode settling after RANGE falls (ns)", ""),
         ("settled_low", "Settled in the first half of the window after the fall (1 yes, 0 no)", ""),
@@ -806,6 +764,8 @@ def run_range(args) -> int:
         ("swing_low_mvppd", "Settled swing, low range (mVppd)", "levels.swing_low_mvppd"),
         ("emph_low_db", "Settled de-emphasis, low range (dB)", "levels.emph_low_db"),
         ("cm_low_mv", "Settled common mode less VDD/2, low range (mV)", "cm.offset_mv"),
+        ("valid_back_ns", "Data valid after RANGE rises (ns)", ""),
+        ("cm_within_back_ns", "Common mode within 40 mV of VDD/2 after RANGE rises (ns)", ""),
         ("settle_swing_back_ns", "Swing settling after RANGE rises (ns)", ""),
         ("settle_cm_back_ns", "Common-mode settling after RANGE rises (ns)", ""),
         ("settled_back", "Settled in the first half of the window after the rise (1 yes, 0 no)", ""),
@@ -817,7 +777,7 @@ def run_range(args) -> int:
     for name, edge in (("low", "RANGE falls"), ("back", "RANGE rises")):
         if run.figures.get(f"settled_{name}") == 0:
             body += ["", f"After {edge} the recovery did not end in the first half of its window, so",
-                     "its settling time is not trusted and the window must be lengthened."]
+                     "its times are not trusted and the window must be lengthened."]
     body += ["", "The transition swing here is over all transitions of a PRBS7 period, so it is",
              "not the worse of 0101 data and run ends that the levels bench gives."]
     write_section("range", body)
@@ -825,8 +785,8 @@ def run_range(args) -> int:
 
 
 def run_held(args) -> int:
-    stamp = stamp_of("held", args.again)
-    run = single_run("held", args.corner, "held", args.again)
+    stamp = stamp_of(args, "held")
+    run = single_run(args, "held", "held")
     body = [
         f"DIN is held at one for {HELD_BITS} bits (1 us) with the 5 GHz clock running, then",
         f"PRBS7 follows for {HELD_PERIODS} periods into the reference load, high range. The",
@@ -888,12 +848,8 @@ def post_held(args) -> int:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m costel.sweeps",
-                                     description="Costel crossings, long sweeps and their records.")
+                                     description="Costel long sweeps and their records.")
     commands = parser.add_subparsers(dest="command", required=True)
-
-    crossings = commands.add_parser("crossings", help="run the crossings, write doc/crossings.md")
-    crossings.add_argument("--jobs", type=int, default=2, help="signoff runs at a time")
-    crossings.set_defaults(run=run_crossings)
 
     patterns = commands.add_parser("patterns", help="write the sweep patterns to benches/sweeps")
     patterns.set_defaults(run=lambda args: print("\n".join(map(str, write_patterns(ROOT / "benches" / "sweeps"))))
@@ -910,8 +866,10 @@ def main(argv=None) -> int:
         sweep = commands.add_parser(f"sweep-{name}", help=about)
         sweep.set_defaults(run=run)
     for command in commands.choices.values():
-        if command.prog.split()[-1] not in ("crossings", "patterns"):
+        if command.prog.split()[-1] != "patterns":
             command.add_argument("--corner", default="tt")
+            command.add_argument("--out", default="build/signoff/sweeps",
+                                 help="folder for the run folders, from the project's root")
             command.add_argument("--again", action="store_true",
                                  help="record the last run of this sweep without simulating")
 

@@ -71,9 +71,13 @@ def range_common(t):
     return VDD / 2 + (0.03 * math.exp(-(t - DOWN) / TAU) if DOWN <= t < UP else 0.0)
 
 
-def range_figures(**changes):
-    wave = driver_wave(BITS, changes.pop("amplitude", range_amplitude), range_common,
+def range_wave(**changes):
+    return driver_wave(BITS, changes.pop("amplitude", range_amplitude), changes.pop("common", range_common),
                        changes.pop("control", range_control), **changes)
+
+
+def range_figures(**changes):
+    wave = range_wave(**changes)
     return sweeps.measure_range_step(wave, BITS, UI, T0, "v(lp)", "v(ln)", "v(range)", VDD)
 
 
@@ -105,6 +109,85 @@ def test_range_step_counts_wrong_bits():
     # A swapped pair is found one bit late in the 0101 preamble, so about half fail
     swapped = range_figures(swap=True)
     assert swapped["errors"] > swapped["bits"] // 4
+
+
+# Bit k ends at T0 + LATENCY + (k + 1) UI; the fall is at bit 270, the rise at bit 2810
+def bit_end(k):
+    return T0 + LATENCY + (k + 1) * UI
+
+
+def test_range_step_valid_data():
+    clean = range_figures()
+    assert clean["valid_low_ns"] == clean["valid_back_ns"] == 0
+
+    # Edges as found on the sampled RANGE column
+    (down, _), (up, _) = sweeps.range_edges(range_wave(), "v(range)", VDD)
+    figures = range_figures(flip={300, 400, 100, 2900, 3000})
+    assert figures["valid_low_ns"] == pytest.approx((bit_end(400) - down) * 1e9, abs=1e-3)
+    assert figures["valid_back_ns"] == pytest.approx((bit_end(3000) - up) * 1e9, abs=1e-3)
+    assert figures["settled_low"] == figures["settled_back"] == 1
+
+    # An error late in the window is not trusted
+    late = range_figures(flip={2700})
+    assert late["valid_low_ns"] == pytest.approx((bit_end(2700) - down) * 1e9, abs=1e-3)
+    assert late["settled_low"] == 0
+
+
+def test_range_step_common_mode_window():
+    def common(t):
+        if DOWN <= t < UP:
+            return VDD / 2 + 0.1 * math.exp(-(t - DOWN) / TAU)
+        if t >= UP:
+            return VDD / 2 - 0.08 * math.exp(-(t - UP) / TAU)
+        return VDD / 2
+
+    figures = range_figures(common=common)
+    # 0.1 exp(-t/tau) falls to 40 mV after tau ln 2.5, 0.08 exp(-t/tau) after tau ln 2
+    assert figures["cm_within_low_ns"] == pytest.approx(TAU * math.log(2.5) * 1e9, abs=0.3)
+    assert figures["cm_within_back_ns"] == pytest.approx(TAU * math.log(2) * 1e9, abs=0.3)
+    assert figures["cm_peak_low_mv"] == pytest.approx(100, abs=1)
+    assert figures["cm_peak_back_mv"] == pytest.approx(-80, abs=1)
+
+    # The plain case stays within 30 mV
+    clean = range_figures()
+    assert clean["cm_within_low_ns"] == clean["cm_within_back_ns"] == 0
+
+
+def test_common_mode_window_of_a_step():
+    time = np.array([0.0, 10e-9, 10e-9, 30e-9])
+    trace = sweeps.Trace(time, np.array([0.7, 0.7, 0.6, 0.6]))
+    # The centred 1 ns mean leaves 0.6 +/- 0.04 until 0.1 ns after the step
+    assert sweeps.time_within(trace, 0.6, 0.04, 5e-9, 25e-9) == pytest.approx(5.1e-9, abs=1e-12)
+    assert sweeps.time_within(trace, 0.6, 0.04, 12e-9, 25e-9) == 0
+    # Never inside: the whole span
+    assert sweeps.time_within(trace, 0.5, 0.04, 5e-9, 25e-9) == pytest.approx(20e-9)
+    with pytest.raises(MeasureError, match="running mean"):
+        sweeps.time_within(trace, 0.6, 0.04, 5e-9, 29.8e-9)
+
+
+def test_range_step_truncated_wave_fails():
+    wave = range_wave()
+    cut = wave.time < UP + 100 * UI
+    short = Wave("truncated", wave.names, wave.data[cut])
+    with pytest.raises(MeasureError):
+        sweeps.measure_range_step(short, BITS, UI, T0, "v(lp)", "v(ln)", "v(range)", VDD)
+
+
+def test_range_step_garbled_wave_fails(tmp_path):
+    wave = range_wave()
+    lines = [" ".join(wave.names)] + [" ".join(f"{x:.6e}" for x in row) for row in wave.data]
+    lines[5000] = lines[5000].rsplit(" ", 1)[0] + " 1.2O"
+    path = tmp_path / "range_step.txt"
+    path.write_text("\n".join(lines) + "\n")
+    bits = tmp_path / "range_step.bits"
+    bits.write_text("".join(map(str, BITS)) + "\n")
+    done = subprocess.run([sys.executable, "-m", "costel.sweeps", "range-step", "--wave", str(path),
+                           "--bits", str(bits), "--range", "v(range)", "--ui", "200e-12", "--t0", "1e-9",
+                           "--pos", "v(lp)", "--neg", "v(ln)", "--vdd", "1.2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_range_step_run_too_short():
@@ -216,10 +299,7 @@ def test_read_summary():
     assert "SIGNOFF ERROR" in fault
 
 
-def test_limits_both_sides():
-    row = {"min": 255, "max": 345}
-    assert sweeps.within(row, 300)
-    assert not sweeps.within(row, 250)
-    assert not sweeps.within(row, 350)
-    assert sweeps.within({"max": 1000}, -5)
+def test_limit_text():
+    assert sweeps.limit_text({"min": 255, "max": 345}) == "255 to 345"
     assert sweeps.limit_text({"max": 1000}) == "at most 1000"
+    assert sweeps.limit_text({"min": 55}) == "at least 55"
