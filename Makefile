@@ -50,24 +50,29 @@ layout:
 # Crossings and long sweeps, outside CI; each writes its own record in doc/
 # ------------------------------------------------------------------------------
 
-JOBS   ?= 2
-CORNER ?= tt
+JOBS      ?= 2
+CORNER    ?= tt
+CROSS_OUT ?= build/signoff/crossings
+SWEEP_OUT ?= build/signoff/sweeps
 
 .PHONY: crossings sweeps sweep-mismatch sweep-ramp sweep-range sweep-held
 
+# signoff judges the crossings; the page is written only from a finished run's table
 crossings:
-	python3 -m costel.sweeps crossings --jobs $(JOBS)
+	signoff run signoff/crossings.toml -j $(JOBS) --out $(CROSS_OUT); \
+	  status=$$?; [ $$status -le 1 ] || exit $$status; \
+	  python3 -m costel.crossings --run $(CROSS_OUT) --exit $$status --page doc/crossings.md
 
 sweeps: sweep-mismatch sweep-ramp sweep-range sweep-held
 
 sweep-mismatch:
-	python3 -m costel.sweeps sweep-mismatch --corner tt --samples 30 --jobs $(JOBS) $(if $(AGAIN),--again)
+	python3 -m costel.sweeps sweep-mismatch --corner tt --samples 30 --jobs $(JOBS) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
 
 sweep-ramp:
-	python3 -m costel.sweeps sweep-ramp --corner $(CORNER) $(if $(AGAIN),--again)
+	python3 -m costel.sweeps sweep-ramp --corner $(CORNER) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
 
 sweep-range:
-	python3 -m costel.sweeps sweep-range --corner $(CORNER) $(if $(AGAIN),--again)
+	python3 -m costel.sweeps sweep-range --corner $(CORNER) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
 
 sweep-held:
-	python3 -m costel.sweeps sweep-held --corner $(CORNER) $(if $(AGAIN),--again)
+	python3 -m costel.sweeps sweep-held --corner $(CORNER) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
