@@ -83,9 +83,13 @@ The findings are listed in the order in which they were raised.
      - A follower level shift cannot give the swing the pairs need at
        ss_cold.
      - Blocked the earlier plan
-     - The fT-doubler stage gives gain into a CML-to-CMOS converter; no
-       follower shift in the data path.
-     - eye5 and jitter at ss_cold and ff_cold.
+     - A CML stage gives gain into a CML-to-CMOS converter; no follower
+       shift in the data path. Note that this stage is now a plain
+       differential pair, not the fT doubler that the plan names: the doubler
+       was replaced to carry isolated bits at the slow corners, and the
+       pre-driver does not yet have the block that the specification names.
+       Restoring it, followed by a gain stage, is the next build (finding 19).
+     - eye5 and jitter at ss_cold and ff_cold, on the plain pair.
    * - 9
      - A k = 20 replica leg uses the whole de-emphasis window in mismatch, and
        a channel with 1 dB of DC loss moves the delivered de-emphasis.
@@ -161,3 +165,52 @@ The findings are listed in the order in which they were raised.
        because the limit levels take 100 to 150 ns to reach their new range,
        and bits are lost after RANGE rises; this stands open in
        signoff/pending.
+   * - 19
+     - At equal output swing a doubler has half a plain pair's gain, so a
+       doubler in place of the present pair brings the isolated bit at
+       ss_hot to the converter at 0.17 to 0.28 V instead of 0.52 V.
+     - Blocks function and jitter_5g at ss_hot
+     - Each chain becomes a doubler (4u halves on 2 x 0.2 mA), then a plain
+       CML gain stage near a gain of two, then the converter.
+     - Still to come with the restored doubler: eye5 (errors, jitter) at
+       every corner and the pre-driver block bench with its input
+       capacitance ratio. The present design has no doubler.
+   * - 20
+     - Decoded single switches delay the turn-on of the leg drivers while the
+       off switches stay on raw rails, so an N leg turns off early at a run
+       end and lifts the common mode by 50 to 100 mV.
+     - Blocks cm_offset_traffic
+     - Where decoded levels are used, every switch of a leg driver, the off
+       switch included, is driven from equally delayed levels, and the off
+       path stays the weaker one.
+     - Still to come with decoded drive: cm_offset_traffic (eye5) and
+       jitter_5g at every corner. The present leg drivers use two-high
+       stacks on the raw rails.
+   * - 21
+     - The doublers add 0.8 mA and the drawn core about 0.2 mA to a measured
+       19.84 mA, 20.8 mA (25.0 mW) against 20.0 mA.
+     - Blocks power
+     - The clock buffer stays at 0.92 mA and emref at 1.75 mA or more; the
+       current is found in the leg drivers' switch gates by decoded drive.
+     - power at tt in CI, with eye5's per-block currents, once the doublers
+       are in. Today's figure is for the design without them.
+   * - 22
+     - Once cmota, emref and legdrv_p are drawn, a fault patch that changes
+       only the schematic leaves their extraction unchanged, so the fault
+       reads clean or the run crashes.
+     - Blocks CI (faults uncaught)
+     - A fault in a drawn block patches its layout script as well and
+       rebuilds with ``build = "make layout"``, as the output stage's layout
+       fault does.
+     - Still to come with the drawn emphasis devices and common-mode sense.
+       Today those three blocks are schematics, and their faults patch the
+       schematic that every bench simulates.
+   * - 23
+     - Waiting out the common-mode loop (30 to 75 ns) after loading each held
+       state would cost 10 to 20 CPU hours over the mismatch samples.
+     - Costs CI time
+     - Each held state is loaded by a transient of a few nanoseconds with
+       clock edges on static data, and its figures are read from an
+       operating point seeded with every node of that transient's last point.
+     - cm at every corner and its 30 samples at each (cm_offset,
+       cm_offset_mismatch), loops, and the CPU time that .ci/run prints.
