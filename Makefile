@@ -59,9 +59,12 @@ SWEEP_OUT ?= build/signoff/sweeps
 
 # signoff judges the crossings; the page is written only from a finished run's table
 crossings:
+	mkdir -p $(dir $(CROSS_OUT))
+	python3 -m costel.crossings --start --run $(CROSS_OUT) --stamp $(CROSS_OUT).commit
 	signoff run signoff/crossings.toml -j $(JOBS) --out $(CROSS_OUT); \
 	  status=$$?; [ $$status -le 1 ] || exit $$status; \
-	  python3 -m costel.crossings --run $(CROSS_OUT) --exit $$status --page doc/crossings.md
+	  python3 -m costel.crossings --run $(CROSS_OUT) --exit $$status --stamp $(CROSS_OUT).commit \
+	    --page doc/crossings.md
 
 sweeps: sweep-mismatch sweep-ramp sweep-range sweep-held
 
