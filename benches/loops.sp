@@ -2,8 +2,10 @@ Costel loop gains of the common-mode and limit-level servos
 * ==============================================================================
 * loops.sp -- broken-loop AC testbench of the three servo loops
 * ==============================================================================
-* benches/loops.py runs this circuit twice a range: a short transient from the
-* held latch states, whose last point becomes the .nodeset of an .op and .ac.
+* benches/loops.py runs this circuit twice a range: a short transient whose clock
+* edges load the held states, then an .op and .ac seeded with every node of its
+* last point.  Every source ends at its t = 0 value, so the .op sees the same
+* static inputs.
 
 .param range = 1
 
@@ -12,17 +14,28 @@ vdd   VDD   VSS   {vdd}
 vrng  RANGE VSS   {range*vdd}
 
 * ------------------------------------------------------------------------------
-* Static data (one) and clock (low), 50 ohm
+* Clock at 5 GHz, low at start and end, rising at 100 and 300 ps
 * ------------------------------------------------------------------------------
 
-vdp   dps   VSS   {vdd}
-vdn   dns   VSS   {vdd-0.4}
-rdp   dps   DINP  50
-rdn   dns   DINN  50
-vckp  ckps  VSS   {vdd-0.4}
-vckn  ckns  VSS   {vdd}
+vckp  ckps  VSS   pwl(0 {vdd-0.4} 100p {vdd-0.4} 120p {vdd} 200p {vdd} 220p {vdd-0.4}
++                     300p {vdd-0.4} 320p {vdd} 400p {vdd} 420p {vdd-0.4})
+vckn  ckns  VSS   pwl(0 {vdd} 100p {vdd} 120p {vdd-0.4} 200p {vdd-0.4} 220p {vdd}
++                     300p {vdd} 320p {vdd-0.4} 400p {vdd-0.4} 420p {vdd})
 rckp  ckps  CKP   50
 rckn  ckns  CKN   50
+
+* ------------------------------------------------------------------------------
+* Data, one; the transition's data is zero around the first edge only
+* ------------------------------------------------------------------------------
+
+vtp   tps   VSS   pwl(0 {vdd} 20p {vdd} 40p {vdd-0.4} 180p {vdd-0.4} 200p {vdd})
+vtn   tns   VSS   pwl(0 {vdd-0.4} 20p {vdd-0.4} 40p {vdd} 180p {vdd} 200p {vdd-0.4})
+rtp   tps   DTP   50
+rtn   tns   DTN   50
+vrp   rps   VSS   {vdd}
+vrn   rns   VSS   {vdd-0.4}
+rrp   rps   DRP   50
+rrn   rns   DRN   50
 
 * ------------------------------------------------------------------------------
 * One driver a case, each with one loop broken at its OTA output
@@ -36,7 +49,7 @@ rckn  ckns  CKN   50
 
 * Common-mode loop, held transition, pads and package
 icmtp   VDD cmtp_iref 100u
-xcmtp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmtp_iref cmtp_op cmtp_on
+xcmtp VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE cmtp_iref cmtp_op cmtp_on
 + cmtp_r cmtp_d cmtp_vlpf cmtp_vlpf cmtp_vlnf cmtp_vlnf costel_core
 xcmtppp cmtp_op cmtp_lp pad_package
 xcmtppn cmtp_on cmtp_ln pad_package
@@ -48,7 +61,7 @@ xcmtpw  cmtp_r VSS  cparasitic c=120f
 
 * Common-mode loop, held repeat, pads and package
 icmrp   VDD cmrp_iref 100u
-xcmrp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmrp_iref cmrp_op cmrp_on
+xcmrp VDD VDD VDD VDD VDD VDD VDD VSS DRP DRN CKP CKN RANGE cmrp_iref cmrp_op cmrp_on
 + cmrp_r cmrp_d cmrp_vlpf cmrp_vlpf cmrp_vlnf cmrp_vlnf costel_core
 xcmrppp cmrp_op cmrp_lp pad_package
 xcmrppn cmrp_on cmrp_ln pad_package
@@ -60,7 +73,7 @@ xcmrpw  cmrp_r VSS  cparasitic c=120f
 
 * Common-mode loop, held transition, pads, package and channel
 icmtc   VDD cmtc_iref 100u
-xcmtc VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmtc_iref cmtc_op cmtc_on
+xcmtc VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE cmtc_iref cmtc_op cmtc_on
 + cmtc_r cmtc_d cmtc_vlpf cmtc_vlpf cmtc_vlnf cmtc_vlnf costel_core
 xcmtcpp cmtc_op cmtc_lp pad_package
 xcmtcpn cmtc_on cmtc_ln pad_package
@@ -73,7 +86,7 @@ xcmtcw  cmtc_r VSS  cparasitic c=120f
 
 * Common-mode loop, held repeat, pads, package and channel
 icmrc   VDD cmrc_iref 100u
-xcmrc VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE cmrc_iref cmrc_op cmrc_on
+xcmrc VDD VDD VDD VDD VDD VDD VDD VSS DRP DRN CKP CKN RANGE cmrc_iref cmrc_op cmrc_on
 + cmrc_r cmrc_d cmrc_vlpf cmrc_vlpf cmrc_vlnf cmrc_vlnf costel_core
 xcmrcpp cmrc_op cmrc_lp pad_package
 xcmrcpn cmrc_on cmrc_ln pad_package
@@ -86,7 +99,7 @@ xcmrcw  cmrc_r VSS  cparasitic c=120f
 
 * PMOS limit-level loop, held transition, pads and package
 iemp   VDD emp_iref 100u
-xemp VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE emp_iref emp_op emp_on
+xemp VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE emp_iref emp_op emp_on
 + emp_vtrim emp_vtrim emp_r emp_d emp_vlnf emp_vlnf costel_core
 xemppp emp_op emp_lp pad_package
 xemppn emp_on emp_ln pad_package
@@ -98,7 +111,7 @@ xempw  emp_r VSS  cparasitic c=60f
 
 * NMOS limit-level loop, held transition, pads and package
 iemn   VDD emn_iref 100u
-xemn VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE emn_iref emn_op emn_on
+xemn VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE emn_iref emn_op emn_on
 + emn_vtrim emn_vtrim emn_vlpf emn_vlpf emn_r emn_d costel_core
 xemnpp emn_op emn_lp pad_package
 xemnpn emn_on emn_ln pad_package
@@ -113,50 +126,5 @@ xemnw  emn_r VSS  cparasitic c=60f
 .include include/far_end.spice
 .include ../cells/cmldff.spice
 .include ../cells/costel_tx.spice
-
-* ------------------------------------------------------------------------------
-* Held states: Dn one in every case, Dp zero for a transition, one for a repeat.
-* The latch outputs are .ic of the first run only.
-* ------------------------------------------------------------------------------
-
-.ic v(xcmtp.xret.mqp)={vdd} v(xcmtp.xret.mqn)={vdd-0.4} v(xcmtp.dnp)={vdd} v(xcmtp.dnn)={vdd-0.4}
-.ic v(xcmtp.xdly.mqp)={vdd} v(xcmtp.xdly.mqn)={vdd-0.4} v(xcmtp.dpp)={vdd-0.4} v(xcmtp.dpn)={vdd}
-.ic v(xcmrp.xret.mqp)={vdd} v(xcmrp.xret.mqn)={vdd-0.4} v(xcmrp.dnp)={vdd} v(xcmrp.dnn)={vdd-0.4}
-.ic v(xcmrp.xdly.mqp)={vdd} v(xcmrp.xdly.mqn)={vdd-0.4} v(xcmrp.dpp)={vdd} v(xcmrp.dpn)={vdd-0.4}
-.ic v(xcmtc.xret.mqp)={vdd} v(xcmtc.xret.mqn)={vdd-0.4} v(xcmtc.dnp)={vdd} v(xcmtc.dnn)={vdd-0.4}
-.ic v(xcmtc.xdly.mqp)={vdd} v(xcmtc.xdly.mqn)={vdd-0.4} v(xcmtc.dpp)={vdd-0.4} v(xcmtc.dpn)={vdd}
-.ic v(xcmrc.xret.mqp)={vdd} v(xcmrc.xret.mqn)={vdd-0.4} v(xcmrc.dnp)={vdd} v(xcmrc.dnn)={vdd-0.4}
-.ic v(xcmrc.xdly.mqp)={vdd} v(xcmrc.xdly.mqn)={vdd-0.4} v(xcmrc.dpp)={vdd} v(xcmrc.dpn)={vdd-0.4}
-.ic v(xemp.xret.mqp)={vdd} v(xemp.xret.mqn)={vdd-0.4} v(xemp.dnp)={vdd} v(xemp.dnn)={vdd-0.4}
-.ic v(xemp.xdly.mqp)={vdd} v(xemp.xdly.mqn)={vdd-0.4} v(xemp.dpp)={vdd-0.4} v(xemp.dpn)={vdd}
-.ic v(xemn.xret.mqp)={vdd} v(xemn.xret.mqn)={vdd-0.4} v(xemn.dnp)={vdd} v(xemn.dnn)={vdd-0.4}
-.ic v(xemn.xdly.mqp)={vdd} v(xemn.xdly.mqn)={vdd-0.4} v(xemn.dpp)={vdd-0.4} v(xemn.dpn)={vdd}
-
-* Rails, leg gates, source nodes and servo lines near each state
-.nodeset v(xcmtp.d)={vdd} v(xcmtp.db)=0 v(xcmtp.p)=0 v(xcmtp.pb)={vdd}
-.nodeset v(xcmtp.gpa)=0 v(xcmtp.gpb)={vdd} v(xcmtp.gna)=0 v(xcmtp.gnb)={vdd}
-.nodeset v(xcmtp.xout.top)=0.82 v(xcmtp.xout.bot)=0.42 v(xcmtp.ct)={vdd/2}
-.nodeset v(cmtp_d)=0.58 v(cmtp_r)=0.58
-.nodeset v(xcmrp.d)={vdd} v(xcmrp.db)=0 v(xcmrp.p)={vdd} v(xcmrp.pb)=0
-.nodeset v(xcmrp.gpa)=0.43 v(xcmrp.gpb)={vdd} v(xcmrp.gna)=0 v(xcmrp.gnb)=0.70
-.nodeset v(xcmrp.xout.top)=1.05 v(xcmrp.xout.bot)=0.11 v(xcmrp.ct)={vdd/2}
-.nodeset v(cmrp_d)=0.58 v(cmrp_r)=0.58
-.nodeset v(xcmtc.d)={vdd} v(xcmtc.db)=0 v(xcmtc.p)=0 v(xcmtc.pb)={vdd}
-.nodeset v(xcmtc.gpa)=0 v(xcmtc.gpb)={vdd} v(xcmtc.gna)=0 v(xcmtc.gnb)={vdd}
-.nodeset v(xcmtc.xout.top)=0.82 v(xcmtc.xout.bot)=0.42 v(xcmtc.ct)={vdd/2}
-.nodeset v(cmtc_d)=0.58 v(cmtc_r)=0.58
-.nodeset v(xcmrc.d)={vdd} v(xcmrc.db)=0 v(xcmrc.p)={vdd} v(xcmrc.pb)=0
-.nodeset v(xcmrc.gpa)=0.43 v(xcmrc.gpb)={vdd} v(xcmrc.gna)=0 v(xcmrc.gnb)=0.70
-.nodeset v(xcmrc.xout.top)=1.05 v(xcmrc.xout.bot)=0.11 v(xcmrc.ct)={vdd/2}
-.nodeset v(cmrc_d)=0.58 v(cmrc_r)=0.58
-.nodeset v(xemp.d)={vdd} v(xemp.db)=0 v(xemp.p)=0 v(xemp.pb)={vdd}
-.nodeset v(xemp.gpa)=0 v(xemp.gpb)={vdd} v(xemp.gna)=0 v(xemp.gnb)={vdd}
-.nodeset v(xemp.xout.top)=0.82 v(xemp.xout.bot)=0.42 v(xemp.ct)={vdd/2}
-.nodeset v(emp_d)=0.97 v(emp_r)=0.97
-.nodeset v(xemn.d)={vdd} v(xemn.db)=0 v(xemn.p)=0 v(xemn.pb)={vdd}
-.nodeset v(xemn.gpa)=0 v(xemn.gpb)={vdd} v(xemn.gna)=0 v(xemn.gnb)={vdd}
-.nodeset v(xemn.xout.top)=0.82 v(xemn.xout.bot)=0.42 v(xemn.ct)={vdd/2}
-.nodeset v(emn_d)=0.16 v(emn_r)=0.16
-
 
 .end

@@ -8,7 +8,8 @@ import argparse
 import math
 import sys
 
-from .held import check_point_held, common_mode_offset, read_point, settle_time, worst
+from .held import (check_point_held, cml_swing, common_mode_offset, read_point, settle_time,
+                   value, worst)
 from .loop import loop_gain, phase_margin
 from .measure import measure_eye, measure_ranges
 from .wave import MeasureError, read_bits, read_wave
@@ -43,16 +44,20 @@ def labelled(text: str) -> tuple[str, str]:
 
 
 def run_cm(args) -> dict:
-    offsets = []
+    offsets, trims = [], {}
     for text in args.point:
         path, label = labelled(text)
         point = read_point(path)
         for state, prefix in (("transition", "tr_"), ("repeat", "rp_")):
-            case = f"{state}_{label}"
-            offsets.append(common_mode_offset(case, point, prefix, state, args.vdd, args.swing, path))
+            case  = f"{state}_{label}"
+            swing = cml_swing(point, prefix, path)
+            offsets.append(common_mode_offset(case, point, prefix, state, args.vdd, swing, path))
+            trims[case] = value(point, f"{prefix}vtrim", path)
     figures = {"offset_mv": worst(offsets, lambda item: item.offset).offset * 1e3}
     for item in offsets:
         figures[f"offset_{item.case}_mv"] = item.offset * 1e3
+    for case, trim in trims.items():
+        figures[f"vtrim_{case}_v"] = trim
     return figures
 
 
@@ -75,7 +80,8 @@ def run_loops(args) -> dict:
         frequency = wave.time
         for figure, prefix, state in cases:
             case = f"{prefix}_{label}"
-            check_point_held(case, point, f"{prefix}_", state, args.swing, points[label])
+            swing = cml_swing(point, f"{prefix}_", points[label])
+            check_point_held(case, point, f"{prefix}_", state, swing, points[label])
             margin = phase_margin(case, frequency, loop_gain(wave, f"{prefix}_d", f"{prefix}_r"))
             margins.setdefault(figure, []).append(margin)
             figures[f"{case}_pm_deg"] = margin.phase
@@ -135,7 +141,7 @@ def build_parser() -> argparse.ArgumentParser:
 
     for command in (cm, loops, startup):
         command.add_argument("--vdd", type=float, required=True, help="supply in V")
-        command.add_argument("--swing", type=float, default=0.4, help="CML swing in V")
+    startup.add_argument("--swing", type=float, default=0.4, help="CML swing in V")
 
     for command in (eye, levels):
         add_bit_arguments(command)

@@ -64,6 +64,17 @@ def check_held(case: str, state: str, current: float, previous: float, swing: fl
                                "needs (latch not held?)")
 
 
+def cml_swing(point: dict, prefix: str, path: str = "") -> float:
+    """The CML swing of this corner and sample, read on the same point.
+
+    The reference is the retiming flip-flop's master, which the static data steer
+    through its track pair. Its swing is the tail current times the rppd load, so it
+    follows the resistor corner (about 0.39 V with bcs) and the sample, where a fixed
+    0.4 V would fail a held latch for its resistors alone.
+    """
+    return abs(value(point, f"{prefix}mqp", path) - value(point, f"{prefix}mqn", path))
+
+
 @dataclass
 class Offset:
     case:   str

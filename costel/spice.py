@@ -75,3 +75,72 @@ def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 1800) 
     """Run one deck in folder with ngspice."""
     (folder / f"{name}.sp").write_text(text)
     run_logged(folder, name, ["ngspice", "-b", f"{name}.sp"], who, timeout, FAILED)
+
+
+# ------------------------------------------------------------------------------
+# Held states by clock edges
+# ------------------------------------------------------------------------------
+
+def last_point(path: Path, who: str) -> dict[str, float]:
+    """Node voltages at the last point of a real ASCII raw file."""
+    if not path.is_file():
+        sys.exit(f"{who}: {path}: raw file not found")
+    lines = path.read_text().splitlines()
+    counts, names, rows, reading = {}, [], [], None
+    for line in lines:
+        if reading is None and ":" in line and not line.startswith(("Variables:", "Values:")):
+            key, _, text = line.partition(":")
+            if key in ("No. Variables", "No. Points"):
+                if not text.strip().isdigit():
+                    sys.exit(f"{who}: {path}: garbled header line {line!r}")
+                counts[key] = int(text)
+            continue
+        if line.startswith("Variables:"):
+            reading = "names"
+        elif line.startswith("Values:"):
+            reading = "values"
+        elif reading == "names" and line.strip():
+            fields = line.split()
+            if len(fields) < 3:
+                sys.exit(f"{who}: {path}: garbled variable line {line!r}")
+            names.append((fields[1], fields[2]))
+        elif reading == "values" and line.strip():
+            fields = line.split()
+            if len(fields) == 2 and fields[0].isdigit():
+                rows.append([fields[1]])
+            elif len(fields) == 1 and rows:
+                rows[-1].append(fields[0])
+            else:
+                sys.exit(f"{who}: {path}: garbled value line {line!r}")
+
+    if not names or len(names) != counts.get("No. Variables"):
+        sys.exit(f"{who}: {path}: {len(names)} vectors, header says {counts.get('No. Variables')}")
+    if not rows or len(rows) != counts.get("No. Points"):
+        sys.exit(f"{who}: {path}: {len(rows)} points, header says {counts.get('No. Points')}")
+    if len(rows[-1]) != len(names):
+        sys.exit(f"{who}: {path}: last point has {len(rows[-1])} values for {len(names)} vectors")
+    try:
+        values = [float(text) for text in rows[-1]]
+    except ValueError:
+        sys.exit(f"{who}: {path}: last point is not real numbers")
+    return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
+
+
+def nodesets(point: dict[str, float]) -> str:
+    lines = []
+    for name, value in point.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or node.lower() in ("0", "gnd"):
+            continue
+        lines.append(f".nodeset v({node})={value:.9g}")
+    return "\n".join(lines)
+
+
+def load_held(folder: Path, name: str, title: str, body: str, stop: float, who: str) -> str:
+    """Run body's transient to stop and return .nodeset lines for every node of its
+    last point. Only the last 10 ps are written, with TMAX given so that the short
+    output window does not shrink ngspice's largest step."""
+    control = (f"set filetype=ascii\ntran 10p {stop:.6g} {stop - 10e-12:.6g} 10p\n"
+               f"write {name}.raw")
+    simulate(folder, name, deck(title, body, control), who)
+    return nodesets(last_point(folder / f"{name}.raw", who))

@@ -104,8 +104,9 @@ def loop_files(tmp_path, cases, labels=("high", "low"), dn=0.4, dp=-0.4):
         names = ["frequency", "cm_d_re", "cm_d_im", "cm_r_re", "cm_r_im"]
         rows  = np.column_stack([FREQUENCY, drive.real, drive.imag, (-gain).real, (-gain).imag])
         waves.append(f"{write_table(tmp_path / f'ac_{label}.txt', names, rows)}:{label}")
-        names = ["scale", "cm_dnp", "cm_dnn", "cm_dpp", "cm_dpn"]
-        row   = [VDD, VDD, VDD - dn, VDD if dp > 0 else VDD + dp, VDD - dp if dp > 0 else VDD]
+        names = ["scale", "cm_dnp", "cm_dnn", "cm_dpp", "cm_dpn", "cm_mqp", "cm_mqn"]
+        row   = [VDD, VDD, VDD - dn, VDD if dp > 0 else VDD + dp, VDD - dp if dp > 0 else VDD,
+                 VDD, VDD - 0.4]
         points.append(f"{write_table(tmp_path / f'op_{label}.txt', names, row)}:{label}")
     return waves, points
 
@@ -148,9 +149,11 @@ def test_check_held_signs():
 def cm_point(path, offsets):
     names, row = ["scale"], [0.0]
     for prefix, offset, dp in (("tr_", offsets[0], -0.4), ("rp_", offsets[1], 0.4)):
-        names += [f"{prefix}{n}" for n in ("outp", "outn", "dnp", "dnn", "dpp", "dpn")]
+        names += [f"{prefix}{n}" for n in ("outp", "outn", "dnp", "dnn", "dpp", "dpn",
+                                            "mqp", "mqn", "vtrim")]
         row   += [VDD / 2 + offset + 0.15, VDD / 2 + offset - 0.15, VDD, VDD - 0.4,
-                  VDD if dp > 0 else VDD - 0.4, VDD - 0.4 if dp > 0 else VDD]
+                  VDD if dp > 0 else VDD - 0.4, VDD - 0.4 if dp > 0 else VDD,
+                  VDD, VDD - 0.4, 0.55]
     return write_table(path, names, row)
 
 
