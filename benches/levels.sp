@@ -54,12 +54,14 @@ xfar  LP    LN    far_end
 set wr_vecnames
 set wr_singlescale
 save v(lp) v(ln) v(range)
-tran 1p $&tstop
+* The print step is also ngspice's largest step. 5 ps was chosen against
+* 1 and 2 ps in doc/notes/transient-step.md.
+tran 5p $&tstop
 wrdata levels_high.txt v(lp) v(ln) v(range)
 alterparam range=0
 reset
 save v(lp) v(ln) v(range)
-tran 1p $&tstop
+tran 5p $&tstop
 wrdata levels_low.txt v(lp) v(ln) v(range)
 .endc
 
