@@ -31,11 +31,33 @@ VECTORS = {
 }
 
 
+def starting_guess(driver: str, state: str) -> str:
+    """Node guesses near the held state for the transient's starting point.
+
+    Without them the starting point of some ss_cold samples fails every gmin and
+    source stepping and the transient operating point. They are guesses, not
+    clamps: the clock edges still write every latch, and the operating point that
+    gives the figures is seeded from the transient alone.
+    """
+    core = f"x{driver}.xcore"
+    if state == "rp":
+        legs = "d={vdd} db=0 p={vdd} pb=0 gpa=0.43 gpb={vdd} gna=0 gnb=0.70 xout.top=1.05 xout.bot=0.11"
+        latches = "dnp={vdd} dnn={vdd-0.4} xdly.mqp={vdd} xdly.mqn={vdd-0.4} dpp={vdd} dpn={vdd-0.4}"
+    else:
+        legs = "d={vdd} db=0 p=0 pb={vdd} gpa=0 gpb={vdd} gna=0 gnb={vdd} xout.top=0.82 xout.bot=0.42"
+        latches = "dnp={vdd} dnn={vdd-0.4} xdly.mqp={vdd} xdly.mqn={vdd-0.4} dpp={vdd-0.4} dpn={vdd}"
+    guesses = [f"v({core}.{pair.replace('=', ')=')}" for pair in f"{latches} {legs} ct={{vdd/2}}".split()]
+    guesses += [f"v(x{driver}.vtrim)=0.58", f"v(x{driver}.vlpf)=0.97", f"v(x{driver}.vlnf)=0.16"]
+    return "\n".join(f".nodeset {guess}" for guess in guesses)
+
+
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     body   = "\n".join(flatten(ROOT / "benches" / "cm.sp"))
 
-    start = load_held(folder, "cm_hold", TITLE, body, LOADED, "cm")
+    guesses = "\n".join(starting_guess(driver, state)
+                         for drivers in DRIVERS.values() for state, driver in drivers.items())
+    start   = load_held(folder, "cm_hold", TITLE, body, LOADED, "cm", guesses)
 
     control = ["set wr_vecnames", "set wr_singlescale", "op"]
     for label, drivers in DRIVERS.items():

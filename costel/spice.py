@@ -136,11 +136,13 @@ def nodesets(point: dict[str, float]) -> str:
     return "\n".join(lines)
 
 
-def load_held(folder: Path, name: str, title: str, body: str, stop: float, who: str) -> str:
+def load_held(folder: Path, name: str, title: str, body: str, stop: float, who: str,
+              start: str = "") -> str:
     """Run body's transient to stop and return .nodeset lines for every node of its
-    last point. Only the last 10 ps are written, with TMAX given so that the short
-    output window does not shrink ngspice's largest step."""
+    last point. start holds starting guesses for the transient alone. Only the last
+    10 ps are written, with TMAX given so that the short output window does not
+    shrink ngspice's largest step."""
     control = (f"set filetype=ascii\ntran 10p {stop:.6g} {stop - 10e-12:.6g} 10p\n"
                f"write {name}.raw")
-    simulate(folder, name, deck(title, body, control), who)
+    simulate(folder, name, deck(title, body + "\n" + start, control), who)
     return nodesets(last_point(folder / f"{name}.raw", who))

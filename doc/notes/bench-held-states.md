@@ -43,3 +43,67 @@ The change was kept because it clamps fewer nodes and fails no more often, and
 the row stays open. Loading the states with clock edges before the reading, as
 the startup deck does, avoids the clamps, but the common mode then needs about
 10 ns to settle after the last edge; it is not built yet.
+
+## Loading by clock edges
+
+In the fourth attempt the .ic clamps were removed from cm and loops, and every
+held state is loaded the way the product loads it. cm became a command bench
+(benches/cm.py) with one driver for each held state and range (four in one
+circuit, pads, package and 100 ohm, no channel). The clock runs at 5 GHz and
+rises at 100 and 300 ps. The data are one, and for the held transition they are
+zero around the first edge only, so the second edge writes Dn one and Dp zero.
+Every source ends at its t = 0 value, so the same circuit text serves the
+transient and the operating point. The transient runs to 1.2 ns, and an .op
+seeded by .nodeset with every node of its last point gives the figures. The
+loops bench loads its six drivers the same way before its .op and .ac.
+
+The held-state check now takes the CML swing from the same point, as the swing
+of the retiming flip-flop's master, which the static data steer. At tt that is
+412 mV, against 438 mV on Dn and -407 mV on Dp of the held transition. With
+best-case resistors the swing is about 0.39 V, so a fixed 0.4 V reference
+would ask a held latch for more than its corner gives.
+
+The figures at tt are unchanged, because the operating point is the loop's
+settled state, which the old transient approached.
+
+| Figure | Old | Clock edges |
+|---|---|---|
+| cm.offset_mv, tt | -7.33 | -7.32 |
+| cm.offset_mv, ss_cold | 3.1 | 3.12 |
+| cm.offset_mv, ss_hot | 0.7 | 0.74 |
+| cm.offset_mv, ff_cold | -13.6 | -13.64 |
+| loops cm, emp, emn margins at tt (deg) | 75.6, 87.1, 93.0 | 75.6, 87.1, 93.0 |
+
+The VTRIM of each held state at tt is 0.567 V (transition) and 0.583 V (repeat)
+in the high range, and 0.556 V and 0.567 V in the low range.
+
+Two trials were not kept. With the edges 200 ps apart and a transient of
+0.7 ns, the seeded operating point moved the delay flip-flop of every held
+transition to the repeat state at tt, in cm and in loops, and the held-state
+check failed the cases. The seed was taken before the flip-flops and the
+pre-driver had settled. Seeds taken at 1.2 ns and at 1 us gave the same figures
+to 0.01 mV. Fewer Newton iterations at the transient's starting point were
+also tried (no direct attempt, true gmin stepping, source stepping alone), and
+only dynamic gmin stepping converged.
+
+### Mismatch samples
+
+The first mismatch run was stopped after 37 of the 124 cases. All 30 tt samples
+held their states and lay within -20.1 to -3.7 mV (the old deck gave -17.9 to
++2.8 mV at tt). The samples do not match the old ones one for one, because the
+deck has other instances and so other mismatch draws. At ss_cold, samples 2 and
+5 gave no figure: the starting point of the transient failed dynamic and true
+gmin stepping, source stepping and the transient operating point (timestep too
+small), and the nominal ss_cold case needed the transient operating point,
+which cost about 300 s. A starting point cannot load a state, because the clock
+edges write every latch after it, so the mend is in the deck alone: cm.py now
+gives the transient's starting point guesses near each held state (latch
+outputs, rails, leg gates, TOP, BOT, CT and the servo lines), which the seeded
+operating point does not carry. With them, ss_cold samples 1 to 5 all gave a figure
+(-7.66, +16.97, see below, -6.53 and +10.16 mV), sample 1 as before. The
+nominal ss_cold case still needs the transient operating point for its starting
+point and gives 3.12 mV as before.
+
+A sample cost 64 to 92 s of wall time with three runs at once on a shared
+machine (mean 74 s), of which the transient took all but about 7 s. A loops run
+at tt took 196 CPU s.
