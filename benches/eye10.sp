@@ -44,7 +44,7 @@ xfar  FARP  FARN  far_end
 set wr_vecnames
 set wr_singlescale
 save v(farp) v(farn) v(range)
-tran 0.5p $&tstop
+tran 1p $&tstop
 wrdata eye10.txt v(farp) v(farn) v(range)
 .endc
 

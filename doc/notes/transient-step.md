@@ -165,7 +165,7 @@ from `signoff sim` after the change.
 |---|---|---|---|
 | benches/eye5.sp | 2 ps | 1 ps | 230 (eye5), 596 (model) |
 | benches/levels.sp | 5 ps | 1 ps | 132 (levels) |
-| benches/eye10.sp | 0.5 ps | 0.5 ps | 424 (eye10) |
+| benches/eye10.sp | 1 ps | 0.5 ps | 198 (eye10, from the rerun of section 3.3) |
 | benches/model/drive.sp | 1 ps | 1 ps | 335 (model_levels) |
 
 levels takes 5 ps, at which every figure stays within its margin at both
@@ -177,6 +177,8 @@ against a limit of 40 mV.
 
 The drive deck keeps 1 ps, because at 2 ps the edge charge of the high range
 moves by 3.9% at ss_hot and at 5 ps six parameters move by more than 1% at tt.
-eye10 keeps 0.5 ps, because its error count differs by one bit at tt at both
-coarser steps. That bit is sampled within 0.1 mV of zero in a closed eye, and
-1 ps would otherwise keep every figure within 0.13% for about half the CPU time.
+eye10 takes 1 ps. Its error count differs by one bit at tt at both coarser
+steps, but that bit is sampled within 0.1 mV of zero in an eye that is closed
+at every step, and the error count of eye10 is printed, not held by a row. The
+two figures with rows (eye height and jitter, both stretch rows) move by at most
+0.13% at 1 ps, for about half the CPU time.
