@@ -107,3 +107,20 @@ point and gives 3.12 mV as before.
 A sample cost 64 to 92 s of wall time with three runs at once on a shared
 machine (mean 74 s), of which the transient took all but about 7 s. A loops run
 at tt took 196 CPU s.
+
+### Crossings
+
+cm was run with this loading at four crossings where the old deck gave no
+figure. The results are listed in the following table.
+
+| Crossing | Result |
+|---|---|
+| ff_cold_wcs | -14.36 mV, every state held |
+| ff_hot_high | no figure: Dp of the held transition at -307 mV against -322 mV (80% of a 402 mV swing) |
+| ff_hot_low | no figure: Dp of the held transition at +396 mV, the delay flip-flop holds a one |
+| ss_cold_bcs | 2.50 mV, every state held (measured swing in place of the fixed 0.4 V) |
+
+Dp at ff_hot_low is the same +396 mV that the clamped deck read, so the delay
+flip-flop's slave does not keep a zero there while its master follows a one,
+whichever way the state is loaded. This is a finding on the flip-flop, not on
+the bench.
