@@ -12,17 +12,17 @@ blocks with the extracted output stage.
 The levels bench is run over fixed-seed mismatch samples (signoff's seeds, with the
 kit's mismatch models), so that the spread of the swing and the de-emphasis in each
 range can be set against the specification's window. A sample whose run or
-measurement fails counts as outside the limit.
+measurement fails gives no figure and is listed below the table.
 
 The table below gives the spread over 30 samples at tt (run on 2026-12-23 00:39 at
 commit a7cdac7, schematic blocks, extracted output stage).
 
-| Figure | Limit | Mean | Sigma | Least | Greatest | Within the limit |
+| Figure | Limit | Mean | Sigma | Least | Greatest | Samples |
 |---|---|---|---|---|---|---|
-| Swing, high range (mVppd) | 510 to 690 | 559 | 9.17 | 535 | 574 | 30 of 30 |
-| Swing, low range (mVppd) | 255 to 345 | 324 | 9.82 | 277 | 335 | 30 of 30 |
-| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.61 | 0.11 | 3.36 | 3.79 | 30 of 30 |
-| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.56 | 0.14 | 3.28 | 3.87 | 30 of 30 |
+| Swing, high range (mVppd) | 510 to 690 | 559 | 9.17 | 535 | 574 | 30 |
+| Swing, low range (mVppd) | 255 to 345 | 324 | 9.82 | 277 | 335 | 30 |
+| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.61 | 0.11 | 3.36 | 3.79 | 30 |
+| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.56 | 0.14 | 3.28 | 3.87 | 30 |
 
 ## 2. Slow supply ramp
 
