@@ -56,7 +56,7 @@ xfar  LP    LN    far_end
 set wr_vecnames
 set wr_singlescale
 save v(lp) v(ln) v(range) v(pinp) v(pinn) i(vsp) i(vsn) v(xdut.xcore.ct)
-tran 1p $&tstop
+tran 2p $&tstop
 wrdata drive.txt v(lp) v(ln) v(range) v(pinp) v(pinn) i(vsp) i(vsn) v(xdut.xcore.ct)
 .endc
 

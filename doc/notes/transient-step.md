@@ -166,7 +166,7 @@ from `signoff sim` after the change.
 | benches/eye5.sp | 2 ps | 1 ps | 230 (eye5), 596 (model) |
 | benches/levels.sp | 5 ps | 1 ps | 132 (levels) |
 | benches/eye10.sp | 1 ps | 0.5 ps | 198 (eye10, from the rerun of section 3.3) |
-| benches/model/drive.sp | 1 ps | 1 ps | 335 (model_levels) |
+| benches/model/drive.sp | 2 ps | 1 ps | 203 (model_levels, from section 3.4), 420 (model, from the run below) |
 
 levels takes 5 ps, at which every figure stays within its margin at both
 corners for 37% of the CPU time. eye5 keeps its height, jitter, errors and power
@@ -175,8 +175,14 @@ corner, then moves by 3.7% of itself, so eye5 takes 2 ps for about 53% of the CP
 at tt is the one figure that moves by more than 1%, and it moves by 17 uV
 against a limit of 40 mV.
 
-The drive deck keeps 1 ps, because at 2 ps the edge charge of the high range
-moves by 3.9% at ss_hot and at 5 ps six parameters move by more than 1% at tt.
+The drive deck takes 2 ps. Its parameters are not figures of any row, and at
+2 ps the edge charge of the high range moves by 3.9% at ss_hot, but every figure
+made from them stays within the margins: the model's levels within 0.02 dB and
+0.2% (section 3.4), and the model bench at tt, run with the drive deck at 2 ps
+and eye5 at 2 ps on commit 2429468, gave eye_error_pct -5.397 against -5.308
+with the drive deck at 1 ps. That is a change of 0.3 mV (0.09%) in the model's
+eye height (338.06 mV), for a bench CPU time of 420 s against 596 s. At 5 ps six
+parameters move by more than 1% at tt, and it was not used.
 eye10 takes 1 ps. Its error count differs by one bit at tt at both coarser
 steps, but that bit is sampled within 0.1 mV of zero in an eye that is closed
 at every step, and the error count of eye10 is printed, not held by a row. The
