@@ -58,7 +58,7 @@ SWEEP_OUT ?= build/signoff/sweeps
 .PHONY: crossings sweeps sweep-mismatch sweep-ramp sweep-range sweep-held
 
 # signoff judges the crossings; the page is written only from a finished run's table
-crossings:
+crossings: setup layout
 	mkdir -p $(dir $(CROSS_OUT))
 	python3 -m costel.crossings --start --run $(CROSS_OUT) --stamp $(CROSS_OUT).commit
 	signoff run signoff/crossings.toml -j $(JOBS) --out $(CROSS_OUT); \
@@ -68,14 +68,14 @@ crossings:
 
 sweeps: sweep-mismatch sweep-ramp sweep-range sweep-held
 
-sweep-mismatch:
+sweep-mismatch: setup layout
 	python3 -m costel.sweeps sweep-mismatch --corner tt --samples 30 --jobs $(JOBS) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
 
-sweep-ramp:
+sweep-ramp: setup layout
 	python3 -m costel.sweeps sweep-ramp --corner $(CORNER) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
 
-sweep-range:
+sweep-range: setup layout
 	python3 -m costel.sweeps sweep-range --corner $(CORNER) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
 
-sweep-held:
+sweep-held: setup layout
 	python3 -m costel.sweeps sweep-held --corner $(CORNER) --out $(SWEEP_OUT) $(if $(AGAIN),--again)
