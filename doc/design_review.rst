@@ -52,8 +52,10 @@ The findings are listed in the order in which they were raised.
      - An unreset CML latch settles balanced with a static clock, so Dn and Dp
        are zero and cm and loops measure a state that never occurs.
      - Hides cm and loop misses
-     - Every latch gets .ic (transients) or .nodeset (operating points), and
-       the post script checks the held state.
+     - Every latch gets a defined state: .ic at the start of the levels and
+       eye transients, and clock edges on static data in cm, loops and
+       startup, whose operating points are then seeded with every node of the
+       loading transient's last point. The post script checks the held state.
      - The held-state check in the cm, loops and startup post scripts.
    * - 5
      - A 1 us run with the clock running costs about 200 CPU minutes, and the
@@ -136,8 +138,9 @@ The findings are listed in the order in which they were raised.
      - .ic does not act on .op or .ac, so a deck setting its latches that way
        measures balanced latches.
      - Hides cm, loop and startup misses
-     - .nodeset in cm and loops; clock edges after the ramp in startup; the
-       held-state check in each post script.
+     - cm and loops load each state by clock edges in a short transient and
+       seed their .op and .ac with every node of its last point; startup gives
+       clock edges after the ramp; the held-state check in each post script.
      - Post scripts of cm, loops and startup.
    * - 16
      - A saturated copy draining into a mirror diode near 0.6 V runs about
