@@ -87,11 +87,11 @@ of commit 3c0e81d was started on 2026-12-23 on 8 cores and had not finished when
 this page was written. By then its levels and eye5 benches had given the table's
 figures within their margins at all four corners (swing_high 558.5, 563.5, 552.5
 and 564.5 mVppd, eye 357.3, 325.6, 307.3 and 369.2 mV, power 23.81 mW at tt),
-its cm bench gave -7.3, 3.1, 0.7 and -13.6 mV as before, and every one of the 73
-mismatch samples finished by then had held its states (tt 30 of 30, -20.1 to
--3.7 mV; ss_cold 26, -10.3 to +17.0 mV; ss_hot 17, -11.3 to +10.9 mV). The
-cm_offset_mismatch row is therefore no longer on the pending list, although the
-whole set of 120 samples has not yet been seen to pass. The same samples cost
+its cm bench gave -7.3, 3.1, 0.7 and -13.6 mV as before, and 117 of the 120
+mismatch samples held their states (tt -20.1 to -3.7 mV, ss_cold -10.3 to
++17.0 mV, ss_hot -11.3 to +10.9 mV, ff_cold -27.5 to -9.9 mV). In ss_cold
+samples 18, 20 and 24 the starting point of the loading transient did not
+converge, so cm_offset_mismatch stays on the pending list. The same samples cost
 1 to 10 CPU minutes each (about 5 at ss_cold), because the starting point of
 each loading transient needs gmin stepping or the transient operating point, so
 the CI's CPU time is far above the 150 minutes that keep it under two hours on

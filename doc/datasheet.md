@@ -114,9 +114,11 @@ The output common mode under fixed-seed mismatch (30 samples of the cm bench at
 each corner, limit -40 to 40 mV) was open in that run, because four samples gave
 no figure when the latch outputs were clamped by .ic. The cm bench now loads its
 held states by clock edges. In the clean-clone run of commit 3c0e81d, which had
-not finished when this page was written, every sample finished by then held its
-states: tt 30 of 30 within -20.1 to -3.7 mV, ss_cold 26 within -10.3 to
-+17.0 mV and ss_hot 17 within -11.3 to +10.9 mV (transistors). The same run gave
+not finished when this page was written, 117 of the 120 samples held their
+states: tt -20.1 to -3.7 mV, ss_cold -10.3 to +17.0 mV, ss_hot -11.3 to
++10.9 mV and ff_cold -27.5 to -9.9 mV (transistors). In ss_cold samples 18, 20
+and 24 the starting point of the loading transient did not converge, so the row
+stays open (section 12). The same run gave
 the cm, levels and eye5 figures of the table within their margins. The last row
 but two is a row of this project's own configuration, not of the specification,
 and carries its limits.
@@ -328,6 +330,7 @@ The following items stand open in signoff/pending, which CI prints.
 
 | Item | Best figure and reason |
 |---|---|
+| Output common mode under mismatch | 117 of 120 samples within -27.5 to +17.0 mV. ss_cold samples 18, 20 and 24 give no figure, because the starting point of the loading transient does not converge (doc/notes/bench-held-states.md). |
 | CI run time | The held-state loading of the cm mismatch samples costs 1 to 10 CPU minutes a sample (about 5 at ss_cold), so a clean-clone CI run takes far more than the 150 CPU minutes that keep it under two hours on a 2-core machine. |
 | Far-end eye at 10 Gb/s, stretch | -370 to -385 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
 | Jitter at 10 Gb/s, stretch | 25.4 to 46.2 ps against at most 20 ps. |

@@ -124,3 +124,16 @@ Dp at ff_hot_low is the same +396 mV that the clamped deck read, so the delay
 flip-flop's slave does not keep a zero there while its master follows a one,
 whichever way the state is loaded. This is a finding on the flip-flop, not on
 the bench.
+
+### Clean-clone run of 3c0e81d
+
+In the clean-clone .ci/run of commit 3c0e81d, 117 of the 120 samples held their
+states: tt -20.1 to -3.7 mV, ss_cold -10.3 to +17.0 mV (27 samples), ss_hot
+-11.3 to +10.9 mV and ff_cold -27.5 to -9.9 mV. ss_cold samples 18, 20 and 24
+gave no figure. Their logs show that the starting point of the loading
+transient failed dynamic and true gmin stepping and source stepping, and that
+the transient operating point then stopped with a timestep too small. The
+guesses near each held state did not carry these samples, so the row stays
+open. The ss_cold samples also cost 3 to 10 CPU minutes each for the same
+reason, which keeps the CI far over its CPU budget. A start that needs no
+operating point of the whole four-driver circuit is the next thing to try.
