@@ -7,11 +7,10 @@ from __future__ import annotations
 import argparse
 import csv
 import json
-import subprocess
 import sys
 from pathlib import Path
 
-from .sweeps import load_toml, reflow, table
+from .sweeps import commit_and_changes, load_toml, reflow, table
 from .wave import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -57,13 +56,7 @@ def read_values(folder: Path) -> list[dict]:
 
 
 def commit_of() -> str:
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout if done.returncode == 0 else ""
-
-    commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    changed = sorted({line[3:].strip() for line in git("status", "--porcelain").splitlines()
-                      if line[3:].strip().startswith(("cells/", "benches/", "costel/", "signoff/"))})
+    commit, changed = commit_and_changes(("cells/", "benches/", "costel/", "signoff/"))
     if changed:
         return f"{commit}, with uncommitted changes to {', '.join(changed)}"
     return commit

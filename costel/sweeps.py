@@ -504,15 +504,21 @@ USED = ("cells/", "benches/include/", "benches/patterns/", "benches/levels.sp", 
         "benches/startup.sp", "costel/")
 
 
-def provenance() -> str:
-    """Date and commit, with any uncommitted change to the cells or the shared benches."""
+def commit_and_changes(prefixes: tuple[str, ...], ignore: tuple[str, ...] = ()) -> tuple[str, list[str]]:
+    """The short commit, and the uncommitted paths under prefixes less those in ignore."""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         return done.stdout if done.returncode == 0 else ""
 
     commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
     changed = sorted({line[3:].strip() for line in git("status", "--porcelain").splitlines()
-                      if line[3:].strip().startswith(USED) and line[3:].strip() != "costel/sweeps.py"})
+                      if line[3:].strip().startswith(prefixes) and line[3:].strip() not in ignore})
+    return commit, changed
+
+
+def provenance() -> str:
+    """Date and commit, with any uncommitted change to the cells or the shared benches."""
+    commit, changed = commit_and_changes(USED, ("costel/sweeps.py",))
     date = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     text = f"run on {date} at commit {commit}"
     if changed:
