@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,64 +11,79 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
-from costel.spice import deck, flatten, load_held, simulate, with_range  # noqa: E402
+from costel.held import starting_guess  # noqa: E402
+from costel.spice import (NO_OPTRAN, deck, flatten, join_tables, last_point,  # noqa: E402
+                          load_held, simulate, with_params)
 
 TITLE  = "Costel loop gains, held states"
-CASES  = [("cm", "cmtp", "transition"), ("cm", "cmrp", "repeat"), ("cm", "cmtc", "transition"),
-          ("cm", "cmrc", "repeat"), ("emp", "emp", "transition"), ("emn", "emn", "transition")]
+SOURCE = ROOT / "benches" / "loops.sp"
 RANGES = {"high": 1, "low": 0}
 LOADED = 1.2e-9
 HELD   = ("dnp", "dnn", "dpp", "dpn")
 MASTER = {"mqp": "xret.mqp", "mqn": "xret.mqn"}
+RETURN = {1: "trim", 2: "lpf", 3: "lnf"}
+LINES  = {"vtrim": ["trim_r", "trim_d"], "vlpf": ["lpf_r", "lpf_d"], "vlnf": ["lnf_r", "lnf_d"]}
+
+# Figure, case, held state, broken loop and load; the first case's operating
+# point starts the others, because its repeat state is the state at t = 0 of all
+CASES = [
+    ("cm",  "cmrp", "repeat",     1, "pads"),
+    ("cm",  "cmtp", "transition", 1, "pads"),
+    ("cm",  "cmtc", "transition", 1, "channel"),
+    ("cm",  "cmrc", "repeat",     1, "channel"),
+    ("emp", "emp",  "transition", 2, "pads"),
+    ("emn", "emn",  "transition", 3, "pads"),
+]
 
 
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def circuit(range_value: int, loading: bool) -> str:
-    source = ROOT / "benches" / "loops.sp"
-    lines = with_range(flatten(source), range_value, source)
-    if loading:
-        # The 1 GH breaks and 1 F injection caps stall a transient, and the
-        # loops are closed at DC either way
-        lines = [re.sub(r"^(l\w+\s+\S+\s+\S+\s+)1G$", r"\g<1>1p", line) for line in lines]
-        lines = [re.sub(r"^(c\w+\s+\S+\s+\S+\s+)1$", r"\g<1>1f", line) for line in lines]
-    return "\n".join(lines)
+def circuit(range_value: int, state: str, loop: int, load: str, loading: bool) -> str:
+    """One case's circuit. The 1 GH break and 1 F injection stall a transient,
+    and the loops are closed at DC either way, so the loading run shorts them."""
+    values = {"range": range_value, "transition": int(state == "transition"), "loop": loop,
+              "lbreak": 1e-12 if loading else 1e9, "cinject": 1e-15 if loading else 1}
+    dropped = "pads only" if load == "channel" else "channel only"
+    lines = [line for line in flatten(SOURCE) if not line.rstrip().endswith(f"$ {dropped}")]
+    return "\n".join(with_params(lines, values, SOURCE))
 
 
-def point_control(label: str) -> str:
-    names, lets = [], []
-    for _, prefix, _ in CASES:
-        vectors = {node: node for node in HELD} | MASTER
-        for column, node in vectors.items():
-            names.append(f"{prefix}_{column}")
-            lets.append(f"let {prefix}_{column} = v(x{prefix}.{node})")
-    return "\n".join(lets) + f"\nwrdata loops_op_{label} {' '.join(names)}"
+def case_run(folder: Path, label: str, prefix: str, state: str, loop: int, load: str,
+             seed: dict | None) -> tuple[Path, Path, dict]:
+    """Load one case's held state, then write its operating point and loop gain.
+    Returns the two tables and the node voltages at that point. A seed from a case
+    with the other load sets a few nodes that this one lacks, which ngspice ignores."""
+    name  = f"loops_{prefix}_{label}"
+    start = load_held(folder, f"{name}_hold", TITLE,
+                      circuit(RANGES[label], state, loop, load, True), LOADED, "loops",
+                      starting_guess("xdut", state, LINES), seed)
 
+    vectors = {node: f"xdut.{node}" for node in HELD} | {k: f"xdut.{v}" for k, v in MASTER.items()}
+    lets = [f"let {prefix}_{column} = v({node})" for column, node in vectors.items()]
+    side = RETURN[loop]
+    gains = [f"let {prefix}_{part}_re = real(v({side}_{part}))\n"
+             f"let {prefix}_{part}_im = imag(v({side}_{part}))" for part in ("d", "r")]
+    control = "\n".join([
+        "set wr_vecnames", "set wr_singlescale", "set filetype=ascii", NO_OPTRAN, "op",
+        f"write {name}.raw", *lets,
+        f"wrdata {name}_op {' '.join(f'{prefix}_{column}' for column in vectors)}",
+        "ac dec 20 1k 10G", *gains,
+        f"wrdata {name}_ac {' '.join(f'{prefix}_{part}_{x}' for part in ('d', 'r') for x in ('re', 'im'))}"])
+    simulate(folder, name, deck(TITLE, circuit(RANGES[label], state, loop, load, False) + "\n" + start,
+                                control), "loops")
+    return folder / f"{name}_op", folder / f"{name}_ac", last_point(folder / f"{name}.raw", "loops")
 
-# ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
 
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
-    waves, points = [], []
-    for label, value in RANGES.items():
-        start = load_held(folder, f"hold_{label}", TITLE, circuit(value, True), LOADED, "loops")
+    waves, points, seed = [], [], None
+    for label in RANGES:
+        runs = []
+        for _, prefix, state, loop, load in CASES:
+            runs.append(case_run(folder, label, prefix, state, loop, load, seed))
+            seed = runs[0][2]
+        points.append(f"{join_tables([run[0] for run in runs], folder / f'loops_op_{label}', 'loops')}:{label}")
+        waves.append(f"{join_tables([run[1] for run in runs], folder / f'loops_ac_{label}', 'loops')}:{label}")
 
-        parts = [f"{prefix}_{side}" for _, prefix, _ in CASES for side in ("d", "r")]
-        acs = "\n".join(f"let {part}_re = real(v({part}))\nlet {part}_im = imag(v({part}))"
-                        for part in parts)
-        columns = " ".join(f"{part}_re {part}_im" for part in parts)
-        control = (f"set wr_vecnames\nset wr_singlescale\nop\n{point_control(label)}\n"
-                   f"ac dec 20 1k 10G\n{acs}\nwrdata loops_ac_{label} {columns}")
-        simulate(folder, f"loops_{label}", deck(TITLE, circuit(value, False) + "\n" + start, control),
-                 "loops")
-        waves.append(f"{folder / ('loops_ac_' + label)}:{label}")
-        points.append(f"{folder / ('loops_op_' + label)}:{label}")
-
-    cases = [f"{figure}:{prefix}:{state}" for figure, prefix, state in CASES]
+    cases = [f"{figure}:{prefix}:{state}" for figure, prefix, state, _, _ in CASES]
     return measure(["loops", "--wave", *waves, "--point", *points, "--case", *cases,
                     "--vdd", os.environ["SIGNOFF_VDD"]])
 

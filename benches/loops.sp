@@ -2,12 +2,17 @@ Costel loop gains of the common-mode and limit-level servos
 * ==============================================================================
 * loops.sp -- broken-loop AC testbench of the three servo loops
 * ==============================================================================
-* benches/loops.py runs this circuit twice a range: a short transient whose clock
-* edges load the held states, then an .op and .ac seeded with every node of its
-* last point.  Every source ends at its t = 0 value, so the .op sees the same
-* static inputs.
+* benches/loops.py runs this circuit once for each case and range, each time
+* twice: a short transient whose clock edges load the held state, then an .op
+* and .ac seeded with every node of its last point.  Every source ends at its
+* t = 0 value, so the .op sees the same static inputs.  Lines marked "channel
+* only" or "pads only" are kept for the cases with and without the channel.
 
-.param range = 1
+.param range      = 1
+.param transition = 1
+.param loop       = 1
+.param lbreak     = 1G
+.param cinject    = 1
 
 vss   VSS   0     0
 vdd   VDD   VSS   {vdd}
@@ -25,101 +30,53 @@ rckp  ckps  CKP   50
 rckn  ckns  CKN   50
 
 * ------------------------------------------------------------------------------
-* Data, one; the transition's data is zero around the first edge only
+* Data, one; for the transition it is zero around the first edge only
 * ------------------------------------------------------------------------------
 
-vtp   tps   VSS   pwl(0 {vdd} 20p {vdd} 40p {vdd-0.4} 180p {vdd-0.4} 200p {vdd})
-vtn   tns   VSS   pwl(0 {vdd-0.4} 20p {vdd-0.4} 40p {vdd} 180p {vdd} 200p {vdd-0.4})
-rtp   tps   DTP   50
-rtn   tns   DTN   50
-vrp   rps   VSS   {vdd}
-vrn   rns   VSS   {vdd-0.4}
-rrp   rps   DRP   50
-rrn   rns   DRN   50
+.param dip = {0.4*transition}
+vdp   dps   VSS   pwl(0 {vdd} 20p {vdd} 40p {vdd-dip} 180p {vdd-dip} 200p {vdd})
+vdn   dns   VSS   pwl(0 {vdd-0.4} 20p {vdd-0.4} 40p {vdd-0.4+dip} 180p {vdd-0.4+dip} 200p {vdd-0.4})
+rdp   dps   DINP  50
+rdn   dns   DINN  50
 
 * ------------------------------------------------------------------------------
-* One driver a case, each with one loop broken at its OTA output
+* Driver with one loop broken at its OTA output
 * ------------------------------------------------------------------------------
 * The break is a 1 GH inductor (a DC short) and the far side is driven from an
-* AC source through 1 F.  The common-mode loop breaks at the cmota output, so
-* its side keeps a copy of the VTRIM gate load.  The limit-level loops break at
-* the replica follower's gate, so the whole line stays on the OTA output and
-* only a copy of that one gate is added.
+* AC source through 1 F.  The common-mode loop (loop 1) breaks at the cmota
+* output, so its side keeps a copy of the VTRIM gate load.  The limit-level
+* loops (2 for PMOS, 3 for NMOS) break at the replica follower's gate, so the
+* whole line stays on the OTA output and only a copy of that one gate is added.
+* The two loops left closed get a 1 pH short and no load.
 
+iref  VDD   IREF  100u
+xdut  VDD VDD VDD VDD VDD VDD VDD VSS DINP DINN CKP CKN RANGE IREF OUTP OUTN
++     trim_r trim_d lpf_r lpf_d lnf_r lnf_d costel_core
 
-* Common-mode loop, held transition, pads and package
-icmtp   VDD cmtp_iref 100u
-xcmtp VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE cmtp_iref cmtp_op cmtp_on
-+ cmtp_r cmtp_d cmtp_vlpf cmtp_vlpf cmtp_vlnf cmtp_vlnf costel_core
-xcmtppp cmtp_op cmtp_lp pad_package
-xcmtppn cmtp_on cmtp_ln pad_package
-xcmtpfar cmtp_lp cmtp_ln far_end
-lcmtp   cmtp_r cmtp_d 1G
-ccmtp   cmtp_d cmtp_s 1
-vcmtp   cmtp_s VSS  dc 0 ac 1
-xcmtpw  cmtp_r VSS  cparasitic c=120f
+ltrim trim_r trim_d {loop == 1 ? lbreak : 1p}
+ctrim trim_d trim_s {loop == 1 ? cinject : 1e-21}
+vtrim trim_s VSS    dc 0 ac {loop == 1 ? 1 : 0}
+xtrw  trim_r VSS    cparasitic c={loop == 1 ? 120f : 1e-21}
 
-* Common-mode loop, held repeat, pads and package
-icmrp   VDD cmrp_iref 100u
-xcmrp VDD VDD VDD VDD VDD VDD VDD VSS DRP DRN CKP CKN RANGE cmrp_iref cmrp_op cmrp_on
-+ cmrp_r cmrp_d cmrp_vlpf cmrp_vlpf cmrp_vlnf cmrp_vlnf costel_core
-xcmrppp cmrp_op cmrp_lp pad_package
-xcmrppn cmrp_on cmrp_ln pad_package
-xcmrpfar cmrp_lp cmrp_ln far_end
-lcmrp   cmrp_r cmrp_d 1G
-ccmrp   cmrp_d cmrp_s 1
-vcmrp   cmrp_s VSS  dc 0 ac 1
-xcmrpw  cmrp_r VSS  cparasitic c=120f
+llpf  lpf_r  lpf_d  {loop == 2 ? lbreak : 1p}
+clpf  lpf_d  lpf_s  {loop == 2 ? cinject : 1e-21}
+vlpf  lpf_s  VSS    dc 0 ac {loop == 2 ? 1 : 0}
+xlpw  lpf_r  VSS    cparasitic c={loop == 2 ? 60f : 1e-21}
 
-* Common-mode loop, held transition, pads, package and channel
-icmtc   VDD cmtc_iref 100u
-xcmtc VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE cmtc_iref cmtc_op cmtc_on
-+ cmtc_r cmtc_d cmtc_vlpf cmtc_vlpf cmtc_vlnf cmtc_vlnf costel_core
-xcmtcpp cmtc_op cmtc_lp pad_package
-xcmtcpn cmtc_on cmtc_ln pad_package
-xcmtcch cmtc_lp cmtc_ln cmtc_fp cmtc_fn channel
-xcmtcfar cmtc_fp cmtc_fn far_end
-lcmtc   cmtc_r cmtc_d 1G
-ccmtc   cmtc_d cmtc_s 1
-vcmtc   cmtc_s VSS  dc 0 ac 1
-xcmtcw  cmtc_r VSS  cparasitic c=120f
+llnf  lnf_r  lnf_d  {loop == 3 ? lbreak : 1p}
+clnf  lnf_d  lnf_s  {loop == 3 ? cinject : 1e-21}
+vlnf  lnf_s  VSS    dc 0 ac {loop == 3 ? 1 : 0}
+xlnw  lnf_r  VSS    cparasitic c={loop == 3 ? 60f : 1e-21}
 
-* Common-mode loop, held repeat, pads, package and channel
-icmrc   VDD cmrc_iref 100u
-xcmrc VDD VDD VDD VDD VDD VDD VDD VSS DRP DRN CKP CKN RANGE cmrc_iref cmrc_op cmrc_on
-+ cmrc_r cmrc_d cmrc_vlpf cmrc_vlpf cmrc_vlnf cmrc_vlnf costel_core
-xcmrcpp cmrc_op cmrc_lp pad_package
-xcmrcpn cmrc_on cmrc_ln pad_package
-xcmrcch cmrc_lp cmrc_ln cmrc_fp cmrc_fn channel
-xcmrcfar cmrc_fp cmrc_fn far_end
-lcmrc   cmrc_r cmrc_d 1G
-ccmrc   cmrc_d cmrc_s 1
-vcmrc   cmrc_s VSS  dc 0 ac 1
-xcmrcw  cmrc_r VSS  cparasitic c=120f
+* ------------------------------------------------------------------------------
+* Pads, package, channel and far end
+* ------------------------------------------------------------------------------
 
-* PMOS limit-level loop, held transition, pads and package
-iemp   VDD emp_iref 100u
-xemp VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE emp_iref emp_op emp_on
-+ emp_vtrim emp_vtrim emp_r emp_d emp_vlnf emp_vlnf costel_core
-xemppp emp_op emp_lp pad_package
-xemppn emp_on emp_ln pad_package
-xempfar emp_lp emp_ln far_end
-lemp   emp_r emp_d 1G
-cemp   emp_d emp_s 1
-vemp   emp_s VSS  dc 0 ac 1
-xempw  emp_r VSS  cparasitic c=60f
-
-* NMOS limit-level loop, held transition, pads and package
-iemn   VDD emn_iref 100u
-xemn VDD VDD VDD VDD VDD VDD VDD VSS DTP DTN CKP CKN RANGE emn_iref emn_op emn_on
-+ emn_vtrim emn_vtrim emn_vlpf emn_vlpf emn_r emn_d costel_core
-xemnpp emn_op emn_lp pad_package
-xemnpn emn_on emn_ln pad_package
-xemnfar emn_lp emn_ln far_end
-lemn   emn_r emn_d 1G
-cemn   emn_d emn_s 1
-vemn   emn_s VSS  dc 0 ac 1
-xemnw  emn_r VSS  cparasitic c=60f
+xpp   OUTP  LP    pad_package
+xpn   OUTN  LN    pad_package
+xfar  LP    LN    far_end                  $ pads only
+xch   LP    LN    FP FN channel             $ channel only
+xfarc FP    FN    far_end                   $ channel only
 
 .include include/pad.spice
 .include include/channel.spice

@@ -51,6 +51,32 @@ def value(point: dict, name: str, path: str = "") -> float:
 # Held states
 # ------------------------------------------------------------------------------
 
+def starting_guess(core: str, state: str, lines: dict[str, list[str]]) -> str:
+    """.nodeset guesses near a held state for a loading transient's starting point.
+
+    core is the costel_core instance, lines the nodes of each loop line (vtrim, vlpf,
+    vlnf). They are guesses, not clamps: the clock edges still write every latch,
+    and the operating point that gives the figures is seeded from the transient
+    alone. Without them the starting point of some ss_cold cases fails every gmin
+    and source stepping and falls back to the slow transient operating point.
+    """
+    if state not in STATES:
+        raise MeasureError(f"unknown held state {state!r}")
+    latches = "dnp={vdd} dnn={vdd-0.4} xdly.mqp={vdd} xdly.mqn={vdd-0.4}"
+    if state == "repeat":
+        latches += " dpp={vdd} dpn={vdd-0.4}"
+        legs = "d={vdd} db=0 p={vdd} pb=0 gpa=0.43 gpb={vdd} gna=0 gnb=0.70 xout.top=1.05 xout.bot=0.11"
+    else:
+        latches += " dpp={vdd-0.4} dpn={vdd}"
+        legs = "d={vdd} db=0 p=0 pb={vdd} gpa=0 gpb={vdd} gna=0 gnb={vdd} xout.top=0.82 xout.bot=0.42"
+    guesses = [f"v({core}.{node})={level}" for node, level in
+               (pair.split("=") for pair in f"{latches} {legs} ct={{vdd/2}}".split())]
+    levels = {"vtrim": "0.58", "vlpf": "0.97", "vlnf": "0.16"}
+    for line, nodes in lines.items():
+        guesses += [f"v({node})={levels[line]}" for node in nodes]
+    return "\n".join(f".nodeset {guess}" for guess in guesses)
+
+
 def check_held(case: str, state: str, current: float, previous: float, swing: float) -> None:
     """Dn and Dp must each lie beyond 80% of the CML swing with the state's signs."""
     if state not in STATES:

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"dc solution failed|no such command", re.I | re.M)
+                    r"dc solution failed|solution failed|no such command", re.I | re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -33,13 +33,21 @@ def flatten(path: Path, top: bool = True) -> list[str]:
     return body
 
 
+def with_params(lines: list[str], values: dict[str, float], where: Path) -> list[str]:
+    """The deck's lines with each named `.param NAME = VALUE` line, found exactly once, set."""
+    lines = list(lines)
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s+=\s+)\S+$")
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            sys.exit(f"{where}: {len(found)} lines '.param {name} = ...', expected one")
+        lines[found[0]] = pattern.sub(rf"\g<1>{value:g}", lines[found[0]])
+    return lines
+
+
 def with_range(lines: list[str], value: int, where: Path) -> list[str]:
-    """The deck's lines with its one `.param range = 1` line set to value."""
-    pattern = re.compile(r"^\.param range = 1$")
-    found = sum(1 for line in lines if pattern.match(line))
-    if found != 1:
-        sys.exit(f"{where}: {found} lines '.param range = 1', expected one")
-    return [pattern.sub(f".param range = {value}", line) for line in lines]
+    """The deck's lines with its one `.param range = ...` line set to value."""
+    return with_params(lines, {"range": value}, where)
 
 
 def deck(title: str, body: str, control: str | None = None, cells: bool = True) -> str:
@@ -56,19 +64,27 @@ def deck(title: str, body: str, control: str | None = None, cells: bool = True) 
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_logged(folder: Path, name: str, command: list[str], who: str, timeout: int,
-               failed: re.Pattern | None = None) -> None:
-    """Run a tool in folder into NAME.log; an exit code or a line matching
-    failed stops the bench with a non-zero exit."""
+def run_problem(folder: Path, name: str, command: list[str], who: str, timeout: int,
+                failed: re.Pattern | None = None) -> str | None:
+    """Run a tool in folder into NAME.log; what went wrong (an exit code or a line
+    matching failed), or None."""
     if shutil.which(command[0]) is None:
         sys.exit(f"{who}: {command[0]} not found on PATH")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problem = failed.search(log) if failed else None
-    if done.returncode != 0 or problem:
-        what = problem[0].strip() if problem else f"exit {done.returncode}"
-        sys.exit(f"{who}: {name} failed ({what}); see {folder / (name + '.log')}")
+    if problem:
+        return problem[0].strip()
+    return f"exit {done.returncode}" if done.returncode != 0 else None
+
+
+def run_logged(folder: Path, name: str, command: list[str], who: str, timeout: int,
+               failed: re.Pattern | None = None) -> None:
+    """run_problem, where any problem stops the bench with a non-zero exit."""
+    problem = run_problem(folder, name, command, who, timeout, failed)
+    if problem:
+        sys.exit(f"{who}: {name} failed ({problem}); see {folder / (name + '.log')}")
 
 
 def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 1800) -> None:
@@ -136,13 +152,67 @@ def nodesets(point: dict[str, float]) -> str:
     return "\n".join(lines)
 
 
+def join_tables(paths: list[Path], joined: Path, who: str) -> Path:
+    """Join wrdata tables that share their first column (an op's first node, or an
+    AC run's frequency) into one table with that column once."""
+    header, rows = [], []
+    for path in paths:
+        if not path.is_file():
+            sys.exit(f"{who}: {path}: table not found")
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        if len(lines) < 2 or any(len(line) != len(lines[0]) for line in lines):
+            sys.exit(f"{who}: {path}: garbled table")
+        if not header:
+            header, rows = lines[0], [line for line in lines[1:]]
+            continue
+        if len(lines) - 1 != len(rows) or any(
+                abs(float(line[0]) - float(row[0])) > 1e-9 * max(1.0, abs(float(row[0])))
+                for line, row in zip(lines[1:], rows)):
+            sys.exit(f"{who}: {path}: first column differs from {paths[0]}")
+        header += lines[0][1:]
+        rows = [row + line[1:] for row, line in zip(rows, lines[1:])]
+    joined.write_text("\n".join(" ".join(row) for row in [header, *rows]) + "\n")
+    return joined
+
+
+# Starting points of a loading transient, tried in turn: the guesses, then none,
+# each with ngspice's transient operating point switched off (a zero step), and
+# last the guesses with that fallback, which integrates 10 us and is slow
+NO_OPTRAN = "optran 1 1 1 0 1n 0"
+
+# No figure is read from a loading transient, only the basin that its last point
+# lies in, so it runs at ngspice's default tolerance rather than the figures' 1e-4
+LOADING = "option reltol=1e-3"
+STARTS    = [("guesses", True, NO_OPTRAN), ("no guesses", False, NO_OPTRAN),
+             ("guesses and transient operating point", True, "")]
+
+
 def load_held(folder: Path, name: str, title: str, body: str, stop: float, who: str,
-              start: str = "") -> str:
+              start: str = "", seed: dict[str, float] | None = None) -> str:
     """Run body's transient to stop and return .nodeset lines for every node of its
-    last point. start holds starting guesses for the transient alone. Only the last
-    10 ps are written, with TMAX given so that the short output window does not
-    shrink ngspice's largest step."""
-    control = (f"set filetype=ascii\ntran 10p {stop:.6g} {stop - 10e-12:.6g} 10p\n"
-               f"write {name}.raw")
-    simulate(folder, name, deck(title, body + "\n" + start, control), who)
-    return nodesets(last_point(folder / f"{name}.raw", who))
+    last point. start holds starting guesses for the transient alone, and seed the
+    node voltages of an operating point of the same circuit in a state with the
+    same static inputs at t = 0, tried first. Only the last 10 ps are written, with
+    TMAX given so that the short output window does not shrink ngspice's largest
+    step."""
+    starts = STARTS if start else [("no guesses", False, NO_OPTRAN),
+                                   ("transient operating point", False, "")]
+    starts = [(label, start if guessed else "", optran) for label, guessed, optran in starts]
+    if seed:
+        starts.insert(0, ("the seed point", nodesets(seed), NO_OPTRAN))
+    tried = []
+    for label, guesses, optran in starts:
+        control = "\n".join(line for line in (
+            "set filetype=ascii", LOADING, optran, f"tran 10p {stop:.6g} {stop - 10e-12:.6g} 10p",
+            f"write {name}.raw") if line)
+        text = deck(title, body + ("\n" + guesses if guesses else ""), control)
+        (folder / f"{name}.sp").write_text(text)
+        problem = run_problem(folder, name, ["ngspice", "-b", f"{name}.sp"], who, 1800, FAILED)
+        if not problem:
+            if tried:
+                print(f"{who}: {name}: started from {label} after {'; '.join(tried)}",
+                      file=sys.stderr)
+            return nodesets(last_point(folder / f"{name}.raw", who))
+        (folder / f"{name}.log").rename(folder / f"{name}_{len(tried) + 1}.log")
+        tried.append(f"{label} failed ({problem}, log {name}_{len(tried) + 1}.log)")
+    sys.exit(f"{who}: {name}: every starting point failed: {'; '.join(tried)}")

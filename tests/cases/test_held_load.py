@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from costel.held import check_point_held, cml_swing
+from costel.held import check_point_held, cml_swing, starting_guess
+from costel import spice
 from costel.spice import last_point, nodesets
 from costel.wave import MeasureError
 
@@ -134,3 +135,62 @@ def test_cm_prints_vtrim_and_needs_it(tmp_path):
                            "--vdd", str(VDD)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "no value 'rp_vtrim'" in done.stderr
+
+
+def test_starting_guess_writes_each_state_and_every_line_node():
+    repeat = starting_guess("xdut.xcore", "repeat", {"vtrim": ["trim_r", "trim_d"], "vlpf": ["lpf"]})
+    assert ".nodeset v(xdut.xcore.dpp)={vdd}" in repeat.splitlines()
+    assert ".nodeset v(xdut.xcore.p)={vdd}" in repeat.splitlines()
+    assert {".nodeset v(trim_r)=0.58", ".nodeset v(trim_d)=0.58", ".nodeset v(lpf)=0.97"} \
+        <= set(repeat.splitlines())
+    transition = starting_guess("xdut.xcore", "transition", {})
+    assert ".nodeset v(xdut.xcore.dpp)={vdd-0.4}" in transition.splitlines()
+    assert ".nodeset v(xdut.xcore.p)=0" in transition.splitlines()
+    with pytest.raises(MeasureError, match="unknown held state"):
+        starting_guess("xdut.xcore", "idle", {})
+
+
+# ------------------------------------------------------------------------------
+# Starting points of the loading transient
+# ------------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, outcomes, calls):
+    """run_problem stand-in: each call takes the next outcome, writes a raw file on
+    success and records whether the deck held the guesses and the optran line."""
+    def run(folder, name, command, who, timeout, failed):
+        text = (folder / f"{name}.sp").read_text()
+        calls.append((".nodeset v(g)=1" in text, "optran 1 1 1 0 1n 0" in text))
+        (folder / f"{name}.log").write_text("log")
+        problem = outcomes[len(calls) - 1]
+        if problem is None:
+            (folder / f"{name}.raw").write_text(RAW)
+        return problem
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(spice, "run_problem", run)
+
+
+def test_load_held_falls_back_to_no_guesses_then_the_transient_operating_point(tmp_path, monkeypatch,
+                                                                              capsys):
+    calls = []
+    fake_runs(monkeypatch, ["Transient solution failed", "timestep too small", None], calls)
+    lines = spice.load_held(tmp_path, "hold", "t", "body", 1.2e-9, "test", ".nodeset v(g)=1")
+    assert calls == [(True, True), (False, True), (True, False)]
+    assert ".nodeset v(xdut.dnp)=1.19845" in lines.splitlines()
+    assert (tmp_path / "hold_1.log").is_file() and (tmp_path / "hold_2.log").is_file()
+    assert "started from guesses and transient operating point" in capsys.readouterr().err
+
+
+def test_load_held_takes_the_first_start_that_converges(tmp_path, monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, [None], calls)
+    spice.load_held(tmp_path, "hold", "t", "body", 1.2e-9, "test", ".nodeset v(g)=1")
+    assert calls == [(True, True)]
+
+
+def test_load_held_without_guesses_does_not_run_the_same_start_twice(tmp_path, monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, ["Transient solution failed", "Transient solution failed"], calls)
+    with pytest.raises(SystemExit, match="every starting point failed"):
+        spice.load_held(tmp_path, "hold", "t", "body", 1.2e-9, "test")
+    assert calls == [(False, True), (False, False)]
