@@ -39,7 +39,11 @@ xwn  VLNF VSS cparasitic c=200f
 
 * Output stage held on a transition bit, for the copy-to-source ratio. The
 * common mode is held at VDD/2 from the bench, which only a block bench may do.
-xout VDD VSS OUTP OUTN CT VBP VBN VBN VTRIMH VSS VDD VSS VDD outstage
+* The stage has its own supply and return, because its devices are renumbered
+* once it is extracted and its source currents are read as branch currents.
+vddo VDDO VSS  {vdd}
+vsso VSSO VSS  0
+xout VDDO VSSO OUTP OUTN CT VBP VBN VBN VTRIMH VSS VDD VSS VDD outstage
 xpp  OUTP linep pad_package
 xpn  OUTN linen pad_package
 xfar linep linen far_end
@@ -50,25 +54,38 @@ rcm  CT    cmfix 1
 .include ../include/far_end.spice
 
 * ------------------------------------------------------------------------------
-* Replica-to-copy and copy-to-source ratios
+* Replica-to-copy, copy-to-source and steady-to-transition ratios
 * ------------------------------------------------------------------------------
 
 .control
 op
-* The P copy is MP/20, the N copy MN/10
+
+* Copies and replicas, the P copy drawn at MP/20
 let isat_p  = 2*@n.xemr.xmps.nsg13_lv_pmos[ids]
 let irep_p  = @n.xemr.xmpr.nsg13_lv_pmos[ids]
 let isat_n  = @n.xemr.xmns.nsg13_lv_nmos[ids]
 let irep_n  = @n.xemr.xmnr.nsg13_lv_nmos[ids]
 let ratio_p = irep_p/isat_p
 let ratio_n = irep_n/isat_n
-let copy_p  = @n.xout.xmp.nsg13_lv_pmos[ids]/isat_p
-let copy_n  = @n.xout.xmn.nsg13_lv_nmos[ids]/isat_n
+
+* Stage sources on a transition bit
+let it_p    = -vddo#branch
+let it_n    = vsso#branch
+let isat_nt = isat_n + @n.xemr.xmnts.nsg13_lv_nmos[ids] + @n.xemr.xmnhs.nsg13_lv_nmos[ids]
+let copy_p  = it_p/isat_p
+let copy_n  = it_n/isat_nt
+
+* Replica current scaled to the stage over the stage source current, the
+* held form of the steady-to-transition ratio that sets the de-emphasis
+let steady_ratio_p = 10*irep_p/it_p
+let steady_ratio_n = 10*@n.xemr.xlnr.nsg13_lv_nmos[ids]/it_n
+
 let vlp_f   = v(vlpf)
 let vln_f   = v(vlnf)
 let top_v   = v(xout.top)
 let tops_v  = v(xemr.tops)
-print ratio_p ratio_n copy_p copy_n vlp_f vln_f top_v tops_v
+print ratio_p ratio_n copy_p copy_n steady_ratio_p steady_ratio_n
+print vlp_f vln_f top_v tops_v
 .endc
 
 .end
