@@ -127,6 +127,23 @@ Each swing figure is the worse of the transitions of 0101 data and those that
 end a run of eight. The de-emphasis is that of the transitions that end a run
 over the last bit of the run.
 
+The configuration also holds emref to a block row of its own,
+emphasis_target_p. The emref testbench keeps the output stage on a transition
+bit and divides ten times the PMOS replica current by the stage's source
+current. The ratio must lie between 0.596 and 0.750, which is 3.5 dB within
+1 dB taken as a current ratio. The following table gives it from `signoff sim`
+of the emref bench at commit dffc085 (schematic emref, extracted output stage,
+about 3 CPU s a corner).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| PMOS replica over stage source current, held | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
+
+The ratio is taken from held currents, so it leaves out the boost of the first
+transition after a run and checks the servo's target, not the de-emphasis
+itself. The NMOS replica sits at 0.58 to 0.61 of its stage source while the
+whole driver gives 3.4 to 3.9 dB, so that half has no such row.
+
 ## 5. Eye at 5 Gb/s
 
 The far-end eye at tt is shown in doc/plots/eye_5g_tt.png, with the transistors
@@ -323,6 +340,15 @@ fail and what the CI run of commit d5cd092 found.
 | the same patch | circuit, moves the model | model_deemphasis_high | caught, -0.55 to 2.02 dB |
 | Dp and not Dp swapped in legdrv_p's limit stack (faults/legdrv_p-limit-stack-swapped.patch) | logic | deemphasis_high | caught, 1.35 to 1.61 dB |
 | A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch, signoff/outstage.toml) | layout | lvs of outstage | caught |
+
+Since that run the first emref fault is aimed at emphasis_target_p (section 4),
+so it reruns the emref testbench at about 3 CPU s a corner in place of the
+levels bench at 70 to 130. With the patch applied to a copy of commit dffc085,
+the emref bench reads the ratio as 0.916, 0.851, 0.816 and 0.967 at tt,
+ss_cold, ss_hot and ff_cold, above the limit of 0.750. The legdrv_p fault
+still fails deemphasis_high. The leg driver testbench takes about 250 CPU s a
+corner, and with the patch its limit-level search finds no level, because the
+follower is switched out on a run, so that bench gives no figure.
 
 ## 12. Not met and open
 
