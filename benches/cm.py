@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
 from costel.held import starting_guess  # noqa: E402
-from costel.spice import (NO_OPTRAN, deck, flatten, join_tables, last_point,  # noqa: E402
-                          load_held, simulate, with_params)
+from costel.spice import (NO_OPTRAN, flatten, in_turn, join_tables, last_point,  # noqa: E402
+                          solve_held, with_params)
 
 TITLE  = "Costel output common mode, held states"
 SOURCE = ROOT / "benches" / "cm.sp"
@@ -40,28 +40,34 @@ def held_point(folder: Path, state: str, label: str, seed: dict | None) -> tuple
     """Load one held state by clock edges, then write its operating point. Returns
     the table and the node voltages at that point."""
     name = f"cm_{state}_{label}"
-    body = "\n".join(with_params(flatten(SOURCE), {"range": RANGES[label],
-                                                   "transition": int(state == "tr")}, SOURCE))
-    start = load_held(folder, f"{name}_hold", TITLE, body, LOADED, "cm",
-                      starting_guess("xdut.xcore", STATES[state], LINES), seed)
-
+    bodies = ["\n".join(with_params(flatten(SOURCE), {"range": RANGES[label], "cross": cross,
+                                                     "transition": int(state == "tr")}, SOURCE))
+              for cross in (1, 0)]
     lets = [f"let {state}_{column} = {vector}" for column, vector in VECTORS.items()]
     columns = " ".join(f"{state}_{column}" for column in VECTORS)
     control = "\n".join(["set wr_vecnames", "set wr_singlescale", "set filetype=ascii", NO_OPTRAN,
                          "op", f"write {name}.raw", *lets, f"wrdata {name} {columns}"])
-    simulate(folder, name, deck(TITLE, body + "\n" + start, control), "cm")
+    solve_held(folder, name, TITLE, *bodies, control, LOADED, "cm",
+               starting_guess("xdut.xcore", STATES[state], LINES), seed)
     return folder / name, last_point(folder / f"{name}.raw", "cm")
+
+
+def seed_for(case: tuple[str, str], points: dict) -> dict | None:
+    """The repeat state is the state at t = 0 of both decks of a range, so a
+    repeat point of the same range seeds best, then one of the other range."""
+    state, label = case
+    ranked = [("rp", label), *[("rp", other) for other in RANGES if other != label]]
+    if state == "rp":
+        ranked = ranked[1:]
+    return next((points[key] for key in ranked if key in points), None)
 
 
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
-    points, seed = [], None
-    for label in RANGES:
-        # The repeat state is the state at t = 0 of both decks of a range, so its
-        # operating point starts the transition deck, and the next range's repeat
-        repeat, seed = held_point(folder, "rp", label, seed)
-        transition, _ = held_point(folder, "tr", label, seed)
-        points.append(f"{join_tables([transition, repeat], folder / f'cm_{label}', 'cm')}:{label}")
+    cases = [(state, label) for label in RANGES for state in STATES]
+    tables = in_turn(cases, lambda case, seed: held_point(folder, *case, seed), seed_for)
+    points = [f"{join_tables([tables['tr', label], tables['rp', label]], folder / f'cm_{label}', 'cm')}"
+              f":{label}" for label in RANGES]
     return measure(["cm", "--point", *points, "--vdd", os.environ["SIGNOFF_VDD"]])
 
 

@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
 from costel.held import starting_guess  # noqa: E402
-from costel.spice import (NO_OPTRAN, deck, flatten, join_tables, last_point,  # noqa: E402
-                          load_held, simulate, with_params)
+from costel.spice import (NO_OPTRAN, flatten, in_turn, join_tables, last_point,  # noqa: E402
+                          solve_held, with_params)
 
 TITLE  = "Costel loop gains, held states"
 SOURCE = ROOT / "benches" / "loops.sp"
@@ -38,24 +38,22 @@ CASES = [
 
 def circuit(range_value: int, state: str, loop: int, load: str, loading: bool) -> str:
     """One case's circuit. The 1 GH break and 1 F injection stall a transient,
-    and the loops are closed at DC either way, so the loading run shorts them."""
+    and the loops are closed at DC either way, so the loading run shorts them. The
+    loading run starts the clock at its crossing, the .op and .ac hold it low."""
     values = {"range": range_value, "transition": int(state == "transition"), "loop": loop,
-              "lbreak": 1e-12 if loading else 1e9, "cinject": 1e-15 if loading else 1}
+              "lbreak": 1e-12 if loading else 1e9, "cinject": 1e-15 if loading else 1,
+              "cross": int(loading)}
     dropped = "pads only" if load == "channel" else "channel only"
     lines = [line for line in flatten(SOURCE) if not line.rstrip().endswith(f"$ {dropped}")]
     return "\n".join(with_params(lines, values, SOURCE))
 
 
 def case_run(folder: Path, label: str, prefix: str, state: str, loop: int, load: str,
-             seed: dict | None) -> tuple[Path, Path, dict]:
+             seed: dict | None) -> tuple[tuple[Path, Path], dict]:
     """Load one case's held state, then write its operating point and loop gain.
-    Returns the two tables and the node voltages at that point. A seed from a case
+    Returns the two tables, and the node voltages at that point. A seed from a case
     with the other load sets a few nodes that this one lacks, which ngspice ignores."""
     name  = f"loops_{prefix}_{label}"
-    start = load_held(folder, f"{name}_hold", TITLE,
-                      circuit(RANGES[label], state, loop, load, True), LOADED, "loops",
-                      starting_guess("xdut", state, LINES), seed)
-
     vectors = {node: f"xdut.{node}" for node in HELD} | {k: f"xdut.{v}" for k, v in MASTER.items()}
     lets = [f"let {prefix}_{column} = v({node})" for column, node in vectors.items()]
     side = RETURN[loop]
@@ -67,21 +65,35 @@ def case_run(folder: Path, label: str, prefix: str, state: str, loop: int, load:
         f"wrdata {name}_op {' '.join(f'{prefix}_{column}' for column in vectors)}",
         "ac dec 20 1k 10G", *gains,
         f"wrdata {name}_ac {' '.join(f'{prefix}_{part}_{x}' for part in ('d', 'r') for x in ('re', 'im'))}"])
-    simulate(folder, name, deck(TITLE, circuit(RANGES[label], state, loop, load, False) + "\n" + start,
-                                control), "loops")
-    return folder / f"{name}_op", folder / f"{name}_ac", last_point(folder / f"{name}.raw", "loops")
+    solve_held(folder, name, TITLE, circuit(RANGES[label], state, loop, load, True),
+               circuit(RANGES[label], state, loop, load, False), control, LOADED, "loops",
+               starting_guess("xdut", state, LINES), seed)
+    return (folder / f"{name}_op", folder / f"{name}_ac"), last_point(folder / f"{name}.raw", "loops")
+
+
+def seed_for(case: tuple[str, str], points: dict) -> dict | None:
+    """The repeat case of the same range seeds best, then that of the other range."""
+    prefix, label = case
+    first = CASES[0][1]
+    ranked = [(first, label), *[(first, other) for other in RANGES if other != label]]
+    if prefix == first:
+        ranked = ranked[1:]
+    return next((points[key] for key in ranked if key in points), None)
 
 
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
-    waves, points, seed = [], [], None
+    settings = {prefix: (state, loop, load) for _, prefix, state, loop, load in CASES}
+    cases = [(prefix, label) for label in RANGES for _, prefix, _, _, _ in CASES]
+    runs = in_turn(cases, lambda case, seed: case_run(folder, case[1], case[0], *settings[case[0]], seed),
+                   seed_for)
+
+    waves, points = [], []
     for label in RANGES:
-        runs = []
-        for _, prefix, state, loop, load in CASES:
-            runs.append(case_run(folder, label, prefix, state, loop, load, seed))
-            seed = runs[0][2]
-        points.append(f"{join_tables([run[0] for run in runs], folder / f'loops_op_{label}', 'loops')}:{label}")
-        waves.append(f"{join_tables([run[1] for run in runs], folder / f'loops_ac_{label}', 'loops')}:{label}")
+        ops = [runs[prefix, label][0] for _, prefix, _, _, _ in CASES]
+        acs = [runs[prefix, label][1] for _, prefix, _, _, _ in CASES]
+        points.append(f"{join_tables(ops, folder / f'loops_op_{label}', 'loops')}:{label}")
+        waves.append(f"{join_tables(acs, folder / f'loops_ac_{label}', 'loops')}:{label}")
 
     cases = [f"{figure}:{prefix}:{state}" for figure, prefix, state, _, _ in CASES]
     return measure(["loops", "--wave", *waves, "--point", *points, "--case", *cases,

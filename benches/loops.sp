@@ -4,8 +4,9 @@ Costel loop gains of the common-mode and limit-level servos
 * ==============================================================================
 * benches/loops.py runs this circuit once for each case and range, each time
 * twice: a short transient whose clock edges load the held state, then an .op
-* and .ac seeded with every node of its last point.  Every source ends at its
-* t = 0 value, so the .op sees the same static inputs.  Lines marked "channel
+* and .ac seeded with every node of its last point.  Every source but the clock
+* ends at its t = 0 value, and the .op takes the clock low, so it sees the held
+* state's static inputs.  Lines marked "channel
 * only" or "pads only" are kept for the cases with and without the channel.
 
 .param range      = 1
@@ -19,13 +20,19 @@ vdd   VDD   VSS   {vdd}
 vrng  RANGE VSS   {range*vdd}
 
 * ------------------------------------------------------------------------------
-* Clock at 5 GHz, low at start and end, rising at 100 and 300 ps
+* Clock at 5 GHz, rising at 100 and 300 ps and low at the end
 * ------------------------------------------------------------------------------
+* With cross = 1 (the loading transient) the clock starts at its crossing, where
+* every latch follows its data, so the starting point has one solution.  With the
+* clock low a holding latch also has a balanced solution, which gmin stepping
+* can find, and the outputs then change state on the first edges.  The .op that
+* gives the figures takes cross = 0, the held state's static clock.
 
-vckp  ckps  VSS   pwl(0 {vdd-0.4} 100p {vdd-0.4} 120p {vdd} 200p {vdd} 220p {vdd-0.4}
-+                     300p {vdd-0.4} 320p {vdd} 400p {vdd} 420p {vdd-0.4})
-vckn  ckns  VSS   pwl(0 {vdd} 100p {vdd} 120p {vdd-0.4} 200p {vdd-0.4} 220p {vdd}
-+                     300p {vdd} 320p {vdd-0.4} 400p {vdd-0.4} 420p {vdd})
+.param cross = 1
+vckp  ckps  VSS   pwl(0 {vdd-0.4+0.2*cross} 50p {vdd-0.4} 100p {vdd-0.4} 120p {vdd} 200p {vdd}
++                     220p {vdd-0.4} 300p {vdd-0.4} 320p {vdd} 400p {vdd} 420p {vdd-0.4})
+vckn  ckns  VSS   pwl(0 {vdd-0.2*cross} 50p {vdd} 100p {vdd} 120p {vdd-0.4} 200p {vdd-0.4}
++                     220p {vdd} 300p {vdd} 320p {vdd-0.4} 400p {vdd-0.4} 420p {vdd})
 rckp  ckps  CKP   50
 rckn  ckns  CKN   50
 

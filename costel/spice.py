@@ -183,36 +183,82 @@ NO_OPTRAN = "optran 1 1 1 0 1n 0"
 # No figure is read from a loading transient, only the basin that its last point
 # lies in, so it runs at ngspice's default tolerance rather than the figures' 1e-4
 LOADING = "option reltol=1e-3"
-STARTS    = [("guesses", True, NO_OPTRAN), ("no guesses", False, NO_OPTRAN),
-             ("guesses and transient operating point", True, "")]
+STARTS  = [("guesses", True, NO_OPTRAN), ("no guesses", False, NO_OPTRAN),
+           ("guesses and transient operating point", True, "")]
+class HeldFailure(RuntimeError):
+    """Every start of a held state failed."""
 
 
-def load_held(folder: Path, name: str, title: str, body: str, stop: float, who: str,
-              start: str = "", seed: dict[str, float] | None = None) -> str:
-    """Run body's transient to stop and return .nodeset lines for every node of its
-    last point. start holds starting guesses for the transient alone, and seed the
-    node voltages of an operating point of the same circuit in a state with the
-    same static inputs at t = 0, tried first. Only the last 10 ps are written, with
+STEPPED = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.I)
+
+
+def solve_held(folder: Path, name: str, title: str, loading: str, final: str, control: str,
+               stop: float, who: str, start: str = "", seed: dict[str, float] | None = None) -> None:
+    """Load a held state by the transient of circuit loading to stop, then run
+    control on circuit final with .nodeset on every node of its last point.
+
+    start holds starting guesses for the transient alone, and seed the node
+    voltages of an operating point of the same circuit in a state with the same
+    static inputs at t = 0, tried first. A start fails when the transient fails, or
+    when the operating point does not converge directly from the seeds: gmin
+    stepping from a seed far from the solution can leave a latch balanced, so the
+    next start is tried. Only the last 10 ps of the transient are written, with
     TMAX given so that the short output window does not shrink ngspice's largest
-    step."""
+    step.
+    """
     starts = STARTS if start else [("no guesses", False, NO_OPTRAN),
                                    ("transient operating point", False, "")]
     starts = [(label, start if guessed else "", optran) for label, guessed, optran in starts]
     if seed:
         starts.insert(0, ("the seed point", nodesets(seed), NO_OPTRAN))
-    tried = []
-    for label, guesses, optran in starts:
-        control = "\n".join(line for line in (
-            "set filetype=ascii", LOADING, optran, f"tran 10p {stop:.6g} {stop - 10e-12:.6g} 10p",
-            f"write {name}.raw") if line)
-        text = deck(title, body + ("\n" + guesses if guesses else ""), control)
-        (folder / f"{name}.sp").write_text(text)
-        problem = run_problem(folder, name, ["ngspice", "-b", f"{name}.sp"], who, 1800, FAILED)
+    hold, tried = f"{name}_hold", []
+    for attempt, (label, guesses, optran) in enumerate(starts, 1):
+        loading_control = "\n".join(line for line in (
+            "set filetype=ascii", LOADING, optran,
+            f"tran 10p {stop:.6g} {stop - 10e-12:.6g} 10p", f"write {hold}.raw") if line)
+        (folder / f"{hold}.sp").write_text(
+            deck(title, loading + ("\n" + guesses if guesses else ""), loading_control))
+        problem, log = run_problem(folder, hold, ["ngspice", "-b", f"{hold}.sp"], who, 1800,
+                                   FAILED), hold
+        if not problem:
+            seeds = nodesets(last_point(folder / f"{hold}.raw", who))
+            (folder / f"{name}.sp").write_text(deck(title, final + "\n" + seeds, control))
+            problem, log = run_problem(folder, name, ["ngspice", "-b", f"{name}.sp"], who, 1800,
+                                       FAILED), name
+            if not problem and STEPPED.search((folder / f"{name}.log").read_text()):
+                problem = "its operating point needed stepping from the loaded state"
         if not problem:
             if tried:
-                print(f"{who}: {name}: started from {label} after {'; '.join(tried)}",
+                print(f"{who}: {name}: loaded from {label} after {'; '.join(tried)}",
                       file=sys.stderr)
-            return nodesets(last_point(folder / f"{name}.raw", who))
-        (folder / f"{name}.log").rename(folder / f"{name}_{len(tried) + 1}.log")
-        tried.append(f"{label} failed ({problem}, log {name}_{len(tried) + 1}.log)")
-    sys.exit(f"{who}: {name}: every starting point failed: {'; '.join(tried)}")
+            return
+        kept = next(f"{log}_{index}.log" for index in range(attempt, 100)
+                    if not (folder / f"{log}_{index}.log").exists())
+        (folder / f"{log}.log").rename(folder / kept)
+        tried.append(f"{label} failed ({problem}, log {kept})")
+    raise HeldFailure(f"{who}: {name}: every start failed: {'; '.join(tried)}")
+
+
+def in_turn(cases: list, run, seed_for) -> dict:
+    """Run each case as run(case, seed), with seed_for(case, points) choosing a
+    seed among the points of the cases done so far, and run returning (results,
+    point). A case whose every start failed is run once more after the others if
+    a seed other than its first is then at hand. The results of every case are
+    returned."""
+    done, points, failed, first = {}, {}, {}, {}
+    for case in [*cases, *cases]:
+        if case in done:
+            continue
+        seed = seed_for(case, points)
+        if case in failed and (seed is None or seed is first[case]):
+            continue
+        first.setdefault(case, seed)
+        try:
+            done[case], points[case] = run(case, seed)
+            failed.pop(case, None)
+        except HeldFailure as error:
+            failed[case] = f"{failed[case]}; then, from another seed: {error}" if case in failed \
+                else str(error)
+    if failed:
+        sys.exit("; ".join(failed.values()))
+    return done

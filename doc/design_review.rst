@@ -215,5 +215,8 @@ The findings are listed in the order in which they were raised.
      - Each held state is loaded by a transient of a few nanoseconds with
        clock edges on static data, and its figures are read from an
        operating point seeded with every node of that transient's last point.
+       Each deck holds one driver, the repeat state's operating point starts
+       the other decks, and a failed starting point falls back in turn to
+       guesses, none, and last the transient operating point.
      - cm at every corner and its 30 samples at each (cm_offset,
        cm_offset_mismatch), loops, and the CPU time that .ci/run prints.

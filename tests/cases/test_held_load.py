@@ -155,42 +155,88 @@ def test_starting_guess_writes_each_state_and_every_line_node():
 # ------------------------------------------------------------------------------
 
 def fake_runs(monkeypatch, outcomes, calls):
-    """run_problem stand-in: each call takes the next outcome, writes a raw file on
-    success and records whether the deck held the guesses and the optran line."""
+    """run_problem stand-in: each call takes the next outcome (None, a problem, or
+    "stepped" for an operating point that needed gmin stepping), writes a raw file
+    after a loading transient that passes, and records for each loading transient
+    whether its deck held the guesses and the optran line."""
     def run(folder, name, command, who, timeout, failed):
         text = (folder / f"{name}.sp").read_text()
-        calls.append((".nodeset v(g)=1" in text, "optran 1 1 1 0 1n 0" in text))
-        (folder / f"{name}.log").write_text("log")
-        problem = outcomes[len(calls) - 1]
-        if problem is None:
-            (folder / f"{name}.raw").write_text(RAW)
-        return problem
+        outcome = outcomes.pop(0)
+        log = "Note: Starting dynamic gmin stepping\n" if outcome == "stepped" else "log\n"
+        (folder / f"{name}.log").write_text(log)
+        if name.endswith("_hold"):
+            calls.append((".nodeset v(g)=1" in text, "optran 1 1 1 0 1n 0" in text))
+            if outcome is None:
+                (folder / f"{name}.raw").write_text(RAW)
+        return None if outcome == "stepped" else outcome
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(spice, "run_problem", run)
 
 
-def test_load_held_falls_back_to_no_guesses_then_the_transient_operating_point(tmp_path, monkeypatch,
-                                                                              capsys):
+def solve(tmp_path, start=".nodeset v(g)=1", seed=None):
+    spice.solve_held(tmp_path, "cm", "t", "loading", "final", "op", 1.2e-9, "test", start, seed)
+
+
+def test_solve_held_falls_back_to_no_guesses_then_the_transient_operating_point(tmp_path, monkeypatch,
+                                                                               capsys):
     calls = []
-    fake_runs(monkeypatch, ["Transient solution failed", "timestep too small", None], calls)
-    lines = spice.load_held(tmp_path, "hold", "t", "body", 1.2e-9, "test", ".nodeset v(g)=1")
+    fake_runs(monkeypatch, ["Transient solution failed", None, "stepped", None, None], calls)
+    solve(tmp_path)
     assert calls == [(True, True), (False, True), (True, False)]
-    assert ".nodeset v(xdut.dnp)=1.19845" in lines.splitlines()
-    assert (tmp_path / "hold_1.log").is_file() and (tmp_path / "hold_2.log").is_file()
-    assert "started from guesses and transient operating point" in capsys.readouterr().err
+    assert ".nodeset v(xdut.dnp)=1.19845" in (tmp_path / "cm.sp").read_text().splitlines()
+    assert (tmp_path / "cm_hold_1.log").is_file() and (tmp_path / "cm_2.log").is_file()
+    assert "loaded from guesses and transient operating point" in capsys.readouterr().err
 
 
-def test_load_held_takes_the_first_start_that_converges(tmp_path, monkeypatch):
+def test_solve_held_takes_the_first_start_whose_operating_point_converges_directly(tmp_path,
+                                                                                  monkeypatch):
     calls = []
-    fake_runs(monkeypatch, [None], calls)
-    spice.load_held(tmp_path, "hold", "t", "body", 1.2e-9, "test", ".nodeset v(g)=1")
+    fake_runs(monkeypatch, [None, None], calls)
+    solve(tmp_path)
     assert calls == [(True, True)]
 
 
-def test_load_held_without_guesses_does_not_run_the_same_start_twice(tmp_path, monkeypatch):
+def test_solve_held_tries_the_seed_first(tmp_path, monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, [None, None], calls)
+    solve(tmp_path, seed={"v(g)": 1.0})
+    assert calls == [(True, True)]
+    assert ".nodeset v(g)=1" in (tmp_path / "cm_hold.sp").read_text().splitlines()
+
+
+def test_solve_held_without_guesses_does_not_run_the_same_start_twice(tmp_path, monkeypatch):
     calls = []
     fake_runs(monkeypatch, ["Transient solution failed", "Transient solution failed"], calls)
-    with pytest.raises(SystemExit, match="every starting point failed"):
-        spice.load_held(tmp_path, "hold", "t", "body", 1.2e-9, "test")
+    with pytest.raises(spice.HeldFailure, match="every start failed"):
+        solve(tmp_path, start="")
     assert calls == [(False, True), (False, False)]
+
+
+# ------------------------------------------------------------------------------
+# Cases in turn
+# ------------------------------------------------------------------------------
+
+def test_in_turn_runs_a_failed_case_again_once_another_seeds_it():
+    calls = []
+
+    def run(case, seed):
+        calls.append((case, seed))
+        if case == "first" and seed is None:
+            raise spice.HeldFailure("first: every start failed")
+        return f"{case} table", {"v(x)": case}
+
+    def seed_for(case, points):
+        return next((point for key, point in points.items() if key != case), None)
+
+    done = spice.in_turn(["first", "second"], run, seed_for)
+    assert done == {"first": "first table", "second": "second table"}
+    assert calls == [("first", None), ("second", None), ("first", {"v(x)": "second"})]
+
+
+def test_in_turn_stops_when_no_new_seed_carries_the_case():
+    def run(case, seed):
+        raise spice.HeldFailure(f"{case}: every start failed")
+
+    with pytest.raises(SystemExit, match="only: every start failed"):
+        spice.in_turn(["only"], run, lambda case, points: None)

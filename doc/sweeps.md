@@ -48,12 +48,20 @@ later, each edge 100 ps long, and the run ends 20 periods after that. Bit errors
 counted on the mean differential level over the middle 40% of each bit. Each bit
 after a step is compared with the like bit (same last eight bits) of the last period
 before the next step. The swing has settled once every such bit lies within 2% of
-its settled level, and the common mode once within 5 mV. A settling time is trusted
-only where both end in the first half of the window, because a slower drift would
-also have moved the reference period. The simulation step is limited to 5 ps (1 ps
-in levels), which moved the levels figures by less than 0.2%.
+its settled level, and the common mode once within 5 mV.
 
-The table below gives the figures at tt (run on 2026-12-23 00:15 at commit a7cdac7,
+Because RANGE is a static pin, two recovery times are given for each edge. The data
+are valid from the end of the last wrong bit after the edge (zero if none). The
+common mode is back within 40 mV of VDD/2 from the last time that its 1 ns running
+mean (centred, (v(lp) + v(ln))/2 at the load, every 50 ps) leaves that window before
+the next edge or the end of the run.
+
+Every time after an edge is trusted only where it ends in the first half of the
+window, because a slower drift would also have moved the reference period. The
+simulation step is limited to 5 ps (1 ps in levels), which moved the levels figures
+by less than 0.2%.
+
+The table below gives the figures at tt (run on 2026-12-23 16:35 at commit a644518,
 schematic blocks, extracted output stage). Before the step means the last PRBS7
 period before RANGE falls.
 
@@ -67,6 +75,8 @@ period before RANGE falls.
 | Swing before the step, high range (mVppd) | 510 to 690 | 570 |
 | De-emphasis before the step, high range (dB) | 2.5 to 4.5 | 2.65 |
 | Common mode less VDD/2 before the step (mV) | -40 to 40 | -5.85 |
+| Data valid after RANGE falls (ns) |  | 0 |
+| Common mode within 40 mV of VDD/2 after RANGE falls (ns) |  | 134 |
 | Swing settling after RANGE falls (ns) |  | 160 |
 | Common-mode settling after RANGE falls (ns) |  | 204 |
 | Settled in the first half of the window after the fall (1 yes, 0 no) |  | 1 |
@@ -75,6 +85,8 @@ period before RANGE falls.
 | Settled swing, low range (mVppd) | 255 to 345 | 299 |
 | Settled de-emphasis, low range (dB) | 2.5 to 4.5 | 2.95 |
 | Settled common mode less VDD/2, low range (mV) | -40 to 40 | -7.10 |
+| Data valid after RANGE rises (ns) |  | 19.9 |
+| Common mode within 40 mV of VDD/2 after RANGE rises (ns) |  | 103 |
 | Swing settling after RANGE rises (ns) |  | 91.3 |
 | Common-mode settling after RANGE rises (ns) |  | 133 |
 | Settled in the first half of the window after the rise (1 yes, 0 no) |  | 1 |

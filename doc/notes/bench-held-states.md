@@ -137,3 +137,85 @@ guesses near each held state did not carry these samples, so the row stays
 open. The ss_cold samples also cost 3 to 10 CPU minutes each for the same
 reason, which keeps the CI far over its CPU budget. A start that needs no
 operating point of the whole four-driver circuit is the next thing to try.
+
+## One driver a deck and a chain of starting points
+
+Cause: the starting point of the four-driver loading transient is one operating
+point of about 1700 nodes. At ss_cold it failed dynamic gmin stepping in the
+nominal case and in many samples, and ngspice then ran its transient operating
+point, which integrates 10 us and cost 200 s and more a case (225 CPU s for the
+nominal ss_cold cm run). Whether the guesses help depends on the sample: in
+ss_cold sample 4 the repeat state in the low range failed with the guesses and
+converged in 1098 iterations without them.
+
+Fix, in five parts:
+- cm.sp and loops.sp hold one driver, with `.param` switches for the range, the
+  held state and (in loops) the broken loop; loops drops the lines marked for the
+  other load. A single driver's starting point solved at ss_cold in 1 to 3 s.
+  The four decks of a mismatch sample draw the same devices, so a sample is one
+  chip in its four held states.
+- The repeat deck runs first. Its operating point is also the state at t = 0 of
+  the transition deck of the same range (the same sources at t = 0), so every
+  node of it seeds that deck's starting point, and the next range's repeat deck.
+  A seed of the driver's own nodes alone did not converge; the whole point did,
+  in 5 iterations.
+- Each loading transient tries its starting points in turn: the seed, the
+  guesses, no guesses, each with ngspice's transient operating point switched
+  off (`optran 1 1 1 0 1n 0`), and only then the guesses with that fallback on.
+  Each failed attempt leaves its log (NAME_1.log and on) and a line in the
+  bench's log. A failed attempt costs about 9 s at ss_cold.
+- The final .op also runs with the transient operating point off, so a figure
+  always comes from a converged operating point, never from a 10 us integration
+  from zero.
+- The loading transient runs at `reltol=1e-3`. No figure is read from it, only
+  the basin of its last point: at tt its seeded .op gave the same table to nine
+  digits from transients at 1e-4 and 1e-3, and the transient needed 608 in place
+  of 1317 iterations.
+
+Not kept: a transient from zero (uic) with the servo lines set by .ic. The
+circuit was not settled when the clock edges came, the pre-driver latched the
+opposite data, and the .op from its last point needed gmin stepping and lost the
+held transition.
+
+Results at the same figures as before (cm -7.32 mV at tt and 3.12 mV at ss_cold;
+loops 75.6, 87.1, 93.0 deg at tt and 79.4, 86.0, 92.6 deg at ss_cold), from
+`signoff sim` of d2a3b56's benches:
+
+| Run | Before | After |
+|---|---|---|
+| cm, tt, nominal | 40 CPU s | 16 CPU s |
+| cm, ss_cold, nominal | 225 CPU s | 30 CPU s |
+| loops, tt | 196 CPU s | 61 CPU s |
+| loops, ss_cold | 254 CPU s | 50 CPU s |
+| cm, ss_cold, 30 samples | 3 without a figure, 3 to 10 CPU min each | 30 of 30 held, 796 CPU s in all |
+
+The 30 ss_cold samples lay within -8.2 to +15.4 mV. 10 of the 120 loading
+transients needed a later start than their first (5 of them the transient
+operating point, which made those samples cost 47 to 58 s of wall time).
+
+## Balanced latches at the loading transient's start
+
+In the clean-clone .ci/run of a11d80f, 119 of the 120 samples held their states
+(tt -17.9 to +5.9, ss_cold -8.2 to +15.4, ss_hot -10.0 to +10.0, ff_cold -25.4
+to -1.2 mV). ff_cold sample 19 gave no figure: its held repeat state in the high
+range read Dn at -44 mV.
+
+Cause: with the clock low, the retiming and delay flip-flops' slaves hold, and a
+holding latch has a balanced solution as well as its two states. In that deck
+the starting point of the loading transient reached the balanced one (Dn at
+1.023 and 1.067 V, D low), from the guesses, from none, from the transient
+operating point and from the low range's repeat point alike. The edges then
+wrote Dn, D rose, and CT and VTRIM moved by about 40 mV. Their loop needs tens of
+nanoseconds, so the .op seeded at 1.2 ns did not converge directly, and gmin
+stepping took it back to the balanced solution.
+
+Two mends:
+- The loading transient starts with the clock at its crossing and takes it low
+  by 50 ps, before the first edge. At the crossing every latch follows its data,
+  so the starting point has one solution. The .op that gives the figures takes
+  the clock low, as before. In that sample the starting point then held Dn at
+  1.260 and 0.827 V, and the seeded .op converged in 6 iterations.
+- A start also fails when the .op that follows needs gmin or source stepping,
+  because stepping can leave a latch balanced. The next start is then tried,
+  and a deck whose every start failed is run again after the others, seeded
+  from another deck's operating point.
