@@ -45,58 +45,49 @@ doc/datasheet.md, gives the design, the figures at every corner, the plots, the
 model and what is not met.
 
 The table below gives the figures of `signoff run signoff/costel.toml` made by
-.ci/run on a clean clone of commit d5cd092 on 2026-12-23 (schematic blocks with
-the extracted output stage, except the two model rows; 80 pytest cases passed,
-SIGNOFF OPEN, 1421 s of wall time on 8 cores). Every binding row is met at every
-corner except cm_offset_mismatch, named after the table.
+.ci/run on a clean clone of commit 7e4c19f on 2026-12-23, with an empty HOME on
+an 8-core machine (schematic blocks with the extracted output stage, except the
+two model rows; 126 pytest cases passed; SIGNOFF PASS). Every binding row is
+met at every corner. The run took 1102 s of wall time and 7160 s of user and
+89 s of system CPU time (121 CPU minutes, children included), which .ci/run
+prints, so on a 2-core machine it stays near one hour.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 558 | 563 | 552 | 563 |
-| swing_low (mVppd) | 255 to 345 | 325 | 331 | 336 | 321 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 3.61 | 3.39 | 3.37 | 3.88 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 3.56 | 3.49 | 3.74 | 3.69 |
-| eye_5g (mV) | at least 200 | 357 | 326 | 308 | 370 |
+| swing_high (mVppd) | 510 to 690 | 558.5 | 563.5 | 552.5 | 564.5 |
+| swing_low (mVppd) | 255 to 345 | 325.1 | 331.2 | 336.2 | 321.4 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.61 | 3.40 | 3.39 | 3.88 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.57 | 3.50 | 3.76 | 3.69 |
+| eye_5g (mV) | at least 200 | 357.3 | 325.6 | 307.3 | 369.2 |
 | jitter_5g (ps) | at most 30 | 17.5 | 3.5 | 19.3 | 19.2 |
 | function, bit errors | 0 | 0 | 0 | 0 | 0 |
-| power (mW), tt only | at most 24 | 23.80 | | | |
+| power (mW), tt only | at most 24 | 23.81 | | | |
 | cm_offset (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.6 |
-| cm_offset_traffic (mV) | -40 to 40 | 1.4 | 21.5 | 11.2 | -6.9 |
+| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.9 to +5.9 | -8.2 to +15.4 | -10.0 to +10.0 | -25.5 to -1.2 |
+| cm_offset_traffic (mV) | -40 to 40 | 1.4 | 21.6 | 11.2 | -6.9 |
 | cm_loop_pm (deg) | at least 55 | 75.6 | 79.4 | 78.4 | 71.8 |
 | emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
 | emphasis_loop_n_pm (deg) | at least 55 | 93.0 | 92.6 | 99.8 | 90.3 |
 | startup (ns) | at most 1000 | 681 | 608 | 826 | 526 |
-| model_agreement (%), model | -10 to 10 | -5.3 | -0.9 | +0.7 | -4.9 |
-| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.56 | 3.41 | 3.39 | 3.99 |
+| model_agreement (%), model | -10 to 10 | -5.4 | -0.9 | +0.8 | -4.6 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.55 | 3.41 | 3.38 | 4.01 |
+| emphasis_target_p, emref bench, own row | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
 | eye_10g (mV), stretch | at least 150 | -379 | -370 | -382 | -385 |
 | jitter_10g (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
 
-The four planted faults of signoff/costel.toml (cmota inputs swapped, emref's
-target made 1:1 against both deemphasis_high and the model's own de-emphasis,
-and the previous-bit inputs of legdrv_p's limit stack swapped) were each caught
-at all four corners in that run, and the layout fault of signoff/outstage.toml
-by LVS. The stretch rows at 10 Gb/s are missed, because the CML flip-flops and
-pre-driver do not keep up at that rate.
+All 120 mismatch samples held their states. The four planted faults of
+signoff/costel.toml were each caught at all four corners in that run: cmota's
+inputs swapped (cm_offset 346.7 to 385.0 mV), emref's target made 1:1 against
+emref's own row (0.816 to 0.967) and against the model's de-emphasis (-0.58 to
+2.02 dB), and the previous-bit inputs of legdrv_p's limit stack swapped
+(deemphasis_high 1.36 to 1.62 dB). The layout fault of signoff/outstage.toml
+was caught by LVS. The stretch rows at 10 Gb/s are missed, because the CML
+flip-flops and pre-driver do not keep up at that rate.
 
-Since that run the circuits are unchanged, and the benches have changed in two
-ways. The long decks take coarser transient steps (eye5 2 ps, levels 5 ps,
-eye10 and the model's drive deck 1 and 2 ps), chosen against 1 ps runs at tt and
-ss_hot (doc/notes/transient-step.md). cm and loops load their held states by
-clock edges, with no .ic on any latch output (section 5). A clean-clone .ci/run
-of commit 3c0e81d was started on 2026-12-23 on 8 cores and had not finished when
-this page was written. By then its levels and eye5 benches had given the table's
-figures within their margins at all four corners (swing_high 558.5, 563.5, 552.5
-and 564.5 mVppd, eye 357.3, 325.6, 307.3 and 369.2 mV, power 23.81 mW at tt),
-its cm bench gave -7.3, 3.1, 0.7 and -13.6 mV as before, and 117 of the 120
-mismatch samples held their states (tt -20.1 to -3.7 mV, ss_cold -10.3 to
-+17.0 mV, ss_hot -11.3 to +10.9 mV, ff_cold -27.5 to -9.9 mV). In ss_cold
-samples 18, 20 and 24 the starting point of the loading transient did not
-converge, so cm_offset_mismatch stays on the pending list. The same samples cost
-1 to 10 CPU minutes each (about 5 at ss_cold), because the starting point of
-each loading transient needs gmin stepping or the transient operating point, so
-the CI's CPU time is far above the 150 minutes that keep it under two hours on
-a 2-core machine. This stands open in signoff/pending (ci-cpu-time) and in
-doc/notes/bench-held-states.md.
+The long decks take the transient steps chosen against 1 ps runs at tt and
+ss_hot (doc/notes/transient-step.md), and cm and loops load their held states
+by clock edges with one driver a deck (section 5). At commit 95a0111, with 1 ps
+steps and four drivers a deck, the same CI took 336 CPU minutes.
 
 eye5 prints the supply current of each block group. At tt (eye5 of the same run) they were as follows.
 
@@ -110,7 +101,7 @@ eye5 prints the supply current of each block group. At tt (eye5 of the same run)
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 19.84 (23.80 mW at 1.2 V) |
+| Total | 19.84 (23.81 mW at 1.2 V) |
 
 The drawn output stage measures 91.7 by 77.3 um; `signoff run
 signoff/outstage.toml` checks its DRC, LVS and extraction and one row on the
@@ -127,9 +118,11 @@ the design review of the plan in doc/design_review.rst.
 
 signoff is a tool the project needs (installed on the build machine). It runs
 the benches at the corners of signoff/corners.toml and judges each figure. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The run of
-signoff/costel.toml now ends SIGNOFF OPEN, because the items of signoff/pending
-are open; that of signoff/outstage.toml ends SIGNOFF PASS.
+last line is the verdict, and only SIGNOFF PASS is signed off. The runs of
+signoff/costel.toml and signoff/outstage.toml both end SIGNOFF PASS. The items
+of signoff/pending, which CI prints, are the two 10 Gb/s stretch rows, which
+signoff prints as missed and which gate nothing, and two rows of
+signoff/crossings.toml, which runs outside CI.
 
 | Command | What it does |
 |---|---|
@@ -154,16 +147,22 @@ ends. The PRBS7 and levels patterns in benches/patterns/ are generated by
 costel/patterns.py (`make patterns`). The transient step of each long deck was
 chosen from runs at tt and ss_hot against a 1 ps run (doc/notes/transient-step.md).
 
-cm and loops load their held data states the way the product does: a transient
-of 1.2 ns in which two clock edges write static data into the flip-flops (for
-the held transition, data that is zero around the first edge only), then an
-operating point seeded by .nodeset with every node of that transient's last
-point. That operating point is the common-mode loop's settled state, so no run
-waits out the loop. Each case fails unless Dn and Dp lie beyond 80% of the CML
-swing, measured on the same point, with the signs of its state.
-The block decks are benches of signoff/costel.toml with no row, run by
-`signoff sim` while a block is designed. The emref block deck reads the output
-stage's device currents by name, so it is run with `--schematic`.
+cm and loops load their held data states the way the product does, one driver
+a deck: a transient of 1.2 ns in which two clock edges write static data into
+the flip-flops (for the held transition, data that is zero around the first
+edge only), then an operating point seeded by .nodeset with every node of that
+transient's last point. That operating point is the common-mode loop's settled
+state, so no run waits out the loop. The transient starts with the clock at its
+crossing, so that no latch starts balanced, and its starting point comes from
+the repeat deck's operating point where there is one, else from guesses near
+the state, else from none. A start that fails, or whose operating point needs
+gmin stepping, gives way to the next, and each such fallback is logged. Each
+case fails unless Dn and Dp lie beyond 80% of the CML swing, measured on the
+same point, with the signs of its state (doc/notes/bench-held-states.md).
+
+The block decks are benches of signoff/costel.toml, run by `signoff sim` while
+a block is designed. `signoff run` runs only the benches that a row names, so
+of these only emref runs in CI, for its row emphasis_target_p.
 
 Waveforms are measured by the Python package costel, which needs numpy alone
 (scipy, which the specification names for this code, is not needed and not

@@ -94,46 +94,38 @@ The corners of every sign-off run are given in the following table.
 ## 4. Electrical characteristics
 
 The following table gives the figures of `signoff run signoff/costel.toml` made
-by .ci/run on a clean clone of commit d5cd092 on 2026-12-23 (transistors, except
-the two rows marked model; 80 pytest cases passed, the run ended SIGNOFF OPEN
-with one row open, 1421 s of wall time on 8 cores). The
-swing and de-emphasis are taken at the reference load of pads, package and
-100 ohm, the eye and jitter at the far end of the channel with PRBS7 in the high
-range.
+by .ci/run on a clean clone of commit 7e4c19f on 2026-12-23 (transistors, except
+the two rows marked model; 126 pytest cases passed, the run ended SIGNOFF PASS,
+1102 s of wall time and 121 CPU minutes on 8 cores). The swing and de-emphasis
+are taken at the reference load of pads, package and 100 ohm, the eye and jitter
+at the far end of the channel with PRBS7 in the high range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Transition swing, high range (mVppd) | 510 to 690 | 557.6 | 563.2 | 552.2 | 563.4 |
-| Transition swing, low range (mVppd) | 255 to 345 | 325.0 | 331.1 | 335.9 | 321.4 |
-| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.61 | 3.39 | 3.37 | 3.88 |
-| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.56 | 3.49 | 3.74 | 3.69 |
-| Far-end eye, PRBS7 at 5 Gb/s (mV) | at least 200 | 357.3 | 325.5 | 307.7 | 369.8 |
+| Transition swing, high range (mVppd) | 510 to 690 | 558.5 | 563.5 | 552.5 | 564.5 |
+| Transition swing, low range (mVppd) | 255 to 345 | 325.1 | 331.2 | 336.2 | 321.4 |
+| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.61 | 3.40 | 3.39 | 3.88 |
+| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.57 | 3.50 | 3.76 | 3.69 |
+| Far-end eye, PRBS7 at 5 Gb/s (mV) | at least 200 | 357.3 | 325.6 | 307.3 | 369.2 |
 | Crossing jitter, same run (ps) | at most 30 | 17.5 | 3.5 | 19.3 | 19.2 |
 | Far-end bit errors, same run | 0 | 0 | 0 | 0 | 0 |
-| Total power, high range, 5 Gb/s (mW) | at most 24, tt | 23.80 | | | |
+| Total power, high range, 5 Gb/s (mW) | at most 24, tt | 23.81 | | | |
 | Output common mode less VDD/2, held data (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.6 |
-| Far-end common mode less VDD/2, PRBS7 (mV) | -40 to 40 | 1.4 | 21.5 | 11.2 | -6.9 |
+| Same, 30 fixed-seed mismatch samples (mV) | -40 to 40 | -17.9 to +5.9 | -8.2 to +15.4 | -10.0 to +10.0 | -25.5 to -1.2 |
+| Far-end common mode less VDD/2, PRBS7 (mV) | -40 to 40 | 1.4 | 21.6 | 11.2 | -6.9 |
 | Common-mode loop phase margin (deg) | at least 55 | 75.6 | 79.4 | 78.4 | 71.8 |
 | PMOS limit-level loop phase margin (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
 | NMOS limit-level loop phase margin (deg) | at least 55 | 93.0 | 92.6 | 99.8 | 90.3 |
 | Start-up after a 10 ns supply ramp (ns) | at most 1000 | 681 | 608 | 826 | 526 |
-| Model eye less the transistors' (%), model | -10 to 10 | -5.3 | -0.9 | +0.7 | -4.9 |
-| Model's own de-emphasis, high range (dB), model | 2.5 to 4.5 | 3.56 | 3.41 | 3.39 | 3.99 |
+| Model eye less the transistors' (%), model | -10 to 10 | -5.4 | -0.9 | +0.8 | -4.6 |
+| Model's own de-emphasis, high range (dB), model | 2.5 to 4.5 | 3.55 | 3.41 | 3.38 | 4.01 |
 | Far-end eye at 10 Gb/s (mV), stretch | at least 150 | -379 | -370 | -382 | -385 |
 | Crossing jitter at 10 Gb/s (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
 
-The output common mode under fixed-seed mismatch (30 samples of the cm bench at
-each corner, limit -40 to 40 mV) was open in that run, because four samples gave
-no figure when the latch outputs were clamped by .ic. The cm bench now loads its
-held states by clock edges. In the clean-clone run of commit 3c0e81d, which had
-not finished when this page was written, 117 of the 120 samples held their
-states: tt -20.1 to -3.7 mV, ss_cold -10.3 to +17.0 mV, ss_hot -11.3 to
-+10.9 mV and ff_cold -27.5 to -9.9 mV (transistors). In ss_cold samples 18, 20
-and 24 the starting point of the loading transient did not converge, so the row
-stays open (section 12). The same run gave
-the cm, levels and eye5 figures of the table within their margins. The last row
-but two is a row of this project's own configuration, not of the specification,
-and carries its limits.
+Every one of the 120 mismatch samples held its data states; each sample is one
+chip in its four held states, because the four decks of a sample draw the same
+devices. The last row but two is a row of this project's own configuration, not
+of the specification, and carries its limits.
 
 Each swing figure is the worse of the transitions of 0101 data and those that
 end a run of eight. The de-emphasis is that of the transitions that end a run
@@ -143,9 +135,9 @@ The configuration also holds emref to a block row of its own,
 emphasis_target_p. The emref testbench keeps the output stage on a transition
 bit and divides ten times the PMOS replica current by the stage's source
 current. The ratio must lie between 0.596 and 0.750, which is 3.5 dB within
-1 dB taken as a current ratio. The following table gives it from `signoff sim`
-of the emref bench at commit dffc085 (schematic emref, extracted output stage,
-about 3 CPU s a corner).
+1 dB taken as a current ratio. The following table gives it from the CI run of
+commit 7e4c19f (schematic emref, extracted output stage, about 3 CPU s a
+corner).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -178,7 +170,7 @@ current sources settle into triode within about two bits.
 
 The eye bench supplies each block group from its own source and averages the
 currents over the PRBS7 part. The following table gives them at tt (eye5 of the
-CI run of commit d5cd092, transistors).
+CI run of commit 7e4c19f, transistors).
 
 | Block group | Current (mA) |
 |---|---|
@@ -190,7 +182,7 @@ CI run of commit d5cd092, transistors).
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 19.84 (23.80 mW at 1.2 V) |
+| Total | 19.84 (23.81 mW at 1.2 V) |
 
 The pre-driver takes the largest share, because its last stages swing the leg
 drivers' inputs rail to rail at 5 Gb/s. The limit is 24 mW, so 0.2 mW (0.8%)
@@ -203,7 +195,7 @@ generators (91.7 by 77.3 um). MP and the MN and MNT row are unit-finger arrays i
 common centroid with dummies, the back-termination halves are interleaved about
 CT, and every port is labelled on metal. `signoff run signoff/outstage.toml`
 checks its DRC and LVS, extracts it and holds the stage alone to one row, the
-swing held into 100 ohm. In the CI run of commit d5cd092 it ended SIGNOFF PASS,
+swing held into 100 ohm. In the CI run of commit 7e4c19f it ended SIGNOFF PASS,
 with no DRC marker, an LVS match and the planted layout fault caught. The other
 blocks are not drawn and are simulated as schematics with estimated wire loads.
 The picture is made by layout/plot.py from the GDS that `make layout` builds.
@@ -343,24 +335,21 @@ self-checking testbench (tests/model/), which pytest runs under Icarus.
 
 Four deliberate design slips are kept as patches in faults/ and applied by
 `signoff run` to a copy of the project. The following table gives what they must
-fail and what the CI run of commit d5cd092 found.
+fail and what the CI run of commit 7e4c19f found at the four corners.
 
 | Fault | Kind | Must fail | Found |
 |---|---|---|---|
-| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | cm_offset | caught, 346.7 to 385.0 mV at the four corners |
-| emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | deemphasis_high | caught, 1.47 to 1.66 dB |
-| the same patch | circuit, moves the model | model_deemphasis_high | caught, -0.55 to 2.02 dB |
-| Dp and not Dp swapped in legdrv_p's limit stack (faults/legdrv_p-limit-stack-swapped.patch) | logic | deemphasis_high | caught, 1.35 to 1.61 dB |
+| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | cm_offset | caught, 346.7 to 385.0 mV |
+| emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | emphasis_target_p | caught, 0.816 to 0.967 |
+| the same patch | circuit, moves the model | model_deemphasis_high | caught, -0.58 to 2.02 dB |
+| Dp and not Dp swapped in legdrv_p's limit stack (faults/legdrv_p-limit-stack-swapped.patch) | logic | deemphasis_high | caught, 1.36 to 1.62 dB |
 | A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch, signoff/outstage.toml) | layout | lvs of outstage | caught |
 
-Since that run the first emref fault is aimed at emphasis_target_p (section 4),
-so it reruns the emref testbench at about 3 CPU s a corner in place of the
-levels bench at 70 to 130. With the patch applied to a copy of commit dffc085,
-the emref bench reads the ratio as 0.916, 0.851, 0.816 and 0.967 at tt,
-ss_cold, ss_hot and ff_cold, above the limit of 0.750. The legdrv_p fault
-still fails deemphasis_high. The leg driver testbench takes about 250 CPU s a
-corner, and with the patch its limit-level search finds no level, because the
-follower is switched out on a run, so that bench gives no figure.
+The first emref fault is aimed at the emref testbench (section 4), about 3 CPU s
+a corner. The legdrv_p fault stays on deemphasis_high and reruns the levels
+bench. The leg driver testbench takes about 250 CPU s a corner, and with the
+patch its limit-level search finds no level, because the follower is switched
+out on a run, so that bench gives no figure.
 
 ## 12. Not met and open
 
@@ -370,9 +359,8 @@ The following items stand open in signoff/pending, which CI prints.
 |---|---|
 | Far-end eye at 10 Gb/s, stretch | -370 to -385 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
 | Jitter at 10 Gb/s, stretch | 25.4 to 46.2 ps against at most 20 ps. |
-| Corner crossings | `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
+| Corner crossings | `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The cm bench of commit e4af6c8, whose loading transient starts with the clock at its crossing, reads the same Dp at those two crossings: the delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
 
-`signoff run signoff/costel.toml --release` on the clean clone of d5cd092 ended
-SIGNOFF FAIL with the mismatch row as its one open row, the two stretch rows
-printed as missed and the four faults caught. It has not been run since. The
-model does not cover the RANGE change (section 9.3).
+`signoff run signoff/costel.toml --release` has not been run since the clean
+clone of d5cd092, where it ended SIGNOFF FAIL on the mismatch row that is now
+met. The model does not cover the RANGE change (section 9.3).
