@@ -31,3 +31,16 @@ did appear in the operating-point deck in one trial whose seed was taken too
 early (a transient of 0.7 ns, see bench-held-states.md). There the
 operating point also moved the delay flip-flop to the other state, and the
 held-state check failed the case.
+
+## 3. With one driver a deck
+
+In the clean-clone CI run of 7e4c19f (cm and loops with one driver a deck and
+the clock at its crossing at the loading transient's start), the warnings were
+read in every log of the spec check. They appear in 82 of the 511 loading
+transient logs of cm (named *_hold.log, 4 of them in loops), all in the repeat
+decks, and in none of the 496 operating-point logs that give cm's figures. In
+levels (tt and ss_hot) and eye5 (ss_hot) they sit between "Starting dynamic gmin
+stepping" and "Dynamic gmin stepping completed" of the transient's starting
+point, before "Initial Transient Solution". The cause is the one of section 1,
+diverged iterates of a starting point that did not converge directly, and the
+figures do not depend on them.
