@@ -37,8 +37,9 @@ held-state check failed the case.
 In the clean-clone CI run of 7e4c19f (cm and loops with one driver a deck and
 the clock at its crossing at the loading transient's start), the warnings were
 read in every log of the spec check. They appear in 82 of the 511 loading
-transient logs of cm (named *_hold.log, 4 of them in loops), all in the repeat
-decks, and in none of the 496 operating-point logs that give cm's figures. In
+transient logs of cm (named *_hold.log) and in 4 of those of loops, all of them
+repeat decks, the first deck of each range, and in none of the 496
+operating-point logs that give cm's figures. In
 levels (tt and ss_hot) and eye5 (ss_hot) they sit between "Starting dynamic gmin
 stepping" and "Dynamic gmin stepping completed" of the transient's starting
 point, before "Initial Transient Solution". The cause is the one of section 1,
