@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from costel.__main__ import main as measure  # noqa: E402
 from costel.held import starting_guess  # noqa: E402
 from costel.spice import (NO_OPTRAN, flatten, in_turn, join_tables, last_point,  # noqa: E402
-                          solve_held, with_params)
+                          repeat_seed, solve_held, with_params)
 
 TITLE  = "Costel output common mode, held states"
 SOURCE = ROOT / "benches" / "cm.sp"
@@ -52,20 +52,13 @@ def held_point(folder: Path, state: str, label: str, seed: dict | None) -> tuple
     return folder / name, last_point(folder / f"{name}.raw", "cm")
 
 
-def seed_for(case: tuple[str, str], points: dict) -> dict | None:
-    """The repeat state is the state at t = 0 of both decks of a range, so a
-    repeat point of the same range seeds best, then one of the other range."""
-    state, label = case
-    ranked = [("rp", label), *[("rp", other) for other in RANGES if other != label]]
-    if state == "rp":
-        ranked = ranked[1:]
-    return next((points[key] for key in ranked if key in points), None)
-
-
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # Repeat decks first: each one's point seeds the other decks
     cases = [(state, label) for label in RANGES for state in STATES]
-    tables = in_turn(cases, lambda case, seed: held_point(folder, *case, seed), seed_for)
+    tables = in_turn(cases, lambda case, seed: held_point(folder, *case, seed),
+                     lambda case, points: repeat_seed(case, points, "rp", RANGES))
     points = [f"{join_tables([tables['tr', label], tables['rp', label]], folder / f'cm_{label}', 'cm')}"
               f":{label}" for label in RANGES]
     return measure(["cm", "--point", *points, "--vdd", os.environ["SIGNOFF_VDD"]])

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from costel.__main__ import main as measure  # noqa: E402
 from costel.held import starting_guess  # noqa: E402
 from costel.spice import (NO_OPTRAN, flatten, in_turn, join_tables, last_point,  # noqa: E402
-                          solve_held, with_params)
+                          repeat_seed, solve_held, with_params)
 
 TITLE  = "Costel loop gains, held states"
 SOURCE = ROOT / "benches" / "loops.sp"
@@ -71,22 +71,12 @@ def case_run(folder: Path, label: str, prefix: str, state: str, loop: int, load:
     return (folder / f"{name}_op", folder / f"{name}_ac"), last_point(folder / f"{name}.raw", "loops")
 
 
-def seed_for(case: tuple[str, str], points: dict) -> dict | None:
-    """The repeat case of the same range seeds best, then that of the other range."""
-    prefix, label = case
-    first = CASES[0][1]
-    ranked = [(first, label), *[(first, other) for other in RANGES if other != label]]
-    if prefix == first:
-        ranked = ranked[1:]
-    return next((points[key] for key in ranked if key in points), None)
-
-
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     settings = {prefix: (state, loop, load) for _, prefix, state, loop, load in CASES}
     cases = [(prefix, label) for label in RANGES for _, prefix, _, _, _ in CASES]
     runs = in_turn(cases, lambda case, seed: case_run(folder, case[1], case[0], *settings[case[0]], seed),
-                   seed_for)
+                   lambda case, points: repeat_seed(case, points, CASES[0][1], RANGES))
 
     waves, points = [], []
     for label in RANGES:

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"dc solution failed|solution failed|no such command", re.I | re.M)
+                    r"solution failed|no such command", re.I | re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -82,15 +82,24 @@ def run_problem(folder: Path, name: str, command: list[str], who: str, timeout: 
 def run_logged(folder: Path, name: str, command: list[str], who: str, timeout: int,
                failed: re.Pattern | None = None) -> None:
     """run_problem, where any problem stops the bench with a non-zero exit."""
-    problem = run_problem(folder, name, command, who, timeout, failed)
+    stop_on(run_problem(folder, name, command, who, timeout, failed), folder, name, who)
+
+
+def stop_on(problem: str | None, folder: Path, name: str, who: str) -> None:
+    """Stop the bench with a non-zero exit if a run had a problem."""
     if problem:
         sys.exit(f"{who}: {name} failed ({problem}); see {folder / (name + '.log')}")
 
 
-def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 1800) -> None:
-    """Run one deck in folder with ngspice."""
+def run_deck(folder: Path, name: str, text: str, who: str, timeout: int = 1800) -> str | None:
+    """Write one deck to folder and run it with ngspice; what went wrong, or None."""
     (folder / f"{name}.sp").write_text(text)
-    run_logged(folder, name, ["ngspice", "-b", f"{name}.sp"], who, timeout, FAILED)
+    return run_problem(folder, name, ["ngspice", "-b", f"{name}.sp"], who, timeout, FAILED)
+
+
+def simulate(folder: Path, name: str, text: str, who: str, timeout: int = 1800) -> None:
+    """Run one deck in folder with ngspice; any problem stops the bench."""
+    stop_on(run_deck(folder, name, text, who, timeout), folder, name, who)
 
 
 # ------------------------------------------------------------------------------
@@ -163,7 +172,7 @@ def join_tables(paths: list[Path], joined: Path, who: str) -> Path:
         if len(lines) < 2 or any(len(line) != len(lines[0]) for line in lines):
             sys.exit(f"{who}: {path}: garbled table")
         if not header:
-            header, rows = lines[0], [line for line in lines[1:]]
+            header, rows = lines[0], lines[1:]
             continue
         if len(lines) - 1 != len(rows) or any(
                 abs(float(line[0]) - float(row[0])) > 1e-9 * max(1.0, abs(float(row[0])))
@@ -175,21 +184,24 @@ def join_tables(paths: list[Path], joined: Path, who: str) -> Path:
     return joined
 
 
-# Starting points of a loading transient, tried in turn: the guesses, then none,
-# each with ngspice's transient operating point switched off (a zero step), and
-# last the guesses with that fallback, which integrates 10 us and is slow
+# ngspice's transient operating point switched off (a zero step)
 NO_OPTRAN = "optran 1 1 1 0 1n 0"
 
 # No figure is read from a loading transient, only the basin that its last point
 # lies in, so it runs at ngspice's default tolerance rather than the figures' 1e-4
 LOADING = "option reltol=1e-3"
-STARTS  = [("guesses", True, NO_OPTRAN), ("no guesses", False, NO_OPTRAN),
-           ("guesses and transient operating point", True, "")]
-class HeldFailure(RuntimeError):
-    """Every start of a held state failed."""
 
+# Starting points of a loading transient, tried in turn: the guesses, then none,
+# each without the transient operating point, and last the guesses with that
+# fallback, which integrates 10 us and is slow
+STARTS = [("guesses", True, NO_OPTRAN), ("no guesses", False, NO_OPTRAN),
+          ("guesses and transient operating point", True, "")]
 
 STEPPED = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.I)
+
+
+class HeldFailure(RuntimeError):
+    """Every start of a held state failed."""
 
 
 def solve_held(folder: Path, name: str, title: str, loading: str, final: str, control: str,
@@ -216,15 +228,12 @@ def solve_held(folder: Path, name: str, title: str, loading: str, final: str, co
         loading_control = "\n".join(line for line in (
             "set filetype=ascii", LOADING, optran,
             f"tran 10p {stop:.6g} {stop - 10e-12:.6g} 10p", f"write {hold}.raw") if line)
-        (folder / f"{hold}.sp").write_text(
-            deck(title, loading + ("\n" + guesses if guesses else ""), loading_control))
-        problem, log = run_problem(folder, hold, ["ngspice", "-b", f"{hold}.sp"], who, 1800,
-                                   FAILED), hold
+        problem, log = run_deck(folder, hold, deck(
+            title, loading + ("\n" + guesses if guesses else ""), loading_control), who), hold
         if not problem:
             seeds = nodesets(last_point(folder / f"{hold}.raw", who))
-            (folder / f"{name}.sp").write_text(deck(title, final + "\n" + seeds, control))
-            problem, log = run_problem(folder, name, ["ngspice", "-b", f"{name}.sp"], who, 1800,
-                                       FAILED), name
+            problem, log = run_deck(folder, name, deck(title, final + "\n" + seeds, control),
+                                    who), name
             if not problem and STEPPED.search((folder / f"{name}.log").read_text()):
                 problem = "its operating point needed stepping from the loaded state"
         if not problem:
@@ -237,6 +246,15 @@ def solve_held(folder: Path, name: str, title: str, loading: str, final: str, co
         (folder / f"{log}.log").rename(folder / kept)
         tried.append(f"{label} failed ({problem}, log {kept})")
     raise HeldFailure(f"{who}: {name}: every start failed: {'; '.join(tried)}")
+
+
+def repeat_seed(case: tuple[str, str], points: dict, repeat: str, labels) -> dict | None:
+    """Seed of a held-state case (KIND, RANGE): the repeat case is the state at t = 0
+    of every case of its range, so its point in the same range seeds best, then
+    its point in another range. A case is never its own seed."""
+    _, label = case
+    ranked = [(repeat, label), *[(repeat, other) for other in labels if other != label]]
+    return next((points[key] for key in ranked if key in points and key != case), None)
 
 
 def in_turn(cases: list, run, seed_for) -> dict:

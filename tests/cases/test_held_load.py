@@ -240,3 +240,12 @@ def test_in_turn_stops_when_no_new_seed_carries_the_case():
 
     with pytest.raises(SystemExit, match="only: every start failed"):
         spice.in_turn(["only"], run, lambda case, points: None)
+
+
+def test_repeat_seed_prefers_the_same_range_then_another_and_never_the_case_itself():
+    high, low = {"v(x)": 1.0}, {"v(x)": 2.0}
+    ranges = {"high": 1, "low": 0}
+    assert spice.repeat_seed(("tr", "low"), {("rp", "high"): high, ("rp", "low"): low}, "rp", ranges) is low
+    assert spice.repeat_seed(("tr", "low"), {("rp", "high"): high}, "rp", ranges) is high
+    assert spice.repeat_seed(("rp", "low"), {("rp", "low"): low, ("rp", "high"): high}, "rp", ranges) is high
+    assert spice.repeat_seed(("rp", "high"), {("tr", "high"): low}, "rp", ranges) is None
