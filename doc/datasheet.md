@@ -359,6 +359,8 @@ The following items stand open in signoff/pending, which CI prints.
 |---|---|
 | Far-end eye at 10 Gb/s, stretch | -370 to -385 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
 | Jitter at 10 Gb/s, stretch | 25.4 to 46.2 ps against at most 20 ps. |
+| fT-doubler pre-driver | Not built. Each chain of cells/predrv.spice has a plain CML input pair, so the flip-flop outputs carry the whole gate-source load of that pair. |
+| Drawn core | Only the output stage is drawn. legdrv_p, legdrv_n, emref and cmota are simulated as schematics with estimated wire loads. |
 | Corner crossings | `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The cm bench of commit e4af6c8, whose loading transient starts with the clock at its crossing, reads the same Dp at those two crossings: the delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
 
 `signoff run signoff/costel.toml --release` has not been run since the clean
