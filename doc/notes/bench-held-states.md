@@ -179,7 +179,7 @@ held transition.
 
 Results at the same figures as before (cm -7.32 mV at tt and 3.12 mV at ss_cold;
 loops 75.6, 87.1, 93.0 deg at tt and 79.4, 86.0, 92.6 deg at ss_cold), from
-`signoff sim` of d2a3b56's benches:
+`signoff sim` of d2a3b56's benches (schematic blocks, extracted output stage):
 
 | Run | Before | After |
 |---|---|---|
@@ -195,8 +195,8 @@ operating point, which made those samples cost 47 to 58 s of wall time).
 
 ## Balanced latches at the loading transient's start
 
-In the clean-clone .ci/run of a11d80f, 119 of the 120 samples held their states
-(tt -17.9 to +5.9, ss_cold -8.2 to +15.4, ss_hot -10.0 to +10.0, ff_cold -25.4
+In the clean-clone .ci/run of a11d80f (schematic blocks, extracted output
+stage), 119 of the 120 samples held their states (tt -17.9 to +5.9, ss_cold -8.2 to +15.4, ss_hot -10.0 to +10.0, ff_cold -25.4
 to -1.2 mV). ff_cold sample 19 gave no figure: its held repeat state in the high
 range read Dn at -44 mV.
 
