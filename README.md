@@ -50,7 +50,10 @@ an 8-core machine (schematic blocks with the extracted output stage, except the
 two model rows; 126 pytest cases passed; SIGNOFF PASS). Every binding row is
 met at every corner. The run took 1102 s of wall time and 7160 s of user and
 89 s of system CPU time (121 CPU minutes, children included), which .ci/run
-prints, so on a 2-core machine it stays near one hour.
+prints. Four clean-clone runs of this code on the same shared 8-core machine
+(7e4c19f, 1c89c99 and 609a694, and a11d80f before the last held-state fix) took
+109 to 136 CPU minutes, so the margin to the 150 minutes that keep a 2-core
+machine under two hours is 14 to 41 minutes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
