@@ -3,17 +3,64 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* One chain: input pair, two converters, rail buffers
+* fT doubler
 * ------------------------------------------------------------------------------
 
-.subckt predrv_chain VDD VSS INP INN OUT OUTB VBT
+.subckt predrv_doubler VDD VSS INP INN OUTP OUTN VREF VBT
 
-* Input pair
+* Loads
+xrlp VDD  OUTP VSS  rppd w=1u l=4.7u b=0                    $ 1.3 kohm: gain near one, output common mode as the latch
+xrln VDD  OUTN VSS  rppd w=1u l=4.7u b=0
+
+* Half pair A, signal on INP
+xm1  OUTN INP  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ gate in series with xm2 through sa: half the load of a plain pair
+xm2  OUTP VREF sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xm3  sa   VBT  VSS  VSS sg13_lv_nmos w=8u l=0.5u  ng=4      $ 4 bias units: 0.2 mA
+
+* Half pair B, signal on INN
+xm4  OUTP INN  sb   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xm5  OUTN VREF sb   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xm6  sb   VBT  VSS  VSS sg13_lv_nmos w=8u l=0.5u  ng=4
+
+* Wire loads
+xwop OUTP VSS  cparasitic c=5f
+xwon OUTN VSS  cparasitic c=5f
+
+.ends predrv_doubler
+
+* ------------------------------------------------------------------------------
+* Reference at the flip-flop output common mode
+* ------------------------------------------------------------------------------
+
+.subckt predrv_reference VDD VSS VREF VBT
+
+* Five latch loads in series carry one bias unit, so the drop is that of one
+* latch load at half the latch tail (5 units) and follows rppd and VBT. The
+* doubler rejects an error of this level as output common mode.
+xrr1 VDD  r1   VSS  rppd w=1u l=3.6u b=0                    $ the latch load
+xrr2 r1   r2   VSS  rppd w=1u l=3.6u b=0
+xrr3 r2   r3   VSS  rppd w=1u l=3.6u b=0
+xrr4 r3   VREF VSS  rppd w=1u l=3.6u b=0
+xmr  VREF VBT  VSS  VSS sg13_lv_nmos w=2u l=0.5u ng=1       $ one bias unit
+xcr  VREF VSS  cap_cmim w=10u l=10u                         $ 150 fF against kick-back
+
+.ends predrv_reference
+
+* ------------------------------------------------------------------------------
+* One chain: fT doubler, gain stage, two converters, rail buffers
+* ------------------------------------------------------------------------------
+
+.subckt predrv_chain VDD VSS INP INN OUT OUTB VREF VBT
+
+* fT doubler
+xdbl VDD  VSS  INP  INN  dp   dn   VREF VBT predrv_doubler
+
+* Gain stage
 xrlp VDD  op   VSS  rppd w=1u l=4.7u b=0                    $ 1.3 kohm: 0.5 V swing, gain near two on a weak isolated bit
 xrln VDD  on   VSS  rppd w=1u l=4.7u b=0
-xm1  on   INP  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ small gate load on the flip-flop, which sets the isolated bit
-xm2  op   INN  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xm3  sa   VBT  VSS  VSS sg13_lv_nmos w=16u l=0.5u ng=8      $ 8 bias units: 0.4 mA, less costs jitter at ss_hot
+xm1  on   dp   sg   VSS sg13_lv_nmos w=8u l=0.13u ng=4      $ twice the old pair: gain on the doubler's smaller swing
+xm2  op   dn   sg   VSS sg13_lv_nmos w=8u l=0.13u ng=4
+xm3  sg   VBT  VSS  VSS sg13_lv_nmos w=16u l=0.5u ng=8      $ 8 bias units: 0.4 mA, less costs jitter at ss_hot
 
 * Converter for OUT, ya high when INP > INN
 xm7  xa   op   ca   VSS sg13_lv_nmos w=4u   l=0.13u ng=2    $ full input swing, small Miller load on op and on
@@ -75,8 +122,11 @@ xwon on   VSS  cparasitic c=5f
 
 .subckt predrv VDD VSS DNP DNN DPP DPN D DB P PB VBT
 
+* Doubler reference, shared by both chains
+xref  VDD VSS vref VBT predrv_reference
+
 * Current and previous bit
-xdata VDD VSS DNP DNN D DB VBT predrv_chain
-xprev VDD VSS DPP DPN P PB VBT predrv_chain
+xdata VDD VSS DNP DNN D DB vref VBT predrv_chain
+xprev VDD VSS DPP DPN P PB vref VBT predrv_chain
 
 .ends predrv

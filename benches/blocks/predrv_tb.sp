@@ -90,10 +90,52 @@ xldp4 vddld pb    vddld vddld sg13_lv_pmos w=160u l=0.13u ng=40
 xldw4 pb    VSS   cparasitic c=30f
 
 * ------------------------------------------------------------------------------
+* Input capacitance, doubler against a plain pair of the same transconductance
+* ------------------------------------------------------------------------------
+
+* The plain pair has the doubler's devices at the doubler's current a device,
+* so both have the same transconductance. Both drive the doubler's loads, and
+* each is driven differentially at the reference level, which the deck checks
+* against the flip-flop common mode. A second copy of each has its outputs held
+* at the load level, so that its output current gives the transconductance.
+vddac vddac VSS {vdd}
+xrefac vddac VSS vrefac vbt predrv_reference
+ecmp  cmp   VSS vrefac VSS 1
+ecmn  cmn   VSS vrefac VSS 1
+
+* Doubler, loaded and held
+vdlp  cmp   dlp   dc 0 ac -0.5
+vdln  cmn   dln   dc 0 ac 0.5
+xdbl  vddac VSS dlp dln dlop dlon vrefac vbt predrv_doubler
+vdhp  cmp   dhp   dc 0 ac -0.5
+vdhn  cmn   dhn   dc 0 ac 0.5
+vdop  vddac dhop  dc 0.26
+vdon  vddac dhon  dc 0.26
+xdblh vddac VSS dhp dhn dhop dhon vrefac vbt predrv_doubler
+
+* Plain pair, loaded and held
+vplp  cmp   plp   dc 0 ac -0.5
+vpln  cmn   pln   dc 0 ac 0.5
+xrpp  vddac plop  VSS rppd w=1u l=4.7u b=0
+xrpn  vddac plon  VSS rppd w=1u l=4.7u b=0
+xwpp  plop  VSS   cparasitic c=5f
+xwpn  plon  VSS   cparasitic c=5f
+xmp1  plon  plp   pls   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmp2  plop  pln   pls   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmp3  pls   vbt   VSS   VSS sg13_lv_nmos w=8u l=0.5u ng=4
+vphp  cmp   php   dc 0 ac -0.5
+vphn  cmn   phn   dc 0 ac 0.5
+vpop  vddac phop  dc 0.26
+vpon  vddac phon  dc 0.26
+xmh1  phon  php   phs   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmh2  phop  phn   phs   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmh3  phs   vbt   VSS   VSS sg13_lv_nmos w=8u l=0.5u ng=4
+
+* ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-.tran 0.5p {tstop}
+.tran 2p {tstop}
 
 .control
 run
@@ -143,8 +185,13 @@ let pw1min = 1
 let pw1max = 0
 let pw0min = 1
 let pw0max = 0
+let pwp1min = 1
+let pwp1max = 0
+let pwp0min = 1
+let pwp0max = 0
 let kprev = -10
 let tprev = 0
+let tprevp = 0
 
 * Skip the flip-flops' start-up
 let k = 4
@@ -190,17 +237,23 @@ while k < nbits
     let skdmax = max(skdmax, abs(xd - xdb))
     let skpmax = max(skpmax, abs(xp - xpb))
     if k - kprev = 1
-      let width = xd - tprev - ui
+      let width  = xd - tprev - ui
+      let widthp = xp - tprevp - ui
       if bits[kprev] > 0.5
-        let pw1min = min(pw1min, width)
-        let pw1max = max(pw1max, width)
+        let pw1min  = min(pw1min, width)
+        let pw1max  = max(pw1max, width)
+        let pwp1min = min(pwp1min, widthp)
+        let pwp1max = max(pwp1max, widthp)
       else
-        let pw0min = min(pw0min, width)
-        let pw0max = max(pw0max, width)
+        let pw0min  = min(pw0min, width)
+        let pw0max  = max(pw0max, width)
+        let pwp0min = min(pwp0min, widthp)
+        let pwp0max = max(pwp0max, widthp)
       end
     end
-    let kprev = k
-    let tprev = xd
+    let kprev  = k
+    let tprev  = xd
+    let tprevp = xp
     let nedge = nedge + 1
   end
   let k = k + 1
@@ -279,6 +332,21 @@ let ipredrv = -ipall
 let istatic = -(iphi + iplo)/2
 let idyn    = ipredrv - istatic
 let start1  = v(q1p)[0] - v(q1n)[0]
+
+* ------------------------------------------------------------------------------
+* Doubler reference and tail headroom
+* ------------------------------------------------------------------------------
+
+meas tran vcmff avg v(q1p) from=$&tfrom to=$&tend
+meas tran vcmfn avg v(q1n) from=$&tfrom to=$&tend
+meas tran vref  avg v(xpre.vref) from=$&tfrom to=$&tend
+meas tran vtda  min v(xpre.xdata.xdbl.sa) from=$&tfrom to=$&tend
+meas tran vtdb  min v(xpre.xdata.xdbl.sb) from=$&tfrom to=$&tend
+meas tran vtpa  min v(xpre.xprev.xdbl.sa) from=$&tfrom to=$&tend
+meas tran vtpb  min v(xpre.xprev.xdbl.sb) from=$&tfrom to=$&tend
+let vcm_ff     = (vcmff + vcmfn)/2
+let vref_error = vref - vcm_ff
+let vtail_min  = min(min(vtda, vtdb), min(vtpa, vtpb))
 let start2  = v(q2p)[0] - v(q2n)[0]
 
 echo
@@ -288,8 +356,28 @@ print trdmean trdmax tfdmean tfdmax trpmax tfpmax
 print tdmean tdmin tdmax tpmean tpmin tpmax
 print skdrise skdfall skdmax skpmax
 print pw1min pw1max pw0min pw0max
+print pwp1min pwp1max pwp0min pwp0max
+print vcm_ff vref vref_error vtail_min
 print ipredrv istatic idyn
 print errd errp nchecked nedge start1 start2 lat
+
+* ------------------------------------------------------------------------------
+* Input capacitance at 2.5 GHz
+* ------------------------------------------------------------------------------
+
+* Each input moves by 0.5 V against the other, so C = Im(I)/(2 pi f 0.5 V)
+* from the current of its source.
+ac lin 1 2.5g 2.5g
+let omega     = 2*pi*2.5e9
+let cin_d     = real(imag(i(vdlp))/(omega*0.5))
+let cin_p     = real(imag(i(vplp))/(omega*0.5))
+let cin_ratio = cin_d/cin_p
+let cin_doubler_ff = cin_d*1e15
+let cin_plain_ff   = cin_p*1e15
+let gm_doubler_ms  = real(i(vdon) - i(vdop))*1e3
+let gm_plain_ms    = real(i(vpon) - i(vpop))*1e3
+let gain_doubler   = mag(v(dlop) - v(dlon))
+print cin_doubler_ff cin_plain_ff cin_ratio gm_doubler_ms gm_plain_ms gain_doubler
 .endc
 
 .end
