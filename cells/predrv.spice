@@ -9,11 +9,11 @@
 .subckt predrv_doubler VDD VSS INP INN OUTP OUTN VREF VBT
 
 * Loads
-xrlp VDD  OUTP VSS  rppd w=1u l=4.7u b=0                    $ 1.3 kohm: gain near one, output common mode as the latch
+xrlp VDD  OUTP VSS  rppd w=1u l=4.7u b=0                    $ 1.3 kohm: gain near one
 xrln VDD  OUTN VSS  rppd w=1u l=4.7u b=0
 
 * Half pair A, signal on INP
-xm1  OUTN INP  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ gate in series with xm2 through sa: half the load of a plain pair
+xm1  OUTN INP  sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ short: a longer gate cuts the gain and narrows isolated bits
 xm2  OUTP VREF sa   VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm3  sa   VBT  VSS  VSS sg13_lv_nmos w=8u l=0.5u  ng=4      $ 4 bias units: 0.2 mA
 
@@ -34,9 +34,9 @@ xwon OUTN VSS  cparasitic c=5f
 
 .subckt predrv_reference VDD VSS VREF VBT
 
-* Five latch loads in series carry one bias unit, so the drop is that of one
-* latch load at half the latch tail (5 units) and follows rppd and VBT. The
-* doubler rejects an error of this level as output common mode.
+* Four latch loads in series on one bias unit drop as one latch load on four
+* units, close to half the latch tail, and follow rppd and VBT. An error in
+* this level reaches the doubler outputs as common mode only.
 xrr1 VDD  r1   VSS  rppd w=1u l=3.6u b=0                    $ the latch load
 xrr2 r1   r2   VSS  rppd w=1u l=3.6u b=0
 xrr3 r2   r3   VSS  rppd w=1u l=3.6u b=0

@@ -94,10 +94,9 @@ xldw4 pb    VSS   cparasitic c=30f
 * ------------------------------------------------------------------------------
 
 * The plain pair has the doubler's devices at the doubler's current a device,
-* so both have the same transconductance. Both drive the doubler's loads, and
-* each is driven differentially at the reference level, which the deck checks
-* against the flip-flop common mode. A second copy of each has its outputs held
-* at the load level, so that its output current gives the transconductance.
+* so both have the same transconductance, and both drive the doubler's loads.
+* The inputs sit at the reference level, which the transient checks against
+* the flip-flop common mode. The held copies give the transconductance.
 vddac vddac VSS {vdd}
 xrefac vddac VSS vrefac vbt predrv_reference
 ecmp  cmp   VSS vrefac VSS 1
@@ -135,6 +134,8 @@ xmh3  phs   vbt   VSS   VSS sg13_lv_nmos w=8u l=0.5u ng=4
 * Analysis
 * ------------------------------------------------------------------------------
 
+* The print step is also the largest step. At 2 ps the widths and delays stay
+* within 0.1 ps of a 0.5 ps run, for a quarter of the CPU time.
 .tran 2p {tstop}
 
 .control
