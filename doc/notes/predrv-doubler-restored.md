@@ -106,6 +106,11 @@ results at D at ss_hot are listed below.
 | 4u/0.13u | 4u | 0, 0 | -46.8 to +17.4 | -40.7 to +24.7 |
 | 4u/0.13u | 8u | 0, 0 | -35.7 to +16.3 | -36.4 to +16.4 |
 
+Two more variants of the built chain were rerun the same way from the deck of
+a2c243b at ss_hot. With 6u doubler halves the worst isolated bit at D was
+-38.1 ps, and with 1.1 kohm doubler loads it was -35.4 ps, against -34.9 ps as
+built. Neither was kept, since the narrowing at ss_hot is set after the doubler.
+
 ### 3.2 Reference below the flip-flop common mode
 
 The reference was first made of five latch loads in series on one bias unit,
