@@ -109,7 +109,8 @@ results at D at ss_hot are listed below.
 Two more variants of the built chain were rerun the same way from the deck of
 a2c243b at ss_hot. With 6u doubler halves the worst isolated bit at D was
 -38.1 ps, and with 1.1 kohm doubler loads it was -35.4 ps, against -34.9 ps as
-built. Neither was kept, since the narrowing at ss_hot is set after the doubler.
+built. Neither was kept, since the chain with the plain input pair narrowed the
+isolated bits as much (section 2.1).
 
 ### 3.2 Reference below the flip-flop common mode
 
