@@ -70,11 +70,11 @@ xfar  FARP  FARN  far_end
 .control
 set wr_vecnames
 set wr_singlescale
-save v(farp) v(farn) v(range) i(vout) i(vleg) i(vpre) i(vcml) i(vemr) i(vcmo) i(vbia) i(viref)
+save v(farp) v(farn) v(outp) v(outn) v(range) i(vout) i(vleg) i(vpre) i(vcml) i(vemr) i(vcmo) i(vbia) i(viref)
 * The print step is also ngspice's largest step. 2 ps was chosen against
 * 1 and 5 ps in doc/notes/transient-step.md.
 tran 2p $&tstop
-wrdata eye5.txt v(farp) v(farn) v(range)
+wrdata eye5.txt v(farp) v(farn) v(outp) v(outn) v(range)
 
 * Supply current of each group, mA, averaged over the PRBS7 part
 meas tran iout avg i(vout) from=$&tfrom to=$&tstop

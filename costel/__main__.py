@@ -22,7 +22,13 @@ from .wave import MeasureError, read_bits, read_wave
 def run_eye(args) -> dict:
     bits = read_bits(args.bits)
     wave = read_wave(args.wave)
-    eye  = measure_eye(wave, bits, args.ui, args.t0, args.pos, args.neg, args.vdd, args.skip)
+    pins = None
+    if (args.pin_pos is None) != (args.pin_neg is None):
+        raise MeasureError("--pin-pos and --pin-neg go together")
+    if args.pin_pos is not None:
+        pins = (args.pin_pos, args.pin_neg)
+    eye  = measure_eye(wave, bits, args.ui, args.t0, args.pos, args.neg, args.vdd, args.skip,
+                       pins)
     return eye.figures()
 
 
@@ -116,6 +122,8 @@ def build_parser() -> argparse.ArgumentParser:
     eye = commands.add_parser("eye", help="eye height, jitter, errors and common mode")
     eye.add_argument("--wave", required=True, help="ngspice wrdata file")
     eye.add_argument("--skip", type=int, default=0, help="preamble bits left out")
+    eye.add_argument("--pin-pos", help="positive output pin vector, for the common-mode swing")
+    eye.add_argument("--pin-neg", help="negative output pin vector, for the common-mode swing")
     eye.set_defaults(run=run_eye)
 
     levels = commands.add_parser("levels", help="transition swing and de-emphasis per range")

@@ -15,6 +15,8 @@ LATENCY_SPAN  = 12.0     # UI
 LATENCY_STEPS = 50       # per UI
 EYE_PHASES    = 100
 LEVEL_WINDOW  = (0.3, 0.7)
+CM_WINDOW     = 1e-9     # s
+CM_STEP       = 1e-12    # s
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +72,23 @@ def differential(wave: Wave, pos: str, neg: str) -> tuple[Trace, Trace]:
 # ------------------------------------------------------------------------------
 
 @dataclass
+class CommonModeSwing:
+    low:  float
+    high: float
+
+    @property
+    def span(self) -> float:
+        return self.high - self.low
+
+    def figures(self) -> dict:
+        return {
+            "cm_ac_mvpp":    self.span * 1e3,
+            "cm_ac_low_mv":  self.low * 1e3,
+            "cm_ac_high_mv": self.high * 1e3,
+        }
+
+
+@dataclass
 class Eye:
     latency:   float
     phase:     float
@@ -78,15 +97,19 @@ class Eye:
     errors:    int
     cm_offset: float
     bits:      int
+    cm_ac:     CommonModeSwing | None = None
 
     def figures(self) -> dict:
-        return {
+        figures = {
             "height_mv":    self.height * 1e3,
             "jitter_ps":    self.jitter * 1e12,
             "errors":       self.errors,
             "cm_offset_mv": self.cm_offset * 1e3,
             "bits":         self.bits,
         }
+        if self.cm_ac is not None:
+            figures.update(self.cm_ac.figures())
+        return figures
 
 
 def fold_spread(times: np.ndarray, origin: float, ui: float) -> float:
@@ -96,8 +119,35 @@ def fold_spread(times: np.ndarray, origin: float, ui: float) -> float:
     return float((offset.max() - offset.min()) * ui)
 
 
+def running_mean_swing(common: Trace, start: float, stop: float, vdd: float,
+                       window: float = CM_WINDOW, step: float = CM_STEP) -> CommonModeSwing:
+    if stop - start < window:
+        raise MeasureError(f"{(stop - start) * 1e9:.3g} ns of judged bits is shorter than the "
+                           f"{window * 1e9:.3g} ns common-mode window")
+    count = int(math.floor((stop - start - window) / step)) + 1
+    first = start + np.arange(count) * step
+    means = common.mean(first, first + window) - vdd / 2
+    return CommonModeSwing(low=float(means.min()), high=float(means.max()))
+
+
+def pin_common_mode(wave: Wave, bits: np.ndarray, ui: float, t0: float, pins: tuple[str, str],
+                    vdd: float, skip: int, minimum: int) -> CommonModeSwing:
+    # The pins lead the far end by the channel delay, so they get their own latency
+    diff, common = differential(wave, *pins)
+    try:
+        latency = find_latency(diff, bits, ui, t0, skip, minimum)
+    except MeasureError as error:
+        raise MeasureError(f"{wave.path}: output pins: {error}") from None
+    origin = t0 + latency
+    index  = covered_bits(wave, len(bits), ui, origin, skip)
+    if len(index) < minimum:
+        raise MeasureError(f"{wave.path}: output pins cover {len(index)} of {len(bits) - skip} "
+                           f"bits after the skip, need {minimum}")
+    return running_mean_swing(common, origin + index[0] * ui, origin + (index[-1] + 1) * ui, vdd)
+
+
 def measure_eye(wave: Wave, bits: np.ndarray, ui: float, t0: float, pos: str, neg: str,
-                vdd: float, skip: int = 0) -> Eye:
+                vdd: float, skip: int = 0, pins: tuple[str, str] | None = None) -> Eye:
     judged = len(bits) - skip
     if judged < 8:
         raise MeasureError(f"pattern has {judged} bits after skipping {skip}, need at least 8")
@@ -140,6 +190,8 @@ def measure_eye(wave: Wave, bits: np.ndarray, ui: float, t0: float, pos: str, ne
         errors    = errors,
         cm_offset = float(common.mean(start, stop)) - vdd / 2,
         bits      = len(index),
+        cm_ac     = None if pins is None else pin_common_mode(wave, bits, ui, t0, pins, vdd,
+                                                               skip, minimum),
     )
 
 

@@ -233,6 +233,71 @@ def test_column_names_fold_case(clean_eye, eye_bits):
 
 
 # ------------------------------------------------------------------------------
+# Common mode at the output pins
+# ------------------------------------------------------------------------------
+
+PIN_LATENCY = 1.6 * UI
+PINS        = ("v(outp)", "v(outn)")
+
+
+def pin_eye(path, common_of):
+    """Far-end and pin columns on one time grid, the pins carrying common_of(time)."""
+    levels = [0.2 if bit else -0.2 for bit in EYE_BITS]
+    far_time, far = edges(levels, T0 + 3.37 * UI, 60e-12, shape="cosine")
+    pin_time, pin = edges(levels, T0 + PIN_LATENCY, 30e-12, shape="cosine")
+    corners = np.unique(np.concatenate([far_time, pin_time]))
+    time, _ = sample(corners, np.zeros_like(corners), seed=3)
+    far  = np.interp(time, far_time, far)
+    pin  = np.interp(time, pin_time, pin)
+    cm   = common_of(time)
+    return write_wave(path, time, {"v(farp)": VDD / 2 + far / 2, "v(farn)": VDD / 2 - far / 2,
+                                   "v(outp)": cm + pin / 2, "v(outn)": cm - pin / 2,
+                                   "v(range)": np.full_like(time, VDD)})
+
+
+def pin_cli(wave, bits, *pins):
+    return costel("eye", "--wave", wave, "--bits", bits, "--ui", UI, "--t0", T0,
+                  "--skip", SKIP, "--pos", "v(farp)", "--neg", "v(farn)", "--vdd", VDD,
+                  *(f"--pin-{side}={name}" for side, name in zip(("pos", "neg"), pins)))
+
+
+def test_common_mode_step(tmp_path, eye_bits):
+    # A 30 mV step halfway through the PRBS7 part, and a large excursion in the
+    # preamble that the judged bits leave out
+    middle  = T0 + PIN_LATENCY + (SKIP + 60) * UI
+    pulse   = (T0 + 2 * UI, T0 + 10 * UI)
+    def common(time):
+        inside = (time > pulse[0]) & (time < pulse[1])
+        return VDD / 2 - 0.010 + 0.030 * (time > middle) + 0.200 * inside
+    wave = pin_eye(tmp_path / "step.txt", common)
+
+    result = figures(pin_cli(wave, eye_bits, *PINS))
+    assert list(result)[:5] == ["height_mv", "jitter_ps", "errors", "cm_offset_mv", "bits"]
+    assert result["cm_ac_mvpp"] == pytest.approx(30.0, abs=0.05)
+    assert result["cm_ac_low_mv"] == pytest.approx(-10.0, abs=0.05)
+    assert result["cm_ac_high_mv"] == pytest.approx(20.0, abs=0.05)
+    assert result["errors"] == 0
+
+
+def test_common_mode_running_mean(tmp_path, eye_bits):
+    # The 1 ns mean of a sine of period T has the amplitude times sin(pi W/T)/(pi W/T)
+    amplitude, period = 0.020, 8e-9
+    wave = pin_eye(tmp_path / "sine.txt",
+                   lambda time: VDD / 2 + amplitude * np.sin(2 * np.pi * time / period))
+    bits = read_bits(eye_bits)
+    eye  = measure_eye(read_wave(wave), bits, UI, T0, "v(farp)", "v(farn)", VDD, SKIP, PINS)
+    shrink = np.sinc(1e-9 / period)
+    assert eye.cm_ac.span == pytest.approx(2 * amplitude * shrink, rel=2e-3)
+    assert eye.cm_ac.high == pytest.approx(amplitude * shrink, rel=2e-3)
+    assert eye.cm_offset == pytest.approx(0.0, abs=2e-3)
+
+
+def test_common_mode_missing_column(clean_eye, eye_bits):
+    fails(pin_cli(clean_eye, eye_bits, *PINS), "no column 'v(outp)'")
+    fails(pin_cli(clean_eye, eye_bits, "v(farp)"), "--pin-pos and --pin-neg go together")
+
+
+# ------------------------------------------------------------------------------
 # Levels
 # ------------------------------------------------------------------------------
 
