@@ -1,27 +1,51 @@
 * ==============================================================================
-* legdrv_n.spice -- three-level NMOS leg gate driver
+* legdrv_n.spice -- three-level NMOS leg gate driver, decoded drive
 * ==============================================================================
 
 .subckt legdrv_n VDD VSS G A AB S SB VLNF VBLN
 
-* Off, pull-down
-xnd  G    AB   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=2   $ slow, so an N leg leaving the limit level turns off after the other turns on
+* ------------------------------------------------------------------------------
+* Decode, one gate stage before every switch
+* ------------------------------------------------------------------------------
+* The off level is an inverter on A rather than AB itself, so that the pull-down
+* and the source switch move with the decoded levels and not ahead of them.
 
-* Full on, pull-up stack
-xpu1 pu   AB   VDD  VDD sg13_lv_pmos w=70u  l=0.13u ng=20  $ sized for the eye at ss_hot, not the fastest edge: each switch gate loads the pre-driver
-xpu2 G    S    pu   VDD sg13_lv_pmos w=70u  l=0.13u ng=20
+* Leg data, high when the leg is off
+xdan datab  A    VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+xdap datab  A    VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ slow rise, so a leaving N leg turns off after the arriving one turns on
+
+* Full on, A and SB, active low
+xonn1 fullonb A  onn  VSS sg13_lv_nmos w=8u   l=0.13u ng=4  $ A arrives last on a rising bit, so it sits at the output
+xonn2 onn    SB  VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4
+xonp1 fullonb A  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
+xonp2 fullonb SB VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
+
+* Limit, A and S
+xlmn1 limit  AB  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+xlmn2 limit  SB  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+xlmp1 lmp    AB  VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
+xlmp2 limit  SB  lmp  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ SB arrives last on the second bit of a run
+
+* ------------------------------------------------------------------------------
+* Switches
+* ------------------------------------------------------------------------------
+
+* Off, pull-down
+xnd  G    datab   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=2   $ slow, so an N leg leaving the limit level turns off after the other turns on
+
+* Full on, pull-up
+xpu  G    fullonb VDD  VDD sg13_lv_pmos w=35u  l=0.13u ng=10  $ as strong as the 70u two-high stack it replaces
 
 * Limit, follower and its drain switch
-xnl1 nl   A    VSS  VSS sg13_lv_nmos w=21u  l=0.13u ng=6   $ pulls the follower drain out of triode before the gate reaches the limit level
-xnl2 fd   S    nl   VSS sg13_lv_nmos w=21u  l=0.13u ng=6
-xpf  fd   VLNF G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
+xnl  fd   limit   VSS  VSS sg13_lv_nmos w=10.5u l=0.13u ng=3  $ as strong as the 21u two-high stack, keeps the follower out of triode
+xpf  fd   VLNF    G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
 
 * Limit hold, bias source, switched off with the leg so that it draws nothing
 * through the pull-down on an off bit
-xpse G    AB   ps   VDD sg13_lv_pmos w=24u  l=0.13u ng=6   $ 40 mV at 300 uA
-xps  ps   VBLN VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
+xpse G    datab   ps   VDD sg13_lv_pmos w=24u  l=0.13u ng=6   $ 40 mV at 300 uA
+xps  ps   VBLN    VDD  VDD sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
 
 * VLNF decoupling
-xcf  VLNF VSS  cap_cmim w=30u l=33u                        $ 1.5 pF keeps the follower's charge step near 10 mV
+xcf  VLNF VSS  cap_cmim w=30u l=33u                          $ 1.5 pF keeps the follower's charge step near 10 mV
 
 .ends legdrv_n

@@ -1,27 +1,51 @@
 * ==============================================================================
-* legdrv_p.spice -- three-level PMOS leg gate driver
+* legdrv_p.spice -- three-level PMOS leg gate driver, decoded drive
 * ==============================================================================
 
 .subckt legdrv_p VDD VSS G A AB S SB VLPF VBLP
 
-* Off, pull-up
-xpu  G    A    VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ slower than the pull-down, so the P legs cross low and TOP stays down
+* ------------------------------------------------------------------------------
+* Decode, one gate stage before every switch
+* ------------------------------------------------------------------------------
+* The off level is an inverter on AB rather than A itself, so that the pull-up
+* and the sink switch move with the decoded levels and not ahead of them.
 
-* Full on, pull-down stack
-xnd1 G    A    nd   VSS sg13_lv_nmos w=56u  l=0.13u ng=16  $ sized for the eye at ss_hot, not the fastest edge: each switch gate loads the pre-driver
-xnd2 nd   SB   VSS  VSS sg13_lv_nmos w=56u  l=0.13u ng=16
+* Leg data, high when the leg is on
+xdan data   AB   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+xdap data   AB   VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4
+
+* Full on, A and SB
+xonn1 fullon AB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+xonn2 fullon S   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+xonp1 onp    S   VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=4
+xonp2 fullon AB  onp  VDD sg13_lv_pmos w=10u  l=0.13u ng=4  $ AB arrives last on a rising bit, so it sits at the output
+
+* Limit, A and S, active low
+xlmn1 limitb S   lmn  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  $ S arrives last on the second bit of a run
+xlmn2 lmn    A   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+xlmp1 limitb A   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+xlmp2 limitb S   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Switches
+* ------------------------------------------------------------------------------
+
+* Off, pull-up
+xpu  G    data   VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ slower than the pull-down, so the P legs cross low and TOP stays down
+
+* Full on, pull-down
+xnd  G    fullon VSS  VSS sg13_lv_nmos w=28u  l=0.13u ng=8   $ as strong as the 56u two-high stack it replaces
 
 * Limit, follower and its drain switch
-xpl1 pl   AB   VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ lifts the follower drain out of triode before the gate reaches the limit level
-xpl2 fd   SB   pl   VDD sg13_lv_pmos w=42u  l=0.13u ng=12
-xnf  fd   VLPF G    VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ speed against the gate charge it dumps on VLPF
+xpl  fd   limitb VDD  VDD sg13_lv_pmos w=21u  l=0.13u ng=6   $ as strong as the 42u two-high stack, keeps the follower out of triode
+xnf  fd   VLPF   G    VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ speed against the gate charge it dumps on VLPF
 
 * Limit hold, bias sink, switched off with the leg so that it draws nothing
 * through the pull-up on an off bit
-xnse G    A    ns   VSS sg13_lv_nmos w=12u  l=0.13u ng=3   $ 40 mV at 300 uA
-xns  ns   VBLP VSS  VSS sg13_lv_nmos w=12u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
+xnse G    data   ns   VSS sg13_lv_nmos w=12u  l=0.13u ng=3   $ 40 mV at 300 uA
+xns  ns   VBLP   VSS  VSS sg13_lv_nmos w=12u  l=0.5u  ng=6   $ 6 bias units, 300 uA (150 in the low range), sets the follower tail and the kick recovery
 
 * VLPF decoupling
-xcf  VLPF VSS  cap_cmim w=30u l=33u                        $ 1.5 pF keeps the follower's charge step near 10 mV
+xcf  VLPF VSS  cap_cmim w=30u l=33u                          $ 1.5 pF keeps the follower's charge step near 10 mV
 
 .ends legdrv_p

@@ -38,30 +38,30 @@ xi1n a1   ya   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1    $ NMOS as wide as th
 xi1p a1   ya   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
 xi2n a2   a1   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 xi2p a2   a1   VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2
-xi3n a3   a2   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=4
-xi3p a3   a2   VDD  VDD sg13_lv_pmos w=16u  l=0.13u ng=8
-xi4n OUT  a3   VSS  VSS sg13_lv_nmos w=26u  l=0.13u ng=13   $ sized with the leg-driver switches it drives (about 0.8 pF of gate and wire)
-xi4p OUT  a3   VDD  VDD sg13_lv_pmos w=54u  l=0.13u ng=27
+xi3n a3   a2   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
+xi3p a3   a2   VDD  VDD sg13_lv_pmos w=7u   l=0.13u ng=4
+xi4n OUT  a3   VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4    $ sized with the leg-driver decode gates it drives (about 0.15 pF of gate and wire)
+xi4p OUT  a3   VDD  VDD sg13_lv_pmos w=16u  l=0.13u ng=8
 
 * Buffer for OUTB
 xj1n b1   yb   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 xj1p b1   yb   VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
 xj2n b2   b1   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 xj2p b2   b1   VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=2
-xj3n b3   b2   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=4
-xj3p b3   b2   VDD  VDD sg13_lv_pmos w=16u  l=0.13u ng=8
-xj4n OUTB b3   VSS  VSS sg13_lv_nmos w=26u  l=0.13u ng=13
-xj4p OUTB b3   VDD  VDD sg13_lv_pmos w=54u  l=0.13u ng=27
+xj3n b3   b2   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
+xj3p b3   b2   VDD  VDD sg13_lv_pmos w=7u   l=0.13u ng=4
+xj4n OUTB b3   VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4
+xj4p OUTB b3   VDD  VDD sg13_lv_pmos w=16u  l=0.13u ng=8
 
 * Skew correction between the two buffers
 xk1n b2   a2   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ cross-coupled, a third of the driving inverter
 xk1p b2   a2   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 xk2n a2   b2   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 xk2p a2   b2   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
-xk3n b3   a3   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
-xk3p b3   a3   VDD  VDD sg13_lv_pmos w=7u   l=0.13u ng=2
-xk4n a3   b3   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
-xk4p a3   b3   VDD  VDD sg13_lv_pmos w=7u   l=0.13u ng=2
+xk3n b3   a3   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+xk3p b3   a3   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+xk4n a3   b3   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+xk4p a3   b3   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * Wire loads
 xwop op   VSS  cparasitic c=5f

@@ -172,6 +172,9 @@ xfar  linep linen far_end
 save v(gpa) v(gpb) v(gna) v(gnb) v(d) v(db) v(p) v(pb) v(outp) v(outn) v(ct)
 save v(xout.top) v(xout.bot) v(vlpf) v(vlnf) v(vtrim) v(vlpfsrc) v(vlnfsrc)
 save vddo#branch vsso#branch vddlp#branch vddln#branch vddr#branch
+save v(xlpa.data) v(xlpa.fullon) v(xlpa.limitb) v(xlpb.data) v(xlpb.fullon)
+save v(xlnb.datab) v(xlnb.fullonb) v(xlnb.limit) v(xlna.datab) v(xlna.fullonb)
+save v(xlpa.fd) v(xlnb.fd)
 let vh = vddc
 
 * Held transition state (D = 1, P = 0), CT held and trim at VBN
@@ -299,6 +302,47 @@ let x = gnb_on_end - 0.05
 meas tran tg10 when v(gnb)=$&x rise=1 td=$&te40
 let gnb_t_on_rn = tg10 - te40
 
+* Decoded levels, delay from the rail edge to mid-rail
+meas tran tq1 when v(xlpa.fullon)=$&vm rise=1 td=$&te22
+meas tran tq2 when v(xlpa.data)=$&vm rise=1 td=$&te22
+meas tran tq3 when v(xlpa.data)=$&vm fall=1 td=$&te23
+meas tran tq4 when v(xlpa.fullon)=$&vm fall=1 td=$&te23
+meas tran tq5 when v(xlpa.limitb)=$&vm fall=1 td=$&te25p
+meas tran tq6 when v(xlpa.fullon)=$&vm fall=1 td=$&te25p
+meas tran tq7 when v(xlpa.data)=$&vm fall=1 td=$&te32
+meas tran tq8 when v(xlpb.fullon)=$&vm rise=1 td=$&te32
+let dp_on      = tq1 - te22
+let dp_data_r  = tq2 - te22
+let dp_data_f  = tq3 - te23
+let dp_on_f    = tq4 - te23
+let dp_limit   = tq5 - te25p
+let dp_on_lim  = tq6 - te25p
+let dp_off_run = tq7 - te32
+let dp_arrive  = tq8 - te32
+meas tran tq11 when v(xlnb.fullonb)=$&vm fall=1 td=$&te22
+meas tran tq12 when v(xlnb.datab)=$&vm fall=1 td=$&te22
+meas tran tq13 when v(xlnb.datab)=$&vm rise=1 td=$&te23
+meas tran tq14 when v(xlnb.fullonb)=$&vm rise=1 td=$&te23
+meas tran tq15 when v(xlnb.limit)=$&vm rise=1 td=$&te25n
+meas tran tq16 when v(xlnb.fullonb)=$&vm rise=1 td=$&te25n
+meas tran tq17 when v(xlnb.datab)=$&vm rise=1 td=$&te32
+meas tran tq18 when v(xlna.fullonb)=$&vm fall=1 td=$&te32
+let dn_on      = tq11 - te22
+let dn_data_f  = tq12 - te22
+let dn_data_r  = tq13 - te23
+let dn_on_r    = tq14 - te23
+let dn_limit   = tq15 - te25n
+let dn_on_lim  = tq16 - te25n
+let dn_off_run = tq17 - te32
+let dn_arrive  = tq18 - te32
+let handover_p = dp_off_run - dp_arrive
+let handover_n = dn_off_run - dn_arrive
+
+* Follower drain in the limit state
+meas tran fd_p find v(xlpa.fd) at=$&tm31
+meas tran fd_n find v(xlnb.fd) at=$&tm31
+let fd_p_drop = vh - fd_p
+
 * Kick past the limit level when TOP and BOT move, and its recovery
 let tk = te25p + ui
 meas tran gpa_peak max v(gpa) from=$&te25p to=$&tk
@@ -408,6 +452,10 @@ echo "---- gate settling to 50 mV after the rail edge ----"
 print gpa_t_on gpa_t_off gpa_t_lim gpa_t_limoff gpa_t_on_rn
 print gnb_t_on gnb_t_off gnb_t_lim gnb_t_limoff gnb_t_on_rn
 print gpa_kick gpa_t_kick gnb_kick gnb_t_kick
+echo "---- decoded levels, rail edge to mid-rail ----"
+print dp_on dp_data_r dp_data_f dp_on_f dp_limit dp_on_lim dp_off_run dp_arrive handover_p
+print dn_on dn_data_f dn_data_r dn_on_r dn_limit dn_on_lim dn_off_run dn_arrive handover_n
+print fd_p_drop fd_n
 echo "---- output ----"
 print lat swing_0101 swing_first swing_runend swing_second swing_last emph_db emph_0101_db
 echo "---- output stage ----"

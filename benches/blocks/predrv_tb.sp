@@ -74,19 +74,19 @@ xw2n q2n VSS cparasitic c=15f
 * Rail loads, the leg-driver switch gates and wire on each
 * ------------------------------------------------------------------------------
 
-* D and DB drive 146u NMOS and 220u PMOS of leg-driver gates, P and PB 110u and
-* 160u, each as tied gate capacitance here.
-xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=146u l=0.13u ng=20
-xldp1 vddld d     vddld vddld sg13_lv_pmos w=220u l=0.13u ng=40
+* D and DB drive 21u NMOS and 31u PMOS of leg-driver decode gates, P and PB 15u
+* and 19u, each as tied gate capacitance here.
+xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=21u  l=0.13u ng=10
+xldp1 vddld d     vddld vddld sg13_lv_pmos w=31u  l=0.13u ng=16
 xldw1 d     VSS   cparasitic c=30f
-xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=146u l=0.13u ng=20
-xldp2 vddld db    vddld vddld sg13_lv_pmos w=220u l=0.13u ng=40
+xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=21u  l=0.13u ng=10
+xldp2 vddld db    vddld vddld sg13_lv_pmos w=31u  l=0.13u ng=16
 xldw2 db    VSS   cparasitic c=30f
-xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=110u l=0.13u ng=20
-xldp3 vddld p     vddld vddld sg13_lv_pmos w=160u l=0.13u ng=40
+xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=15u  l=0.13u ng=8
+xldp3 vddld p     vddld vddld sg13_lv_pmos w=19u  l=0.13u ng=10
 xldw3 p     VSS   cparasitic c=30f
-xldn4 VSS   pb    VSS   VSS   sg13_lv_nmos w=110u l=0.13u ng=20
-xldp4 vddld pb    vddld vddld sg13_lv_pmos w=160u l=0.13u ng=40
+xldn4 VSS   pb    VSS   VSS   sg13_lv_nmos w=15u  l=0.13u ng=8
+xldp4 vddld pb    vddld vddld sg13_lv_pmos w=19u  l=0.13u ng=10
 xldw4 pb    VSS   cparasitic c=30f
 
 * ------------------------------------------------------------------------------
