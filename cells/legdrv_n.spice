@@ -17,8 +17,8 @@ xdap datab  A    VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ slow rise, so a le
 * Full on, A and SB, active low
 xonn1 fullonb A  onn  VSS sg13_lv_nmos w=8u   l=0.13u ng=4  $ A arrives last on a rising bit, so it sits at the output
 xonn2 onn    SB  VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4
-xonp1 fullonb A  VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
-xonp2 fullonb SB VDD  VDD sg13_lv_pmos w=3u   l=0.13u ng=2
+xonp1 fullonb A  VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=3
+xonp2 fullonb SB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=3  $ drops the pull-up as the follower switch closes on the second bit of a run
 
 * Limit, A and S
 xlmn1 limit  AB  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1

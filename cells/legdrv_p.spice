@@ -15,8 +15,8 @@ xdan data   AB   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
 xdap data   AB   VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * Full on, A and SB
-xonn1 fullon AB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
-xonn2 fullon S   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+xonn1 fullon AB  VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+xonn2 fullon S   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  $ drops the pull-down as the follower switch closes on the second bit of a run
 xonp1 onp    S   VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=4
 xonp2 fullon AB  onp  VDD sg13_lv_pmos w=10u  l=0.13u ng=4  $ AB arrives last on a rising bit, so it sits at the output
 
