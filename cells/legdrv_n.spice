@@ -15,16 +15,16 @@ xdan datab  A    VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 xdap datab  A    VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ slow rise, so a leaving N leg turns off after the arriving one turns on
 
 * Full on, A and SB, active low
-xonn1 fullonb A  onn  VSS sg13_lv_nmos w=10u  l=0.13u ng=4  $ A arrives last on a rising bit, so it sits at the output
-xonn2 onn    SB  VSS  VSS sg13_lv_nmos w=10u  l=0.13u ng=4
-xonp1 fullonb A  VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=3
-xonp2 fullonb SB VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=3  $ drops the pull-up as the follower switch closes on the second bit of a run
+xonn1 fullonb A  onn  VSS sg13_lv_nmos w=5u   l=0.13u ng=2  $ A arrives last on a rising bit, so it sits at the output
+xonn2 onn    SB  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
+xonp1 fullonb A  VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4
+xonp2 fullonb SB VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4  $ drops the pull-up as the follower switch closes on the second bit of a run
 
 * Limit, A and S
-xlmn1 limit  AB  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-xlmn2 limit  SB  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-xlmp1 lmp    AB  VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2
-xlmp2 limit  SB  lmp  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ SB arrives last on the second bit of a run
+xlmn1 limit  AB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+xlmn2 limit  SB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+xlmp1 lmp    AB  VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=3
+xlmp2 limit  SB  lmp  VDD sg13_lv_pmos w=6u   l=0.13u ng=3  $ SB arrives last on the second bit of a run
 
 * ------------------------------------------------------------------------------
 * Switches
@@ -34,10 +34,10 @@ xlmp2 limit  SB  lmp  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ SB arrives last on
 xnd  G    datab   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=2   $ slow, so an N leg leaving the limit level turns off after the other turns on
 
 * Full on, pull-up
-xpu  G    fullonb VDD  VDD sg13_lv_pmos w=44u  l=0.13u ng=11  $ as strong as the 70u two-high stack it replaces, which carried about 0.65 of one 70u device
+xpu  G    fullonb VDD  VDD sg13_lv_pmos w=26u  l=0.13u ng=8   $ as fast as the 70u two-high stack it replaces, so the N gates still cross after the P gates
 
 * Limit, follower and its drain switch
-xnl  fd   limit   VSS  VSS sg13_lv_nmos w=10.5u l=0.13u ng=3  $ as strong as the 21u two-high stack, keeps the follower out of triode
+xnl  fd   limit   VSS  VSS sg13_lv_nmos w=16u  l=0.13u ng=4   $ stronger than the 21u two-high stack, so the gate leaves the full-on level as fast as before
 xpf  fd   VLNF    G    G   sg13_lv_pmos w=40u  l=0.13u ng=8   $ own well at its source, so VLNF stays above the servo's output floor
 
 * Limit hold, bias source, switched off with the leg so that it draws nothing

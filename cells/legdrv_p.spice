@@ -15,14 +15,14 @@ xdan data   AB   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
 xdap data   AB   VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * Full on, A and SB
-xonn1 fullon AB  VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
-xonn2 fullon S   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  $ drops the pull-down as the follower switch closes on the second bit of a run
-xonp1 onp    S   VDD  VDD sg13_lv_pmos w=12u  l=0.13u ng=4
-xonp2 fullon AB  onp  VDD sg13_lv_pmos w=12u  l=0.13u ng=4  $ AB arrives last on a rising bit, so it sits at the output
+xonn1 fullon AB  VSS  VSS sg13_lv_nmos w=6u   l=0.13u ng=3
+xonn2 fullon S   VSS  VSS sg13_lv_nmos w=6u   l=0.13u ng=3  $ drops the pull-down as the follower switch closes on the second bit of a run
+xonp1 onp    S   VDD  VDD sg13_lv_pmos w=14u  l=0.13u ng=4
+xonp2 fullon AB  onp  VDD sg13_lv_pmos w=14u  l=0.13u ng=4  $ AB arrives last on a rising bit, so it sits at the output
 
 * Limit, A and S, active low
-xlmn1 limitb S   lmn  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  $ S arrives last on the second bit of a run
-xlmn2 lmn    A   VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+xlmn1 limitb S   lmn  VSS sg13_lv_nmos w=3u   l=0.13u ng=2  $ S arrives last on the second bit of a run
+xlmn2 lmn    A   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
 xlmp1 limitb A   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 xlmp2 limitb S   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 
