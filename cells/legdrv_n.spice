@@ -15,8 +15,8 @@ xdan datab  A    VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 xdap datab  A    VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ slow rise, so a leaving N leg turns off after the arriving one turns on
 
 * Full on, A and SB, active low
-xonn1 fullonb A  onn  VSS sg13_lv_nmos w=4u   l=0.13u ng=2  $ A arrives last on a rising bit, so it sits at the output
-xonn2 onn    SB  VSS  VSS sg13_lv_nmos w=4u   l=0.13u ng=2
+xonn1 fullonb A  onn  VSS sg13_lv_nmos w=5u   l=0.13u ng=2  $ A arrives last on a rising bit, so it sits at the output
+xonn2 onn    SB  VSS  VSS sg13_lv_nmos w=5u   l=0.13u ng=2
 xonp1 fullonb A  VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4
 xonp2 fullonb SB VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4  $ drops the pull-up as the follower switch closes on the second bit of a run
 
@@ -34,7 +34,7 @@ xlmp2 limit  SB  lmp  VDD sg13_lv_pmos w=6u   l=0.13u ng=3  $ SB arrives last on
 xnd  G    datab   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=2   $ slow, so an N leg leaving the limit level turns off after the other turns on
 
 * Full on, pull-up
-xpu  G    fullonb VDD  VDD sg13_lv_pmos w=19u  l=0.13u ng=6   $ N gates must cross about 30 ps after the P gates, or the common mode runs down
+xpu  G    fullonb VDD  VDD sg13_lv_pmos w=22u  l=0.13u ng=8   $ weaker lets the leaving N leg turn off first at ss, stronger pulls the common mode down at tt
 
 * Limit, follower and its drain switch
 xnl  fd   limit   VSS  VSS sg13_lv_nmos w=16u  l=0.13u ng=4   $ stronger than the 21u two-high stack, so the gate leaves the full-on level as fast as before

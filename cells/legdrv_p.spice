@@ -17,8 +17,8 @@ xdap data   AB   VDD  VDD sg13_lv_pmos w=8u   l=0.13u ng=4
 * Full on, A and SB
 xonn1 fullon AB  VSS  VSS sg13_lv_nmos w=6u   l=0.13u ng=3
 xonn2 fullon S   VSS  VSS sg13_lv_nmos w=6u   l=0.13u ng=3  $ drops the pull-down as the follower switch closes on the second bit of a run
-xonp1 onp    S   VDD  VDD sg13_lv_pmos w=10u  l=0.13u ng=4
-xonp2 fullon AB  onp  VDD sg13_lv_pmos w=10u  l=0.13u ng=4  $ AB arrives last on a rising bit, so it sits at the output
+xonp1 onp    S   VDD  VDD sg13_lv_pmos w=12u  l=0.13u ng=4
+xonp2 fullon AB  onp  VDD sg13_lv_pmos w=12u  l=0.13u ng=4  $ AB arrives last on a rising bit, so it sits at the output
 
 * Limit, A and S, active low
 xlmn1 limitb S   lmn  VSS sg13_lv_nmos w=3u   l=0.13u ng=2  $ S arrives last on the second bit of a run
@@ -34,7 +34,7 @@ xlmp2 limitb S   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 xpu  G    data   VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ slower than the pull-down, so the P legs cross low and TOP stays down
 
 * Full on, pull-down
-xnd  G    fullon VSS  VSS sg13_lv_nmos w=24u  l=0.13u ng=8   $ no stronger than this: faster full-on edges widen the far-end crossing spread
+xnd  G    fullon VSS  VSS sg13_lv_nmos w=28u  l=0.13u ng=8   $ no stronger: faster full-on edges widen the far-end crossing spread at tt
 
 * Limit, follower and its drain switch
 xpl  fd   limitb VDD  VDD sg13_lv_pmos w=21u  l=0.13u ng=6   $ as strong as the 42u two-high stack, keeps the follower out of triode
