@@ -74,19 +74,19 @@ xw2n q2n VSS cparasitic c=15f
 * Rail loads, the leg-driver switch gates and wire on each
 * ------------------------------------------------------------------------------
 
-* D and DB drive 21u NMOS and 38u PMOS of leg-driver decode gates, P and PB 15u
-* and 26u, each as tied gate capacitance here.
-xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=21u  l=0.13u ng=10
-xldp1 vddld d     vddld vddld sg13_lv_pmos w=38u  l=0.13u ng=19
+* D and DB drive 22u NMOS and 40u PMOS of leg-driver decode gates, P and PB 16u
+* and 28u, each as tied gate capacitance here.
+xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=22u  l=0.13u ng=11
+xldp1 vddld d     vddld vddld sg13_lv_pmos w=40u  l=0.13u ng=20
 xldw1 d     VSS   cparasitic c=30f
-xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=21u  l=0.13u ng=10
-xldp2 vddld db    vddld vddld sg13_lv_pmos w=38u  l=0.13u ng=19
+xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=22u  l=0.13u ng=11
+xldp2 vddld db    vddld vddld sg13_lv_pmos w=40u  l=0.13u ng=20
 xldw2 db    VSS   cparasitic c=30f
-xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=15u  l=0.13u ng=8
-xldp3 vddld p     vddld vddld sg13_lv_pmos w=26u  l=0.13u ng=13
+xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=16u  l=0.13u ng=8
+xldp3 vddld p     vddld vddld sg13_lv_pmos w=28u  l=0.13u ng=14
 xldw3 p     VSS   cparasitic c=30f
-xldn4 VSS   pb    VSS   VSS   sg13_lv_nmos w=15u  l=0.13u ng=8
-xldp4 vddld pb    vddld vddld sg13_lv_pmos w=26u  l=0.13u ng=13
+xldn4 VSS   pb    VSS   VSS   sg13_lv_nmos w=16u  l=0.13u ng=8
+xldp4 vddld pb    vddld vddld sg13_lv_pmos w=28u  l=0.13u ng=14
 xldw4 pb    VSS   cparasitic c=30f
 
 * ------------------------------------------------------------------------------
