@@ -37,7 +37,7 @@ xpu  G    data   VDD  VDD sg13_lv_pmos w=42u  l=0.13u ng=12  $ slower than the p
 xnd  G    fullon VSS  VSS sg13_lv_nmos w=28u  l=0.13u ng=8   $ no stronger: faster full-on edges widen the far-end crossing spread at tt
 
 * Limit, follower and its drain switch
-xpl  fd   limitb VDD  VDD sg13_lv_pmos w=21u  l=0.13u ng=6   $ as strong as the 42u two-high stack, keeps the follower out of triode
+xpl  fd   limitb VDD  VDD sg13_lv_pmos w=21u  l=0.13u ng=6   $ replaces the 42u two-high stack, keeps the follower out of triode
 xnf  fd   VLPF   G    VSS sg13_lv_nmos w=30u  l=0.13u ng=6   $ speed against the gate charge it dumps on VLPF
 
 * Limit hold, bias sink, switched off with the leg so that it draws nothing
