@@ -74,7 +74,30 @@ gave the figures below.
 | De-emphasis, high range (dB) | 2.5 to 4.5 | 3.80 | 3.30 |
 | De-emphasis, low range (dB) | 2.5 to 4.5 | 3.78 | 3.57 |
 
-BENCH_PLACEHOLDER
+The leg driver testbench (ideal rails, schematic leg drivers, extracted output
+stage) was run on commit 78c3e74 at tt and ss_hot, and on commit 2afded0 at tt
+for the stacks. Delays are from the rail edge to mid-rail of the decoded level,
+and settling is from the rail edge to 50 mV of the gate's final level.
+
+| Figure | Stacks, tt | tt | ss_hot |
+|---|---|---|---|
+| Decoded on levels, P and N (ps) | | 41.3, 37.7 | 54.6, 51.1 |
+| Decoded off levels, P and N (ps) | | 41.6, 43.0 | 55.3, 56.4 |
+| Decoded limit levels, P and N (ps) | | 37.2, 37.4 | 48.7, 50.9 |
+| N leaving off level after arriving on level at a run end (ps) | | 4.5 | 8.0 |
+| P leg gate on, off (ps) | 84, 127 | 131, 171 | 157, 220 |
+| N leg gate on (ps) | 110 | 153 | 149 |
+| P and N leg gate to the limit level (ps) | 176, 170 | 189, 184 | 214, 208 |
+| 0101 and run-end swing (Vppd) | 0.516, 0.678 | 0.538, 0.690 | 0.546, 0.645 |
+| Held-ratio for 3.52 dB in traffic | 0.728 | 0.747 | 0.712 |
+| Follower drain drop, P and N (mV) | | 28.3, 12.0 | 35.2, 14.4 |
+| VLPF and VLNF movement (mV peak to peak) | 16.4, 28.5 | 16.0, 22.3 | 12.2, 17.8 |
+| legdrv_p and legdrv_n supplies, PRBS (mA) | 1.45, 1.19 | 1.71, 1.35 | 1.55, 1.12 |
+| Ideal rail buffers, PRBS (mA) | 1.97 | 0.81 | 0.77 |
+
+The N leg's off edge from the full-on level does not reach 50 mV within a bit
+at either corner, as with the stacks, because its 7u pull-down is kept weak.
+The P pull-up stays slower than the pull-down at both corners.
 
 ## Open items
 
