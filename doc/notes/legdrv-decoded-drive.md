@@ -113,5 +113,10 @@ The follower stays in saturation with either, so its current does not follow
 the drop closely, but to stay a copy at half scale xfps1 and xfps2 can become
 one 10.5u PMOS and xfns1 and xfns2 one 8u NMOS.
 
+The planted fault legdrv_p_limit_stack_swapped patches the second device of
+the old limit stack (xpl2), which no longer exists, so its patch does not apply.
+The same fault on this cell puts SB in place of S on xlmn1 and xlmp2, the limit
+NAND, which switches the follower in on transition bits.
+
 Not run: ff_cold, eye10, cm, loops, startup, the model benches and the emref
 testbench.
