@@ -60,16 +60,25 @@ xsp5  spt   VBT   VSS  VSS  sg13_lv_nmos w=2u  l=1u             $ about 20 uA ta
 xcvp  VLPF  VSS   cap_cmim w=50u l=50u                        $ 3.8 pF, dominant pole
 
 * ------------------------------------------------------------------------------
-* NMOS half: saturated copy and 3:5 target
+* NMOS half: saturated copy and 8:13 target
 * ------------------------------------------------------------------------------
 
+* 8:13 and not the PMOS half's 3:5, because the N copy carries 5% less than a
+* tenth of the stage (MNT/10 on narrow fingers) and the N servo's offset
+* differs.  At 3:5 the N half held a steady-to-transition ratio 0.04 below the
+* P half, and the held states needed VTRIM 11 to 21 mV apart.
 xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10, kept at 1/10 because narrower fingers carry 10 to 16% less
 xmnts BOTS  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1   $ MNT/10, each half
 xmnhs BOTS  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xlns  XNS   VDD    BOTS VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 fully on
-xrns1 VTR   rns1   VSS  rppd w=6u l=2.9u b=0                  $ 3 units
-xrns2 rns1  rns2   VSS  rppd w=6u l=2.9u b=0
-xrns3 rns2  XNS    VSS  rppd w=6u l=2.9u b=0
+xrns1 VTR   rns1   VSS  rppd w=16u l=2.9u b=0                 $ 8 units of 52 ohm
+xrns2 rns1  rns2   VSS  rppd w=16u l=2.9u b=0
+xrns3 rns2  rns3   VSS  rppd w=16u l=2.9u b=0
+xrns4 rns3  rns4   VSS  rppd w=16u l=2.9u b=0
+xrns5 rns4  rns5   VSS  rppd w=16u l=2.9u b=0
+xrns6 rns5  rns6   VSS  rppd w=16u l=2.9u b=0
+xrns7 rns6  rns7   VSS  rppd w=16u l=2.9u b=0
+xrns8 rns7  XNS    VSS  rppd w=16u l=2.9u b=0
 xpb   VTR   VTR    VDD  VDD sg13_lv_pmos w=160u l=0.3u ng=16  $ return diode for 1 mA, about 0.45 V below VDD
 
 * ------------------------------------------------------------------------------
@@ -87,11 +96,19 @@ xfnp  fnb   VLNFR GNR  GNR  sg13_lv_pmos w=20u l=0.13u ng=4   $ follower copy
 xfne  GNR   VSS   fnk  VDD  sg13_lv_pmos w=12u l=0.13u ng=3  $ source switch copy, always on
 xfnk  fnk   VBLN  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
 
-xrnr1 VTR   rnr1   VSS  rppd w=6u l=2.9u b=0                  $ 5 units: ORL near the steady output low level
-xrnr2 rnr1  rnr2   VSS  rppd w=6u l=2.9u b=0
-xrnr3 rnr2  rnr3   VSS  rppd w=6u l=2.9u b=0
-xrnr4 rnr3  rnr4   VSS  rppd w=6u l=2.9u b=0
-xrnr5 rnr4  ORL    VSS  rppd w=6u l=2.9u b=0
+xrnr1  VTR    rnr1   VSS  rppd w=16u l=2.9u b=0               $ 13 units: ORL near the steady output low level
+xrnr2  rnr1   rnr2   VSS  rppd w=16u l=2.9u b=0
+xrnr3  rnr2   rnr3   VSS  rppd w=16u l=2.9u b=0
+xrnr4  rnr3   rnr4   VSS  rppd w=16u l=2.9u b=0
+xrnr5  rnr4   rnr5   VSS  rppd w=16u l=2.9u b=0
+xrnr6  rnr5   rnr6   VSS  rppd w=16u l=2.9u b=0
+xrnr7  rnr6   rnr7   VSS  rppd w=16u l=2.9u b=0
+xrnr8  rnr7   rnr8   VSS  rppd w=16u l=2.9u b=0
+xrnr9  rnr8   rnr9   VSS  rppd w=16u l=2.9u b=0
+xrnr10 rnr9   rnr10  VSS  rppd w=16u l=2.9u b=0
+xrnr11 rnr10  rnr11  VSS  rppd w=16u l=2.9u b=0
+xrnr12 rnr11  rnr12  VSS  rppd w=16u l=2.9u b=0
+xrnr13 rnr12  ORL    VSS  rppd w=16u l=2.9u b=0
 
 * ------------------------------------------------------------------------------
 * NMOS half: servo on VLNF
