@@ -35,8 +35,7 @@ xmpr  TOPR  VBP   VDD  VDD  sg13_lv_pmos w=40u l=0.3u ng=4    $ MP/10
 xlpr  ORH   GPR   TOPR TOPR sg13_lv_pmos w=30u l=0.13u ng=3   $ leg/10 held at the limit level
 
 * Half-size copy of the leg driver's limit path, at the same current density
-xfps1 fpa   VSS   VDD  VDD  sg13_lv_pmos w=30u l=0.13u ng=6   $ limit stack copy, always on
-xfps2 fpb   VSS   fpa  VDD  sg13_lv_pmos w=30u l=0.13u ng=6
+xfps  fpb   VSS   VDD  VDD  sg13_lv_pmos w=10.5u l=0.13u ng=3 $ limit switch copy, always on
 xfpn  fpb   VLPFR GPR  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ follower copy
 xfpe  GPR   VDD   fpk  VSS  sg13_lv_nmos w=6u  l=0.13u ng=2   $ sink switch copy, always on
 xfpk  fpk   VBLP  VSS  VSS  sg13_lv_nmos w=6u  l=0.5u  ng=3   $ sink copy, 150 uA
@@ -90,8 +89,7 @@ xmntr BOTR  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xmnhr BOTR  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
 xlnr  ORL   GNR    BOTR VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 held at the limit level
 
-xfns1 fna   VDD   VSS  VSS  sg13_lv_nmos w=15u l=0.13u ng=3   $ limit stack copy, always on
-xfns2 fnb   VDD   fna  VSS  sg13_lv_nmos w=15u l=0.13u ng=3
+xfns  fnb   VDD   VSS  VSS  sg13_lv_nmos w=8u  l=0.13u ng=2   $ limit switch copy, always on
 xfnp  fnb   VLNFR GNR  GNR  sg13_lv_pmos w=20u l=0.13u ng=4   $ follower copy
 xfne  GNR   VSS   fnk  VDD  sg13_lv_pmos w=12u l=0.13u ng=3  $ source switch copy, always on
 xfnk  fnk   VBLN  VDD  VDD  sg13_lv_pmos w=12u l=0.5u  ng=3   $ source copy, 150 uA
