@@ -11,8 +11,8 @@
 * and the source switch move with the decoded levels and not ahead of them.
 
 * Leg data, high when the leg is off
-xdan datab  A    VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1
-xdap datab  A    VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2  $ slow rise, so a leaving N leg turns off after the arriving one turns on
+xdan datab  A    VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
+xdap datab  A    VDD  VDD sg13_lv_pmos w=6u   l=0.13u ng=3  $ slow enough that a leaving N leg turns off after the arriving one turns on at ss, fast enough for the ff_cold crossing spread
 
 * Full on, A and SB, active low
 xonn1 fullonb A  onn  VSS sg13_lv_nmos w=5u   l=0.13u ng=2  $ A arrives last on a rising bit, so it sits at the output
@@ -34,7 +34,7 @@ xlmp2 limit  SB  lmp  VDD sg13_lv_pmos w=6u   l=0.13u ng=3  $ SB arrives last on
 xnd  G    datab   VSS  VSS sg13_lv_nmos w=7u   l=0.13u ng=2   $ slow, so an N leg leaving the limit level turns off after the other turns on
 
 * Full on, pull-up
-xpu  G    fullonb VDD  VDD sg13_lv_pmos w=22u  l=0.13u ng=8   $ weaker lets the leaving N leg turn off first at ss, stronger pulls the common mode down at tt
+xpu  G    fullonb VDD  VDD sg13_lv_pmos w=36u  l=0.13u ng=12  $ brings the arriving N leg on ahead of the leaving one at ss, holding the common mode down
 
 * Limit, follower and its drain switch
 xnl  fd   limit   VSS  VSS sg13_lv_nmos w=16u  l=0.13u ng=4   $ stronger than the 21u two-high stack, so the gate leaves the full-on level as fast as before

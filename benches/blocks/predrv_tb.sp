@@ -71,16 +71,16 @@ xw2n q2n VSS cparasitic c=15f
 .nodeset v(xff2.mqp)=0.8 v(xff2.mqn)=1.2 v(q2p)=0.8 v(q2n)=1.2
 
 * ------------------------------------------------------------------------------
-* Rail loads, the leg-driver switch gates and wire on each
+* Rail loads, the leg-driver decode gates and wire on each
 * ------------------------------------------------------------------------------
 
-* D and DB drive 22u NMOS and 40u PMOS of leg-driver decode gates, P and PB 16u
+* D and DB drive 23u NMOS and 42u PMOS of leg-driver decode gates, P and PB 16u
 * and 28u, each as tied gate capacitance here.
-xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=22u  l=0.13u ng=11
-xldp1 vddld d     vddld vddld sg13_lv_pmos w=40u  l=0.13u ng=20
+xldn1 VSS   d     VSS   VSS   sg13_lv_nmos w=23u  l=0.13u ng=23
+xldp1 vddld d     vddld vddld sg13_lv_pmos w=42u  l=0.13u ng=21
 xldw1 d     VSS   cparasitic c=30f
-xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=22u  l=0.13u ng=11
-xldp2 vddld db    vddld vddld sg13_lv_pmos w=40u  l=0.13u ng=20
+xldn2 VSS   db    VSS   VSS   sg13_lv_nmos w=23u  l=0.13u ng=23
+xldp2 vddld db    vddld vddld sg13_lv_pmos w=42u  l=0.13u ng=21
 xldw2 db    VSS   cparasitic c=30f
 xldn3 VSS   p     VSS   VSS   sg13_lv_nmos w=16u  l=0.13u ng=8
 xldp3 vddld p     vddld vddld sg13_lv_pmos w=28u  l=0.13u ng=14
