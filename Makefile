@@ -2,7 +2,7 @@
 # Makefile -- Costel everyday targets
 # ==============================================================================
 
-.PHONY: setup test pytest signoff eye model patterns plots
+.PHONY: setup test pytest signoff release eye model patterns plots
 
 PYTHON_EXE ?= python3
 
@@ -23,6 +23,10 @@ pytest:
 signoff: layout
 	signoff run signoff/outstage.toml
 	signoff run signoff/costel.toml
+
+# The release bars: every open item of signoff/pending fails here
+release: setup layout
+	signoff run signoff/costel.toml --release
 
 eye: setup layout
 	signoff sim signoff/costel.toml eye5 --corner tt
