@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
-from costel.held import starting_guess  # noqa: E402
+from costel.held import guess_sets  # noqa: E402
 from costel.spice import (NO_OPTRAN, flatten, in_turn, join_tables, last_point,  # noqa: E402
                           repeat_seed, solve_held, with_params)
 
@@ -48,7 +48,7 @@ def held_point(folder: Path, state: str, label: str, seed: dict | None) -> tuple
     control = "\n".join(["set wr_vecnames", "set wr_singlescale", "set filetype=ascii", NO_OPTRAN,
                          "op", f"write {name}.raw", *lets, f"wrdata {name} {columns}"])
     solve_held(folder, name, TITLE, *bodies, control, LOADED, "cm",
-               starting_guess("xdut.xcore", STATES[state], LINES), seed)
+               guess_sets("xdut.xcore", STATES[state], LINES), seed)
     return folder / name, last_point(folder / f"{name}.raw", "cm")
 
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from costel.__main__ import main as measure  # noqa: E402
-from costel.held import starting_guess  # noqa: E402
+from costel.held import guess_sets  # noqa: E402
 from costel.spice import (NO_OPTRAN, flatten, in_turn, join_tables, last_point,  # noqa: E402
                           repeat_seed, solve_held, with_params)
 
@@ -67,7 +67,7 @@ def case_run(folder: Path, label: str, prefix: str, state: str, loop: int, load:
         f"wrdata {name}_ac {' '.join(f'{prefix}_{part}_{x}' for part in ('d', 'r') for x in ('re', 'im'))}"])
     solve_held(folder, name, TITLE, circuit(RANGES[label], state, loop, load, True),
                circuit(RANGES[label], state, loop, load, False), control, LOADED, "loops",
-               starting_guess("xdut", state, LINES), seed)
+               guess_sets("xdut", state, LINES), seed)
     return (folder / f"{name}_op", folder / f"{name}_ac"), last_point(folder / f"{name}.raw", "loops")
 
 

@@ -53,7 +53,10 @@ foreach range 1 0
   alterparam range=$range
   reset
   save v(vdd) v(xdut.vtrim) v(xdut.vlpf) v(xdut.vlnf) v(xdut.xcore.ct) v(xdut.xcore.dnp) v(xdut.xcore.dnn) v(xdut.xcore.dpp) v(xdut.xcore.dpn)
-  tran 1n $&tstop
+  * A 0.5 ns largest step: at 1 ns the high-range run at ss_cold stopped on a
+  * too-small step at 46 ns while VBT was still rising, and the same deck run
+  * to 47 ns only, or with a 0.5, 0.8 or 0.9 ns step, passed that time.
+  tran 1n $&tstop 0 0.5n
   let supply = v(vdd)
   let vtrim = v(xdut.vtrim)
   let vlpf  = v(xdut.vlpf)

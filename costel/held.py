@@ -51,7 +51,8 @@ def value(point: dict, name: str, path: str = "") -> float:
 # Held states
 # ------------------------------------------------------------------------------
 
-def starting_guess(core: str, state: str, lines: dict[str, list[str]]) -> str:
+def starting_guess(core: str, state: str, lines: dict[str, list[str]],
+                   logic_only: bool = False) -> str:
     """.nodeset guesses near a held state for a loading transient's starting point.
 
     core is the costel_core instance, lines the nodes of each loop line (vtrim, vlpf,
@@ -59,6 +60,9 @@ def starting_guess(core: str, state: str, lines: dict[str, list[str]]) -> str:
     and the operating point that gives the figures is seeded from the transient
     alone. Without them the starting point of some ss_cold cases fails every gmin
     and source stepping and falls back to the slow transient operating point.
+    logic_only keeps the latches, rails and decoded levels and leaves out the
+    analog nodes (leg gates, TOP, BOT, CT and the loop lines), a second start for
+    the few samples that the analog guesses lead astray.
     """
     if state not in STATES:
         raise MeasureError(f"unknown held state {state!r}")
@@ -69,12 +73,46 @@ def starting_guess(core: str, state: str, lines: dict[str, list[str]]) -> str:
     else:
         latches += " dpp={vdd-0.4} dpn={vdd}"
         legs = "d={vdd} db=0 p=0 pb={vdd} gpa=0 gpb={vdd} gna=0 gnb={vdd} xout.top=0.82 xout.bot=0.42"
+    if logic_only:
+        legs = " ".join(pair for pair in legs.split() if pair.split("=")[0] in RAILS)
+    analog = "" if logic_only else " ct={vdd/2}"
     guesses = [f"v({core}.{node})={level}" for node, level in
-               (pair.split("=") for pair in f"{latches} {legs} ct={{vdd/2}}".split())]
+               (pair.split("=") for pair in f"{latches} {legs}{analog}".split())]
+    guesses += [f"v({core}.{node})={level}" for node, level in decoded_levels(state)]
+    if logic_only:
+        return "\n".join(f".nodeset {guess}" for guess in guesses)
     levels = {"vtrim": "0.58", "vlpf": "0.97", "vlnf": "0.16"}
     for line, nodes in lines.items():
         guesses += [f"v({node})={levels[line]}" for node in nodes]
     return "\n".join(f".nodeset {guess}" for guess in guesses)
+
+
+RAILS = ("d", "db", "p", "pb")
+
+# Leg drivers: the rails on A and S of each instance, as costel_core wires them
+LEG_DRIVERS = {"xlpa": ("p", "d", "p"), "xlpb": ("p", "db", "pb"),
+               "xlna": ("n", "db", "pb"), "xlnb": ("n", "d", "p")}
+
+
+def decoded_levels(state: str) -> list[tuple[str, str]]:
+    """The decode-gate outputs of each leg driver in a held state (D high, P as the state)."""
+    rails = {"d": True, "db": False, "p": state == "repeat", "pb": state != "repeat"}
+    level = {True: "{vdd}", False: "0"}
+    nodes = []
+    for name, (kind, a_rail, s_rail) in LEG_DRIVERS.items():
+        on, previous = rails[a_rail], rails[s_rail]
+        if kind == "p":
+            decoded = {"data": on, "fullon": on and not previous, "limitb": not (on and previous)}
+        else:
+            decoded = {"datab": not on, "fullonb": not (on and not previous), "limit": on and previous}
+        nodes += [(f"{name}.{node}", level[high]) for node, high in decoded.items()]
+    return nodes
+
+
+def guess_sets(core: str, state: str, lines: dict[str, list[str]]) -> list[tuple[str, str]]:
+    """The starting guesses of a loading transient in the order they are tried."""
+    return [("guesses", starting_guess(core, state, lines)),
+            ("logic-level guesses", starting_guess(core, state, lines, logic_only=True))]
 
 
 def check_held(case: str, state: str, current: float, previous: float, swing: float) -> None:

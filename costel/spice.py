@@ -194,9 +194,6 @@ LOADING = "option reltol=1e-3"
 # Starting points of a loading transient, tried in turn: the guesses, then none,
 # each without the transient operating point, and last the guesses with that
 # fallback, which integrates 10 us and is slow
-STARTS = [("guesses", True, NO_OPTRAN), ("no guesses", False, NO_OPTRAN),
-          ("guesses and transient operating point", True, "")]
-
 STEPPED = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.I)
 
 
@@ -205,11 +202,12 @@ class HeldFailure(RuntimeError):
 
 
 def solve_held(folder: Path, name: str, title: str, loading: str, final: str, control: str,
-               stop: float, who: str, start: str = "", seed: dict[str, float] | None = None) -> None:
+               stop: float, who: str, start: str | list = "", seed: dict[str, float] | None = None) -> None:
     """Load a held state by the transient of circuit loading to stop, then run
     control on circuit final with .nodeset on every node of its last point.
 
-    start holds starting guesses for the transient alone, and seed the node
+    start holds starting guesses for the transient alone (one text, or a list of
+    (label, text) tried in turn), and seed the node
     voltages of an operating point of the same circuit in a state with the same
     static inputs at t = 0, tried first. A start fails when the transient fails, or
     when the operating point does not converge directly from the seeds: gmin
@@ -218,9 +216,11 @@ def solve_held(folder: Path, name: str, title: str, loading: str, final: str, co
     TMAX given so that the short output window does not shrink ngspice's largest
     step.
     """
-    starts = STARTS if start else [("no guesses", False, NO_OPTRAN),
-                                   ("transient operating point", False, "")]
-    starts = [(label, start if guessed else "", optran) for label, guessed, optran in starts]
+    sets = ([("guesses", start)] if start else []) if isinstance(start, str) else list(start)
+    starts = [(label, text, NO_OPTRAN) for label, text in sets]
+    starts.append(("no guesses", "", NO_OPTRAN))
+    starts += [(f"{label} and transient operating point", text, "") for label, text in sets] \
+        or [("transient operating point", "", "")]
     if seed:
         starts.insert(0, ("the seed point", nodesets(seed), NO_OPTRAN))
     hold, tried = f"{name}_hold", []

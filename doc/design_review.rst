@@ -85,13 +85,11 @@ The findings are listed in the order in which they were raised.
      - A follower level shift cannot give the swing the pairs need at
        ss_cold.
      - Blocked the earlier plan
-     - A CML stage gives gain into a CML-to-CMOS converter; no follower
-       shift in the data path. Note that this stage is now a plain
-       differential pair, not the fT doubler that the plan names: the doubler
-       was replaced to carry isolated bits at the slow corners, and the
-       pre-driver does not yet have the block that the specification names.
-       Restoring it, followed by a gain stage, is the next build (finding 19).
-     - eye5 and jitter at ss_cold and ff_cold, on the plain pair.
+     - Each pre-driver chain is an fT doubler, then a plain CML gain stage,
+       then the CML-to-CMOS converters; no follower shift is left in the data
+       path.
+     - eye5 and jitter at every corner, and the predrv block bench (errors and
+       isolated-bit widths at D and P).
    * - 9
      - A k = 20 replica leg uses the whole de-emphasis window in mismatch, and
        a channel with 1 dB of DC loss moves the delivered de-emphasis.
@@ -173,30 +171,32 @@ The findings are listed in the order in which they were raised.
        doubler in place of the present pair brings the isolated bit at
        ss_hot to the converter at 0.17 to 0.28 V instead of 0.52 V.
      - Blocks function and jitter_5g at ss_hot
-     - Each chain becomes a doubler (4u halves on 2 x 0.2 mA), then a plain
-       CML gain stage near a gain of two, then the converter.
-     - Still to come with the restored doubler: eye5 (errors, jitter) at
-       every corner and the pre-driver block bench with its input
-       capacitance ratio. The present design has no doubler.
+     - Each chain is a doubler (4u halves on 2 x 0.2 mA, reference from a
+       replica of the latch load), then a plain 8u CML gain stage, then the
+       converter.
+     - eye5 (errors, jitter) at every corner; the predrv block bench with
+       its isolated-bit widths and its input capacitance ratio
+       (predrv_cin_ratio, which reads 0.80 to 0.82 against 0.7 and stands in
+       signoff/pending).
    * - 20
      - Decoded single switches delay the turn-on of the leg drivers while the
        off switches stay on raw rails, so an N leg turns off early at a run
        end and lifts the common mode by 50 to 100 mV.
      - Blocks cm_offset_traffic
-     - Where decoded levels are used, every switch of a leg driver, the off
-       switch included, is driven from equally delayed levels, and the off
-       path stays the weaker one.
-     - Still to come with decoded drive: cm_offset_traffic (eye5) and
-       jitter_5g at every corner. The present leg drivers use two-high
-       stacks on the raw rails.
+     - Every switch of a leg driver, the off and sink switches included, sits
+       one decode gate behind the rails; the N off level is the slower one,
+       and the N full-on pull-up brings the arriving leg on first at ss.
+     - cm_offset_traffic and jitter_5g (eye5) at every corner; the trials
+       between the ff_cold jitter and the slow-corner common mode are in
+       doc/notes/legdrv-decoded-jitter-ff-cold.md.
    * - 21
      - The doublers add 0.8 mA and the drawn core about 0.2 mA to a measured
        19.84 mA, 20.8 mA (25.0 mW) against 20.0 mA.
      - Blocks power
-     - The clock buffer stays at 0.92 mA and emref at 1.75 mA or more; the
-       current is found in the leg drivers' switch gates by decoded drive.
-     - power at tt in CI, with eye5's per-block currents, once the doublers
-       are in. Today's figure is for the design without them.
+     - The clock buffer stays at 0.92 mA and emref at 1.75 mA or more; decoded
+       drive took 77% of the gate width off the pre-driver's rails.
+     - power at tt in CI, with eye5's per-block currents (22.1 mW with the
+       doublers, schematic blocks, extracted output stage).
    * - 22
      - Once cmota, emref and legdrv_p are drawn, a fault patch that changes
        only the schematic leaves their extraction unchanged, so the fault
@@ -220,3 +220,14 @@ The findings are listed in the order in which they were raised.
        guesses, none, and last the transient operating point.
      - cm at every corner and its 30 samples at each (cm_offset,
        cm_offset_mismatch), loops, and the CPU time that .ci/run prints.
+   * - 24
+     - The output common mode moves with the data: the 1 ns running mean of
+       CT spanned about 90 mV at ss_cold and 80 mV at ss_hot in PRBS7, since
+       each held state needs its own VTRIM.
+     - Costs common-mode margin
+     - emref's NMOS target is 8:13, so the held transition and repeat states
+       sit within 11 mV of one VTRIM; the lift left at the limit edges of the
+       leg drivers is not mended.
+     - eye5 (cm_ac_mvpp) at every corner and cm's VTRIM of each held state;
+       cm_ac_mvpp is over the 40 mV aimed at in the slow corners and stands in
+       signoff/pending.

@@ -146,8 +146,21 @@ def test_starting_guess_writes_each_state_and_every_line_node():
     transition = starting_guess("xdut.xcore", "transition", {})
     assert ".nodeset v(xdut.xcore.dpp)={vdd-0.4}" in transition.splitlines()
     assert ".nodeset v(xdut.xcore.p)=0" in transition.splitlines()
+    assert {".nodeset v(xdut.xcore.xlpa.fullon)={vdd}", ".nodeset v(xdut.xcore.xlnb.fullonb)=0",
+            ".nodeset v(xdut.xcore.xlnb.limit)=0"} <= set(transition.splitlines())
+    assert {".nodeset v(xdut.xcore.xlpa.limitb)=0", ".nodeset v(xdut.xcore.xlnb.limit)={vdd}"} \
+        <= set(repeat.splitlines())
     with pytest.raises(MeasureError, match="unknown held state"):
         starting_guess("xdut.xcore", "idle", {})
+
+
+def test_logic_guesses_leave_out_the_analog_nodes():
+    logic = set(starting_guess("xdut.xcore", "repeat", {"vtrim": ["trim_r"]}, logic_only=True)
+                .splitlines())
+    assert {".nodeset v(xdut.xcore.d)={vdd}", ".nodeset v(xdut.xcore.xdly.mqp)={vdd}",
+            ".nodeset v(xdut.xcore.xlnb.limit)={vdd}"} <= logic
+    assert not any(node in line for line in logic
+                   for node in ("xout.top", "gpa", "ct)", "trim_r"))
 
 
 # ------------------------------------------------------------------------------

@@ -132,6 +132,7 @@ signoff/crossings.toml, which runs outside CI.
 | `make setup` | Installs the Python packages of requirements.txt (numpy, pytest, matplotlib, klayout) and, where it is missing, Icarus Verilog from the distribution; every target below that needs them runs it first |
 | `make eye` | The main job: draws the output stage, then runs the 5 Gb/s PRBS7 eye through the channel at tt, printing eye height, jitter, bit errors, common mode, power and each block's supply current (about 4 CPU minutes) |
 | `make test` | The tests: `python3 -m pytest -q tests/cases`, then `make layout` and `signoff run` of signoff/outstage.toml and signoff/costel.toml |
+| `make release` | `signoff run signoff/costel.toml --release`, the release bars, at which every open item of signoff/pending fails |
 | `make layout` | Draws the output stage from layout/outstage.tcl into build/layout/outstage.gds |
 | `make model` | The model's block runs, the model under Icarus and the transistor eye at tt, printing eye_error_pct and every parameter (about 7 CPU minutes) |
 | `make plots` | Runs the model bench at tt and draws doc/plots/eye_5g_tt.png and levels_tt.png with benches/plots.py, and the layout picture with layout/plot.py |
@@ -158,19 +159,22 @@ transient's last point. That operating point is the common-mode loop's settled
 state, so no run waits out the loop. The transient starts with the clock at its
 crossing, so that no latch starts balanced, and its starting point comes from
 the repeat deck's operating point where there is one, else from guesses near
-the state, else from none. A start that fails, or whose operating point needs
+the state, else from the logic levels alone (latches, rails and the leg
+drivers' decoded levels), else from none, and last from each set of guesses
+with ngspice's transient operating point. A start that fails, or whose operating point needs
 gmin stepping, gives way to the next, and each such fallback is logged. Each
 case fails unless Dn and Dp lie beyond 80% of the CML swing, measured on the
 same point, with the signs of its state (doc/notes/bench-held-states.md).
 
 The block decks are benches of signoff/costel.toml, run by `signoff sim` while
 a block is designed. `signoff run` runs only the benches that a row names, so
-of these only emref runs in CI, for its row emphasis_target_p.
+of these only emref and predrv run in CI, for their rows emphasis_target_p and
+predrv_cin_ratio.
 
 Waveforms are measured by the Python package costel, which needs numpy alone
 (scipy, which the specification names for this code, is not needed and not
 installed): eye height, jitter,
-bit errors and common mode; bit levels, swing and de-emphasis; held data states,
+bit errors, common mode and the swing of its 1 ns running mean; bit levels, swing and de-emphasis; held data states,
 common-mode offset, loop phase margin and start-up settling. Its pytest cases in
 tests/cases/ use synthetic waveforms with known answers.
 

@@ -17,7 +17,12 @@ how every bench of signoff/costel.toml runs.
 
 Data is retimed by a CML flip-flop (xret) on the full-rate clock, and a second
 flip-flop (xdly) delays it by one bit. The pre-driver (xpre) turns the present
-bit D and the previous bit P into CMOS rails for four leg drivers. On a
+bit D and the previous bit P into CMOS rails for four leg drivers. Each of its
+two chains starts with an fT doubler, two half pairs with one signal gate and
+one reference gate each, so the flip-flop output sees two gate-source
+capacitances in series. A CML gain stage and a CML-to-CMOS converter follow.
+Each leg driver decodes the rails with three small gates, so that every switch
+of its leg gate is one gate stage behind the rails. On a
 transition bit a leg driver takes its leg's gate to the rail. On a repeated bit a
 source follower holds the gate at a limit level (VLPF or VLNF from emref), so the
 leg resists more, TOP rises towards VDD (BOT falls towards VSS), and the
@@ -36,8 +41,8 @@ The blocks are listed in the following table, each a SPICE subcircuit in cells/.
 | Block | Cell | Function |
 |---|---|---|
 | Output stage | outstage | MP (PMOS source), MN and MNT (NMOS sink and trim), four 0.13 um legs, 2 x 50 ohm rppd back-termination, 3.8 pF centre-tap capacitor |
-| Leg drivers | legdrv_p, legdrv_n | CMOS drive of each leg gate to the rail or to the limit level |
-| Pre-driver | predrv | CML to CMOS conversion of D and P |
+| Leg drivers | legdrv_p, legdrv_n | CMOS drive of each leg gate to the rail or to the limit level, every switch one decode gate behind the rails |
+| Pre-driver | predrv | fT doubler, CML gain stage and CML-to-CMOS conversion of D and P |
 | Flip-flops | cmldff (two cmllatch), ckbuf | retiming and one-bit delay on the full-rate clock |
 | Limit levels | emref | servos that hold a 1/10 replica of each half at three fifths of its saturated current |
 | Common mode | cmota | OTA that trims MN through VTRIM to hold CT at VDD/2 |
@@ -359,7 +364,6 @@ The following items stand open in signoff/pending, which CI prints.
 |---|---|
 | Far-end eye at 10 Gb/s, stretch | -370 to -385 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
 | Jitter at 10 Gb/s, stretch | 25.4 to 46.2 ps against at most 20 ps. |
-| fT-doubler pre-driver | Not built. Each chain of cells/predrv.spice has a plain CML input pair, so the flip-flop outputs carry the whole gate-source load of that pair. |
 | Drawn core | Only the output stage is drawn. legdrv_p, legdrv_n, emref and cmota are simulated as schematics with estimated wire loads. |
 | Corner crossings | `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The cm bench of commit e4af6c8, whose loading transient starts with the clock at its crossing, reads the same Dp at those two crossings: the delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
 

@@ -219,3 +219,25 @@ Two mends:
   because stepping can leave a latch balanced. The next start is then tried,
   and a deck whose every start failed is run again after the others, seeded
   from another deck's operating point.
+
+## Decoded leg drivers: two ss_cold samples without a figure
+
+With the decoded leg drivers and the fT doubler (commit 599dd05, release run on
+a clean clone), ss_cold samples 20 and 24 gave no cm figure: every start of the
+low range's repeat deck failed, the seed point, the guesses, none and the
+transient operating point alike (Newton stopped on too many iterations, then
+gmin and source stepping failed). The other 118 samples held.
+
+Cause: the decode gates add about thirty CMOS nodes that the guesses did not
+name, so Newton started them between the rails. With the decoded levels added
+to the guesses, sample 24 held and sample 20 still failed. Rerunning sample 20's
+deck by hand, it converged once the guesses of TOP and BOT, or those of the
+delay flip-flop's master, were left out, so the analog guesses led that sample
+astray.
+
+Fix: the guesses name every decoded level of each leg driver in the state, and
+a second set of guesses, the logic levels alone (latches, rails and decoded
+levels), is tried after the full set and before none. Each set is tried last
+with ngspice's transient operating point as well. Sample 20's deck converged
+by hand only in that last start, from the logic levels, with ngspice's
+transient operating point.
