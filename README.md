@@ -44,67 +44,71 @@ block runs at each corner and is held to the transistors' eye. The datasheet,
 doc/datasheet.md, gives the design, the figures at every corner, the plots, the
 model and what is not met.
 
-The table below gives the figures of `signoff run signoff/costel.toml` made by
-.ci/run on a clean clone of commit 7e4c19f on 2026-12-23, with an empty HOME on
-an 8-core machine (schematic blocks with the extracted output stage, except the
-two model rows; 126 pytest cases passed; SIGNOFF PASS). Every binding row is
-met at every corner. The run took 1102 s of wall time and 7160 s of user and
-89 s of system CPU time (121 CPU minutes, children included), which .ci/run
-prints. Four clean-clone runs of this code on the same shared 8-core machine
-(7e4c19f, 1c89c99 and 609a694, and a11d80f before the last held-state fix) took
-109 to 136 CPU minutes, so the margin to the 150 minutes that keep a 2-core
-machine under two hours is 14 to 41 minutes.
+The table below gives the figures of `make release` (`signoff run
+signoff/costel.toml --release`) on a clean clone of commit 7f30419 on
+2026-12-24, with an empty HOME on an 8-core machine (schematic blocks with the
+extracted output stage, except the two model rows). The run took 1176 s of wall
+time and 134 CPU minutes. Every row of the specification is met at every corner.
+The run ends SIGNOFF FAIL on one row alone, predrv_cin_ratio of this project's
+own configuration, which is missed at every corner and stands in signoff/pending
+with its three attempts.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 558.5 | 563.5 | 552.5 | 564.5 |
-| swing_low (mVppd) | 255 to 345 | 325.1 | 331.2 | 336.2 | 321.4 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 3.61 | 3.40 | 3.39 | 3.88 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 3.57 | 3.50 | 3.76 | 3.69 |
-| eye_5g (mV) | at least 200 | 357.3 | 325.6 | 307.3 | 369.2 |
-| jitter_5g (ps) | at most 30 | 17.5 | 3.5 | 19.3 | 19.2 |
+| swing_high (mVppd) | 510 to 690 | 561.3 | 570.2 | 564.4 | 561.0 |
+| swing_low (mVppd) | 255 to 345 | 326.7 | 321.5 | 329.6 | 324.1 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.79 | 3.62 | 3.58 | 3.92 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.79 | 3.66 | 3.89 | 3.79 |
+| eye_5g (mV) | at least 200 | 338.1 | 304.8 | 294.4 | 351.7 |
+| jitter_5g (ps) | at most 30 | 24.0 | 6.7 | 12.6 | 27.3 |
 | function, bit errors | 0 | 0 | 0 | 0 | 0 |
-| power (mW), tt only | at most 24 | 23.81 | | | |
-| cm_offset (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.6 |
-| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.9 to +5.9 | -8.2 to +15.4 | -10.0 to +10.0 | -25.5 to -1.2 |
-| cm_offset_traffic (mV) | -40 to 40 | 1.4 | 21.6 | 11.2 | -6.9 |
-| cm_loop_pm (deg) | at least 55 | 75.6 | 79.4 | 78.4 | 71.8 |
-| emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
-| emphasis_loop_n_pm (deg) | at least 55 | 93.0 | 92.6 | 99.8 | 90.3 |
-| startup (ns) | at most 1000 | 681 | 608 | 826 | 526 |
-| model_agreement (%), model | -10 to 10 | -5.4 | -0.9 | +0.8 | -4.6 |
-| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.55 | 3.41 | 3.38 | 4.01 |
+| power (mW), tt only | at most 24 | 22.11 |  |  |  |
+| cm_offset (mV) | -40 to 40 | -7.5 | 2.6 | -0.4 | -14.0 |
+| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.1 to +3.2 | -7.7 to +12.4 | -9.1 to +8.1 | -24.1 to -4.2 |
+| cm_offset_traffic (mV) | -40 to 40 | -18.5 | 5.5 | 7.7 | -20.5 |
+| cm_loop_pm (deg) | at least 55 | 77.1 | 80.7 | 79.5 | 73.2 |
+| emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.1 | 89.0 | 85.3 |
+| emphasis_loop_n_pm (deg) | at least 55 | 92.6 | 92.2 | 98.5 | 90.6 |
+| startup (ns) | at most 1000 | 692 | 620 | 834 | 541 |
+| model_agreement (%), model | -10 to 10 | +1.1 | +6.1 | +7.3 | -0.5 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.59 | 3.51 | 3.48 | 3.90 |
 | emphasis_target_p, emref bench, own row | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
-| eye_10g (mV), stretch | at least 150 | -379 | -370 | -382 | -385 |
-| jitter_10g (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
+| predrv_cin_ratio, predrv bench, own row | at most 0.7 | 0.805 | 0.809 | 0.815 | 0.800 |
+| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 14.3 | 59.2 | 53.7 | 14.8 |
+| eye_10g (mV), stretch | at least 150 | -377 | -372 | -367 | -372 |
+| jitter_10g (ps), stretch | at most 20 | 32.6 | 66.6 | 84.1 | 54.8 |
 
 All 120 mismatch samples held their states. The four planted faults of
 signoff/costel.toml were each caught at all four corners in that run: cmota's
-inputs swapped (cm_offset 346.7 to 385.0 mV), emref's target made 1:1 against
-emref's own row (0.816 to 0.967) and against the model's de-emphasis (-0.58 to
-2.02 dB), and the previous-bit inputs of legdrv_p's limit stack swapped
-(deemphasis_high 1.36 to 1.62 dB). The layout fault of signoff/outstage.toml
-was caught by LVS. The stretch rows at 10 Gb/s are missed, because the CML
-flip-flops and pre-driver do not keep up at that rate.
+inputs swapped (cm_offset from -418.2 to +369.8 mV), emref's target made 1:1
+against emref's own row (0.816 to 0.967) and against the model's de-emphasis
+(1.27 to 1.64 dB), and the previous bit and its complement swapped at legdrv_p's
+limit decode gate (deemphasis_high 0.75 to 1.24 dB). The layout fault of
+signoff/outstage.toml is caught by LVS. The stretch rows at 10 Gb/s are missed,
+because the CML flip-flops and pre-driver do not keep up at that rate.
+cm_ac_mvpp is the peak-to-peak of the 1 ns running mean of the output common
+mode over the PRBS7 part of eye5. It is over the 40 mV aimed at in the slow
+corners and has no row yet (signoff/pending).
 
 The long decks take the transient steps chosen against 1 ps runs at tt and
 ss_hot (doc/notes/transient-step.md), and cm and loops load their held states
 by clock edges with one driver a deck (section 5). At commit 95a0111, with 1 ps
 steps and four drivers a deck, the same CI took 336 CPU minutes.
 
-eye5 prints the supply current of each block group. At tt (eye5 of the same run) they were as follows.
+eye5 prints the supply current of each block group. At tt (eye5 of the same run)
+they were as follows.
 
 | Block group | Current (mA) |
 |---|---|
-| Output stage (outstage) | 5.24 |
-| Leg drivers (four) | 3.14 |
-| Pre-driver | 6.13 |
+| Output stage (outstage) | 5.07 |
+| Leg drivers (four) | 3.78 |
+| Pre-driver | 4.27 |
 | CML flip-flops and clock buffer | 2.66 |
-| emref | 2.01 |
+| emref | 1.99 |
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 19.84 (23.81 mW at 1.2 V) |
+| Total | 18.42 (22.11 mW at 1.2 V) |
 
 The drawn output stage measures 91.7 by 77.3 um; `signoff run
 signoff/outstage.toml` checks its DRC, LVS and extraction and one row on the
@@ -121,11 +125,14 @@ the design review of the plan in doc/design_review.rst.
 
 signoff is a tool the project needs (installed on the build machine). It runs
 the benches at the corners of signoff/corners.toml and judges each figure. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The runs of
-signoff/costel.toml and signoff/outstage.toml both end SIGNOFF PASS. The items
-of signoff/pending, which CI prints, are the two 10 Gb/s stretch rows, which
-signoff prints as missed and which gate nothing, and two rows of
-signoff/crossings.toml, which runs outside CI.
+last line is the verdict, and only SIGNOFF PASS is signed off. The run of
+signoff/outstage.toml ends SIGNOFF PASS. The run of signoff/costel.toml ends
+SIGNOFF OPEN, because its row predrv_cin_ratio is missed and stands in
+signoff/pending, so Costel is not signed off. The other items of
+signoff/pending, which CI prints, are the two 10 Gb/s stretch rows, which
+signoff prints as missed and which gate nothing, the traffic common-mode swing
+(no row), the undrawn core and two rows of signoff/crossings.toml, which runs
+outside CI.
 
 | Command | What it does |
 |---|---|
@@ -141,30 +148,32 @@ signoff/crossings.toml, which runs outside CI.
 
 ## 5. Benches and measurement
 
-The whole-driver decks are in benches/ (levels, eye5, eye10 and startup, and
-the circuits of cm and loops, which benches/cm.py and benches/loops.py run), the block decks in
-benches/blocks/, and the bench environment in benches/include/: the 50 ohm CML
-sources, the pad and package (1.2 pF, 1 nH, 0.3 pF), the lumped channel and the
-100 ohm far end. The channel's pytest case measured 0.086 dB of differential
-insertion loss at DC, 5.98 dB at 2.5 GHz and 8.95 dB at 5 GHz between 100 ohm
-ends. The PRBS7 and levels patterns in benches/patterns/ are generated by
-costel/patterns.py (`make patterns`). The transient step of each long deck was
-chosen from runs at tt and ss_hot against a 1 ps run (doc/notes/transient-step.md).
+The whole-driver decks are in benches/ (levels, eye5, eye10 and startup, and the
+circuits of cm and loops, which benches/cm.py and benches/loops.py run), the
+block decks in benches/blocks/, and the bench environment in benches/include/:
+the 50 ohm CML sources, the pad and package (1.2 pF, 1 nH, 0.3 pF), the lumped
+channel and the 100 ohm far end. The channel's pytest case measured 0.086 dB of
+differential insertion loss at DC, 5.98 dB at 2.5 GHz and 8.95 dB at 5 GHz
+between 100 ohm ends. The PRBS7 and levels patterns in benches/patterns/ are
+generated by costel/patterns.py (`make patterns`). The transient step of each
+long deck was chosen from runs at tt and ss_hot against a 1 ps run
+(doc/notes/transient-step.md).
 
-cm and loops load their held data states the way the product does, one driver
-a deck: a transient of 1.2 ns in which two clock edges write static data into
-the flip-flops (for the held transition, data that is zero around the first
-edge only), then an operating point seeded by .nodeset with every node of that
+cm and loops load their held data states the way the product does, one driver a
+deck: a transient of 1.2 ns in which two clock edges write static data into the
+flip-flops (for the held transition, data that is zero around the first edge
+only), then an operating point seeded by .nodeset with every node of that
 transient's last point. That operating point is the common-mode loop's settled
 state, so no run waits out the loop. The transient starts with the clock at its
 crossing, so that no latch starts balanced, and its starting point comes from
-the repeat deck's operating point where there is one, else from guesses near
-the state, else from the logic levels alone (latches, rails and the leg
-drivers' decoded levels), else from none, and last from each set of guesses
-with ngspice's transient operating point. A start that fails, or whose operating point needs
-gmin stepping, gives way to the next, and each such fallback is logged. Each
-case fails unless Dn and Dp lie beyond 80% of the CML swing, measured on the
-same point, with the signs of its state (doc/notes/bench-held-states.md).
+the repeat deck's operating point where there is one, else from guesses near the
+state, else from the logic levels alone (latches, rails and the leg drivers'
+decoded levels), else from none, and last from each set of guesses with
+ngspice's transient operating point. A start that fails, or whose operating
+point needs gmin stepping, gives way to the next, and each such fallback is
+logged. Each case fails unless Dn and Dp lie beyond 80% of the CML swing,
+measured on the same point, with the signs of its state
+(doc/notes/bench-held-states.md).
 
 The block decks are benches of signoff/costel.toml, run by `signoff sim` while
 a block is designed. `signoff run` runs only the benches that a row names, so
@@ -173,8 +182,8 @@ predrv_cin_ratio.
 
 Waveforms are measured by the Python package costel, which needs numpy alone
 (scipy, which the specification names for this code, is not needed and not
-installed): eye height, jitter,
-bit errors, common mode and the swing of its 1 ns running mean; bit levels, swing and de-emphasis; held data states,
+installed): eye height, jitter, bit errors, common mode and the swing of its 1
+ns running mean; bit levels, swing and de-emphasis; held data states,
 common-mode offset, loop phase margin and start-up settling. Its pytest cases in
 tests/cases/ use synthetic waveforms with known answers.
 

@@ -98,39 +98,43 @@ The corners of every sign-off run are given in the following table.
 
 ## 4. Electrical characteristics
 
-The following table gives the figures of `signoff run signoff/costel.toml` made
-by .ci/run on a clean clone of commit 7e4c19f on 2026-12-23 (transistors, except
-the two rows marked model; 126 pytest cases passed, the run ended SIGNOFF PASS,
-1102 s of wall time and 121 CPU minutes on 8 cores). The swing and de-emphasis
-are taken at the reference load of pads, package and 100 ohm, the eye and jitter
-at the far end of the channel with PRBS7 in the high range.
+The following table gives the figures of `make release` (`signoff run
+signoff/costel.toml --release`) on a clean clone of commit 7f30419 on 2026-12-24
+(transistors, except the two rows marked model; 1176 s of wall time and 134 CPU
+minutes on 8 cores). The run ends SIGNOFF FAIL on one row alone,
+predrv_cin_ratio of this project's own configuration, which is missed at every
+corner and stands in signoff/pending with its three attempts. The swing and
+de-emphasis are taken at the reference load of pads, package and 100 ohm, the
+eye and jitter at the far end of the channel with PRBS7 in the high range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Transition swing, high range (mVppd) | 510 to 690 | 558.5 | 563.5 | 552.5 | 564.5 |
-| Transition swing, low range (mVppd) | 255 to 345 | 325.1 | 331.2 | 336.2 | 321.4 |
-| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.61 | 3.40 | 3.39 | 3.88 |
-| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.57 | 3.50 | 3.76 | 3.69 |
-| Far-end eye, PRBS7 at 5 Gb/s (mV) | at least 200 | 357.3 | 325.6 | 307.3 | 369.2 |
-| Crossing jitter, same run (ps) | at most 30 | 17.5 | 3.5 | 19.3 | 19.2 |
+| Transition swing, high range (mVppd) | 510 to 690 | 561.3 | 570.2 | 564.4 | 561.0 |
+| Transition swing, low range (mVppd) | 255 to 345 | 326.7 | 321.5 | 329.6 | 324.1 |
+| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.79 | 3.62 | 3.58 | 3.92 |
+| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.79 | 3.66 | 3.89 | 3.79 |
+| Far-end eye, PRBS7 at 5 Gb/s (mV) | at least 200 | 338.1 | 304.8 | 294.4 | 351.7 |
+| Crossing jitter, same run (ps) | at most 30 | 24.0 | 6.7 | 12.6 | 27.3 |
 | Far-end bit errors, same run | 0 | 0 | 0 | 0 | 0 |
-| Total power, high range, 5 Gb/s (mW) | at most 24, tt | 23.81 | | | |
-| Output common mode less VDD/2, held data (mV) | -40 to 40 | -7.3 | 3.1 | 0.7 | -13.6 |
-| Same, 30 fixed-seed mismatch samples (mV) | -40 to 40 | -17.9 to +5.9 | -8.2 to +15.4 | -10.0 to +10.0 | -25.5 to -1.2 |
-| Far-end common mode less VDD/2, PRBS7 (mV) | -40 to 40 | 1.4 | 21.6 | 11.2 | -6.9 |
-| Common-mode loop phase margin (deg) | at least 55 | 75.6 | 79.4 | 78.4 | 71.8 |
-| PMOS limit-level loop phase margin (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
-| NMOS limit-level loop phase margin (deg) | at least 55 | 93.0 | 92.6 | 99.8 | 90.3 |
-| Start-up after a 10 ns supply ramp (ns) | at most 1000 | 681 | 608 | 826 | 526 |
-| Model eye less the transistors' (%), model | -10 to 10 | -5.4 | -0.9 | +0.8 | -4.6 |
-| Model's own de-emphasis, high range (dB), model | 2.5 to 4.5 | 3.55 | 3.41 | 3.38 | 4.01 |
-| Far-end eye at 10 Gb/s (mV), stretch | at least 150 | -379 | -370 | -382 | -385 |
-| Crossing jitter at 10 Gb/s (ps), stretch | at most 20 | 28.2 | 30.2 | 46.2 | 25.4 |
+| Total power, high range, 5 Gb/s (mW) | at most 24, tt | 22.11 |  |  |  |
+| Output common mode less VDD/2, held data (mV) | -40 to 40 | -7.5 | 2.6 | -0.4 | -14.0 |
+| Same, 30 fixed-seed mismatch samples (mV) | -40 to 40 | -17.1 to +3.2 | -7.7 to +12.4 | -9.1 to +8.1 | -24.1 to -4.2 |
+| Far-end common mode less VDD/2, PRBS7 (mV) | -40 to 40 | -18.5 | 5.5 | 7.7 | -20.5 |
+| Swing of the 1 ns mean of the output common mode, PRBS7 (mV), no row | 40 aimed at | 14.3 | 59.2 | 53.7 | 14.8 |
+| Common-mode loop phase margin (deg) | at least 55 | 77.1 | 80.7 | 79.5 | 73.2 |
+| PMOS limit-level loop phase margin (deg) | at least 55 | 87.1 | 86.1 | 89.0 | 85.3 |
+| NMOS limit-level loop phase margin (deg) | at least 55 | 92.6 | 92.2 | 98.5 | 90.6 |
+| Start-up after a 10 ns supply ramp (ns) | at most 1000 | 692 | 620 | 834 | 541 |
+| Model eye less the transistors' (%), model | -10 to 10 | +1.1 | +6.1 | +7.3 | -0.5 |
+| Model's own de-emphasis, high range (dB), model | 2.5 to 4.5 | 3.59 | 3.51 | 3.48 | 3.90 |
+| Far-end eye at 10 Gb/s (mV), stretch | at least 150 | -377 | -372 | -367 | -372 |
+| Crossing jitter at 10 Gb/s (ps), stretch | at most 20 | 32.6 | 66.6 | 84.1 | 54.8 |
 
 Every one of the 120 mismatch samples held its data states; each sample is one
 chip in its four held states, because the four decks of a sample draw the same
-devices. The last row but two is a row of this project's own configuration, not
-of the specification, and carries its limits.
+devices. The model's own de-emphasis is a row of this project's own
+configuration, not of the specification, and carries its limits. The swing of
+the common mode's 1 ns mean is a figure that eye5 prints, with no row.
 
 Each swing figure is the worse of the transitions of 0101 data and those that
 end a run of eight. The de-emphasis is that of the transitions that end a run
@@ -140,9 +144,8 @@ The configuration also holds emref to a block row of its own,
 emphasis_target_p. The emref testbench keeps the output stage on a transition
 bit and divides ten times the PMOS replica current by the stage's source
 current. The ratio must lie between 0.596 and 0.750, which is 3.5 dB within
-1 dB taken as a current ratio. The following table gives it from the CI run of
-commit 7e4c19f (schematic emref, extracted output stage, about 3 CPU s a
-corner).
+1 dB taken as a current ratio. The following table gives it from the same
+run (schematic emref, extracted output stage, about 3 CPU s a corner).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -150,15 +153,44 @@ corner).
 
 The ratio is taken from held currents, so it leaves out the boost of the first
 transition after a run and checks the servo's target, not the de-emphasis
-itself. The NMOS replica sits at 0.58 to 0.61 of its stage source while the
-whole driver gives 3.4 to 3.9 dB, so that half has no such row.
+itself. The NMOS replica returns through 8 and 13 resistor units, so that it
+holds the held transition and repeat states at one VTRIM (within 11 mV in the
+cm bench), and sits at 0.59 to 0.62 of its stage source. That half has no such
+row.
+
+The pre-driver is held to a block row of this project's own configuration,
+predrv_cin_ratio. Its testbench drives the pre-driver from two CML flip-flops
+with PRBS7 at 5 Gb/s into the decode gates of the leg drivers, and an AC run at
+2.5 GHz in the same deck compares the input capacitance of one doubler with
+that of a plain pair built of the doubler's own devices at the same current a
+device, on the same loads. The following table gives it from the same run
+(schematic pre-driver and flip-flops, about 50 CPU s a corner).
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Doubler input capacitance over a plain pair's | at most 0.7 | 0.805 | 0.809 | 0.815 | 0.800 |
+| Doubler and plain pair input capacitance (fF) |  | 6.17, 7.66 | 6.37, 7.87 | 5.95, 7.30 | 6.48, 8.10 |
+| Transconductance of both (mS) |  | 0.886 | 0.904 | 0.793 | 0.972 |
+| Bit errors at D and P |  | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Isolated one at D, width less one UI (ps) |  | -4.1 to +4.4 | -8.4 to +1.1 | -20.3 to +3.9 | +2.0 to +7.0 |
+| Isolated zero at D (ps) |  | -10.9 to +0.0 | -8.2 to +1.5 | -18.7 to +5.9 | -11.0 to +0.0 |
+| Isolated one at P (ps) |  | -1.7 to +4.2 | -3.4 to +1.0 | -19.1 to +2.9 | +3.0 to +6.8 |
+| Isolated zero at P (ps) |  | -9.6 to +0.0 | -4.7 to +0.0 | -19.3 to +3.3 | -10.4 to +0.0 |
+| Lowest doubler tail drain (V) |  | 0.268 | 0.148 | 0.195 | 0.354 |
+
+The row is missed at every corner and stands in signoff/pending. The doubler
+puts only the gate-source capacitance in series with the reference device, and
+in a 4u/0.13u device the gate-drain overlap, which sees the output at a gain
+near one, is as large. Longer gates, a common-gate device on each signal drain
+and neutralizing capacitors did not bring the ratio to 0.7 at ss_hot without
+losing isolated bits (doc/notes/predrv-doubler-restored.md).
 
 ## 5. Eye at 5 Gb/s
 
 The far-end eye at tt is shown in doc/plots/eye_5g_tt.png, with the transistors
 and the SystemVerilog model on the same channel. It was made by benches/plots.py
-from the model bench's run at tt in the CI run of commit d5cd092; `make plots`
-reruns that bench and redraws it.
+from the model bench's run at tt in the release run of commit 7f30419; `make
+plots` reruns that bench and redraws it.
 
 ![Far-end eye at tt](plots/eye_5g_tt.png)
 
@@ -175,23 +207,26 @@ current sources settle into triode within about two bits.
 
 The eye bench supplies each block group from its own source and averages the
 currents over the PRBS7 part. The following table gives them at tt (eye5 of the
-CI run of commit 7e4c19f, transistors).
+same run, transistors).
 
 | Block group | Current (mA) |
 |---|---|
-| Output stage (outstage) | 5.24 |
-| Leg drivers (four) | 3.14 |
-| Pre-driver | 6.13 |
+| Output stage (outstage) | 5.07 |
+| Leg drivers (four) | 3.78 |
+| Pre-driver | 4.27 |
 | CML flip-flops and clock buffer | 2.66 |
-| emref | 2.01 |
+| emref | 1.99 |
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 19.84 (23.81 mW at 1.2 V) |
+| Total | 18.42 (22.11 mW at 1.2 V) |
 
-The pre-driver takes the largest share, because its last stages swing the leg
-drivers' inputs rail to rail at 5 Gb/s. The limit is 24 mW, so 0.2 mW (0.8%)
-of margin is left at tt.
+The pre-driver still takes the largest share, now with its fT doublers (about
+0.8 mA for the two chains). Each leg driver decodes the rails with three small
+gates, so the rails carry 23u of NMOS and 42u of PMOS gate (D, DB) or 16u and
+28u (P, PB) where the two-high stacks put 96u and 178u or 77u and 112u, and the
+charge for the switch gates is drawn from the leg drivers' own supply. The
+limit is 24 mW, so 1.89 mW (7.9%) of margin is left at tt.
 
 ## 8. Layout
 
@@ -260,8 +295,9 @@ currents:
 | LATENCY | clock edge to output crossing | 0101 transitions |
 | VCM | output common mode | mean of CT |
 
-The parameters of the CI run of commit d5cd092 are given in the following table
-(high range, model bench of each corner).
+The parameters of the CI run of commit d5cd092, before the fT doubler and the
+decoded leg drivers, are given in the following table (high range, model bench
+of each corner).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -282,12 +318,13 @@ The parameters of the CI run of commit d5cd092 are given in the following table
 | R_TERM (ohm) | 49.8 | 54.1 | 54.2 | 45.6 |
 | C_OUT (fF) | 355 | 358 | 360 | 350 |
 
-At ss_hot the release time constant stands at the top of its search (three
-times the 140 ps window). There the difference between the transitions after a
-run and the 0101 transitions has its mean time at 111 ps, late in the window,
-so the fit finds no short release, and the eye still agrees within 1%. The low-range parameters are printed by the same runs. The P and N
-halves differ by up to 1.3 mA on transition bits, and the difference flows in
-the common mode, which the model's load holds at VCM.
+At ss_hot the release time constant stands at the top of its search (three times
+the 140 ps window). There the difference between the transitions after a run and
+the 0101 transitions has its mean time at 111 ps, late in the window, so the fit
+finds no short release, and the eye still agrees within 1%. The low-range
+parameters are printed by the same runs. The P and N halves differ by up to 1.3
+mA on transition bits, and the difference flows in the common mode, which the
+model's load holds at VCM.
 
 ### 9.3 Agreement with the transistors
 
@@ -295,7 +332,9 @@ The model bench writes the parameters, runs the model under Icarus on the same
 PRBS7 pattern and clock as the transistor eye bench, loads its output currents
 into the same pad, package, channel and far-end netlists in ngspice, runs the
 transistor eye, and measures both eyes with the same code. The following table
-gives the CI run of commit d5cd092.
+gives the CI run of commit d5cd092, before the fT doubler and the decoded leg
+drivers. The release run of commit 7f30419 gives the agreement of section 4
+(-0.5 to +7.3%).
 
 | Corner | Model eye (mV) | Transistor eye (mV) | eye_error_pct (limit -10 to 10) | Latency, model less transistors (ps) |
 |---|---|---|---|---|
@@ -340,21 +379,21 @@ self-checking testbench (tests/model/), which pytest runs under Icarus.
 
 Four deliberate design slips are kept as patches in faults/ and applied by
 `signoff run` to a copy of the project. The following table gives what they must
-fail and what the CI run of commit 7e4c19f found at the four corners.
+fail and what the release run of commit 7f30419 found at the four corners (the
+layout fault is run by signoff/outstage.toml in CI).
 
 | Fault | Kind | Must fail | Found |
 |---|---|---|---|
-| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | cm_offset | caught, 346.7 to 385.0 mV |
+| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | cm_offset | caught, -418.2 to +369.8 mV |
 | emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | emphasis_target_p | caught, 0.816 to 0.967 |
-| the same patch | circuit, moves the model | model_deemphasis_high | caught, -0.58 to 2.02 dB |
-| Dp and not Dp swapped in legdrv_p's limit stack (faults/legdrv_p-limit-stack-swapped.patch) | logic | deemphasis_high | caught, 1.36 to 1.62 dB |
+| the same patch | circuit, moves the model | model_deemphasis_high | caught, 1.27 to 1.64 dB |
+| Dp and not Dp swapped at legdrv_p's limit decode gate (faults/legdrv_p-limit-stack-swapped.patch) | logic | deemphasis_high | caught, 0.75 to 1.24 dB |
 | A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch, signoff/outstage.toml) | layout | lvs of outstage | caught |
 
 The first emref fault is aimed at the emref testbench (section 4), about 3 CPU s
 a corner. The legdrv_p fault stays on deemphasis_high and reruns the levels
-bench. The leg driver testbench takes about 250 CPU s a corner, and with the
-patch its limit-level search finds no level, because the follower is switched
-out on a run, so that bench gives no figure.
+bench, because the leg driver testbench takes about 250 CPU s a corner. With the
+patch the follower is switched in on transition bits and not on repeated bits.
 
 ## 12. Not met and open
 
@@ -362,11 +401,13 @@ The following items stand open in signoff/pending, which CI prints.
 
 | Item | Best figure and reason |
 |---|---|
-| Far-end eye at 10 Gb/s, stretch | -370 to -385 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
-| Jitter at 10 Gb/s, stretch | 25.4 to 46.2 ps against at most 20 ps. |
+| Far-end eye at 10 Gb/s, stretch | -366.6 to -377.1 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
+| Jitter at 10 Gb/s, stretch | 32.6 to 84.1 ps against at most 20 ps. |
+| Input capacitance of the fT doubler (predrv_cin_ratio, own row) | 0.800 to 0.815 against at most 0.7 (section 4). The doubler halves only the gate-source part, and the gate-drain overlap of a 4u/0.13u device is as large. |
+| Swing of the 1 ns mean of the output common mode in PRBS7 (no row) | 14.3 mV at tt and 14.8 mV at ff_cold, but 59.2 mV at ss_cold and 53.7 mV at ss_hot against the 40 mV aimed at. emref's NMOS target holds the held states within 11 mV of one VTRIM, and the lift that is left grows with the rate of run ends, so it comes from the leg drivers' limit edges (doc/notes/output-common-mode-traffic.md). |
 | Drawn core | Only the output stage is drawn. legdrv_p, legdrv_n, emref and cmota are simulated as schematics with estimated wire loads. |
-| Corner crossings | `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The cm bench of commit e4af6c8, whose loading transient starts with the clock at its crossing, reads the same Dp at those two crossings: the delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
+| Corner crossings | Not rerun on the fT doubler and the decoded leg drivers. `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The cm bench of commit e4af6c8, whose loading transient starts with the clock at its crossing, reads the same Dp at those two crossings: the delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
 
-`signoff run signoff/costel.toml --release` has not been run since the clean
-clone of d5cd092, where it ended SIGNOFF FAIL on the mismatch row that is now
-met. The model does not cover the RANGE change (section 9.3).
+`make release` on a clean clone of commit 7f30419 ended SIGNOFF FAIL on
+predrv_cin_ratio alone, the row that stands open above. The model does not cover
+the RANGE change (section 9.3).
