@@ -90,6 +90,15 @@ cm_ac_mvpp is the peak-to-peak of the 1 ns running mean of the output common
 mode over the PRBS7 part of eye5. It is over the 40 mV aimed at in the slow
 corners and has no row yet (signoff/pending).
 
+.ci/run on a clean clone of commit 57625e2, the same design and benches with
+these pages and the plots updated, passed with an empty HOME on the same
+machine: 131 pytest cases passed, signoff/outstage.toml ended SIGNOFF PASS and
+signoff/costel.toml SIGNOFF OPEN on predrv_cin_ratio alone. It took 1296 s of
+wall time and 8370 s of user and 92 s of system CPU time (141 CPU minutes,
+children included), which .ci/run prints, so the margin to the 150 minutes that
+keep a 2-core machine under two hours is 9 minutes. Earlier clean-clone runs of
+the design before the doubler took 109 to 136 CPU minutes.
+
 The long decks take the transient steps chosen against 1 ps runs at tt and
 ss_hot (doc/notes/transient-step.md), and cm and loops load their held states
 by clock edges with one driver a deck (section 5). At commit 95a0111, with 1 ps

@@ -181,9 +181,10 @@ device, on the same loads. The following table gives it from the same run
 The row is missed at every corner and stands in signoff/pending. The doubler
 puts only the gate-source capacitance in series with the reference device, and
 in a 4u/0.13u device the gate-drain overlap, which sees the output at a gain
-near one, is as large. Longer gates, a common-gate device on each signal drain
-and neutralizing capacitors did not bring the ratio to 0.7 at ss_hot without
-losing isolated bits (doc/notes/predrv-doubler-restored.md).
+near one, is as large. Longer gates did not bring the ratio to 0.7 at ss_hot,
+and lost isolated bits there, and a common-gate device on each signal drain
+reached 0.76 at tt. Neutralizing capacitors were not built, since they cancel
+the gate-drain current only at a gain above one (doc/notes/predrv-doubler-restored.md).
 
 ## 5. Eye at 5 Gb/s
 
@@ -221,8 +222,8 @@ same run, transistors).
 | IREF | 0.10 |
 | Total | 18.42 (22.11 mW at 1.2 V) |
 
-The pre-driver still takes the largest share, now with its fT doublers (about
-0.8 mA for the two chains). Each leg driver decodes the rails with three small
+The output stage takes the largest share and the pre-driver the next, with its
+fT doublers (about 0.8 mA for the two chains). Each leg driver decodes the rails with three small
 gates, so the rails carry 23u of NMOS and 42u of PMOS gate (D, DB) or 16u and
 28u (P, PB) where the two-high stacks put 96u and 178u or 77u and 112u, and the
 charge for the switch gates is drawn from the leg drivers' own supply. The
@@ -235,7 +236,7 @@ generators (91.7 by 77.3 um). MP and the MN and MNT row are unit-finger arrays i
 common centroid with dummies, the back-termination halves are interleaved about
 CT, and every port is labelled on metal. `signoff run signoff/outstage.toml`
 checks its DRC and LVS, extracts it and holds the stage alone to one row, the
-swing held into 100 ohm. In the CI run of commit 7e4c19f it ended SIGNOFF PASS,
+swing held into 100 ohm. In the CI run of commit 57625e2 it ended SIGNOFF PASS,
 with no DRC marker, an LVS match and the planted layout fault caught. The other
 blocks are not drawn and are simulated as schematics with estimated wire loads.
 The picture is made by layout/plot.py from the GDS that `make layout` builds.
