@@ -79,10 +79,8 @@ def starting_guess(core: str, state: str, lines: dict[str, list[str]],
     guesses = [f"v({core}.{node})={level}" for node, level in
                (pair.split("=") for pair in f"{latches} {legs}{analog}".split())]
     guesses += [f"v({core}.{node})={level}" for node, level in decoded_levels(state)]
-    if logic_only:
-        return "\n".join(f".nodeset {guess}" for guess in guesses)
     levels = {"vtrim": "0.58", "vlpf": "0.97", "vlnf": "0.16"}
-    for line, nodes in lines.items():
+    for line, nodes in ({} if logic_only else lines).items():
         guesses += [f"v({node})={levels[line]}" for node in nodes]
     return "\n".join(f".nodeset {guess}" for guess in guesses)
 

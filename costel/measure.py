@@ -130,19 +130,27 @@ def running_mean_swing(common: Trace, start: float, stop: float, vdd: float,
     return CommonModeSwing(low=float(means.min()), high=float(means.max()))
 
 
+def judged_bits(wave: Wave, diff: Trace, bits: np.ndarray, ui: float, t0: float, skip: int,
+                minimum: int, label: str = "") -> tuple[float, np.ndarray]:
+    """The latency of diff and the indices of the judged bits that the wave covers."""
+    try:
+        latency = find_latency(diff, bits, ui, t0, skip, minimum)
+    except MeasureError as error:
+        raise MeasureError(f"{wave.path}: {label}{error} (file truncated?)") from None
+    origin = t0 + latency
+    index  = covered_bits(wave, len(bits), ui, origin, skip)
+    if len(index) < minimum:
+        raise MeasureError(f"{wave.path}: {label}covers {len(index)} of {len(bits) - skip} bits "
+                           f"after the skip, need {minimum}")
+    return latency, index
+
+
 def pin_common_mode(wave: Wave, bits: np.ndarray, ui: float, t0: float, pins: tuple[str, str],
                     vdd: float, skip: int, minimum: int) -> CommonModeSwing:
     # The pins lead the far end by the channel delay, so they get their own latency
     diff, common = differential(wave, *pins)
-    try:
-        latency = find_latency(diff, bits, ui, t0, skip, minimum)
-    except MeasureError as error:
-        raise MeasureError(f"{wave.path}: output pins: {error}") from None
+    latency, index = judged_bits(wave, diff, bits, ui, t0, skip, minimum, "output pins: ")
     origin = t0 + latency
-    index  = covered_bits(wave, len(bits), ui, origin, skip)
-    if len(index) < minimum:
-        raise MeasureError(f"{wave.path}: output pins cover {len(index)} of {len(bits) - skip} "
-                           f"bits after the skip, need {minimum}")
     return running_mean_swing(common, origin + index[0] * ui, origin + (index[-1] + 1) * ui, vdd)
 
 
@@ -153,17 +161,9 @@ def measure_eye(wave: Wave, bits: np.ndarray, ui: float, t0: float, pos: str, ne
         raise MeasureError(f"pattern has {judged} bits after skipping {skip}, need at least 8")
     minimum = max(8, math.ceil(judged / 2))
 
-    diff, common = differential(wave, pos, neg)
-    try:
-        latency = find_latency(diff, bits, ui, t0, skip, minimum)
-    except MeasureError as error:
-        raise MeasureError(f"{wave.path}: {error} (file truncated?)") from None
+    diff, common   = differential(wave, pos, neg)
+    latency, index = judged_bits(wave, diff, bits, ui, t0, skip, minimum)
     origin = t0 + latency
-
-    index = covered_bits(wave, len(bits), ui, origin, skip)
-    if len(index) < minimum:
-        raise MeasureError(f"{wave.path}: covers {len(index)} of {judged} bits after the skip, "
-                           f"need {minimum}")
     ones = bits[index] == 1
     if ones.all() or not ones.any():
         raise MeasureError("measured bits must hold both ones and zeros")

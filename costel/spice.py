@@ -191,9 +191,6 @@ NO_OPTRAN = "optran 1 1 1 0 1n 0"
 # lies in, so it runs at ngspice's default tolerance rather than the figures' 1e-4
 LOADING = "option reltol=1e-3"
 
-# Starting points of a loading transient, tried in turn: the guesses, then none,
-# each without the transient operating point, and last the guesses with that
-# fallback, which integrates 10 us and is slow
 STEPPED = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.I)
 
 
@@ -216,6 +213,9 @@ def solve_held(folder: Path, name: str, title: str, loading: str, final: str, co
     TMAX given so that the short output window does not shrink ngspice's largest
     step.
     """
+    # Starts in turn: each set of guesses, then none, each without the transient
+    # operating point, and last each set with that fallback, which integrates
+    # 10 us and is slow
     sets = ([("guesses", start)] if start else []) if isinstance(start, str) else list(start)
     starts = [(label, text, NO_OPTRAN) for label, text in sets]
     starts.append(("no guesses", "", NO_OPTRAN))
