@@ -43,12 +43,18 @@ plots: setup layout
 	python3 benches/plots.py build/signoff/costel.sim.model/spec/model/tt doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout/outstage.gds doc/plots/outstage_layout.png
 
+# Drawn core, one magic run a cell in a folder of its own
+DRAWN = outstage
+
 .PHONY: layout
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/outstage.tcl > magic.log 2>&1
-	! grep -E 'must be at least|Error' build/layout/magic.log
-	$(PYTHON_EXE) layout/extblock.py build/layout/outstage.gds outstage
+layout: $(DRAWN:%=layout-%)
+
+layout-%:
+	rm -rf build/layout/$*.run build/layout/$*.gds && mkdir -p build/layout/$*.run
+	cd build/layout/$*.run && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/$*.tcl > magic.log 2>&1
+	! grep -E 'must be at least|Error' build/layout/$*.run/magic.log
+	mv build/layout/$*.run/$*.gds build/layout/$*.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*.gds $*
 
 # ------------------------------------------------------------------------------
 # Crossings and long sweeps, outside CI; each writes its own record in doc/

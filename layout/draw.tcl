@@ -1,0 +1,170 @@
+# ==============================================================================
+# draw.tcl -- drawing helpers shared by the layout scripts
+# ==============================================================================
+
+# A script sets topcell to its cell's name, then sources this file.
+
+drc off
+
+# The kit's via helpers read the box in internal units
+units internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers (um)
+# ------------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc area {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        area $x1 $y1 $x2 $y2
+        sg13g2::via${level}_draw
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Finger arrays
+# ------------------------------------------------------------------------------
+# One generator call draws a whole row of unit fingers in a guard ring. Each
+# letter of a pattern is one finger. L marks a leg, whose gates the generator
+# joins, and D a dummy with every terminal on the ring's net. Other letters
+# name the gate rail of the finger.
+
+proc rule {key} {
+    return [dict get $sg13g2::ruleset $key]
+}
+
+proc fingers {name kind w l pattern side x0 y0} {
+    global rows topcell
+    set nf      [string length $pattern]
+    set legs    [expr {[string index $pattern 0] eq "L"}]
+    set top     [expr {$side eq "top"}]
+    # The ring stands 0.7 um off the core. At the generator's own distance its
+    # implant came within 0.3 um of the gate ends that carry no contact.
+    set params  [dict create w $w l $l nf $nf guard 1 gate_ring 0 set_y_to_guard 0.7 doports 0 \
+                     viasrc 0 viadrn 0 \
+                     conn_gates $legs topc $top botc [expr {!$top}]]
+    load $name
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+    load $topcell
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${x0}um ${y0}um
+
+    # Placement of the generator's shapes, from the kit's rules
+    set pitch   [expr {$l + 2 * [rule gate_to_diffcont]}]
+    set head    [expr {[rule gate_to_polycont] + [rule poly_surround] + [rule contact_size] / 2.0}]
+    set shift   [expr {($head - [rule gate_extension]) / 2.0}]
+    set sign    [expr {$top ? 1 : -1}]
+    set yc      [expr {$y0 - $sign * $shift}]
+    set core    [expr {($nf - 1) * $pitch + $pitch + [rule contact_size] + 2 * [rule diff_surround]}]
+    set ringx   [expr {($core + 2 * ([rule diff_spacing] + [rule diff_surround]) + [rule contact_size]) / 2.0}]
+    set ringy   [expr {($w + [rule gate_extension] + $head + 1.4) / 2.0}]
+    dict set rows $name [dict create nf $nf pitch $pitch x0 $x0 y0 $y0 yc $yc w $w side $sign \
+        pad [expr {$yc + $sign * ($w / 2.0 + [rule gate_to_polycont])}] \
+        ringx $ringx ringy $ringy pattern $pattern]
+}
+
+proc row {name key} {
+    global rows
+    return [dict get $rows $name $key]
+}
+
+proc contact_x {name k} {
+    return [expr {[row $name x0] + ($k - [row $name nf] / 2.0) * [row $name pitch]}]
+}
+
+proc gate_x {name i} {
+    return [expr {[row $name x0] + ($i + 0.5 - [row $name nf] / 2.0) * [row $name pitch]}]
+}
+
+# Sources sit on even contacts in a leg and on odd ones between dummies, so
+# the outer contacts are always sources.
+proc is_source {name k} {
+    set nf [row $name nf]
+    if {[string index [row $name pattern] 0] ne "D"} {
+        return [expr {$k % 2 == 0}]
+    }
+    return [expr {$k == 0 || $k == $nf || $k % 2 == 1}]
+}
+
+# Source and drain buses on Metal3, one half of the diffusion each. Each
+# contact is taken up only under its own bus, because full-height Metal2 on
+# every contact doubled the coupling between source and drain.
+proc buses {name upper lower} {
+    set yc   [row $name yc]
+    set half [expr {[row $name w] / 2.0}]
+    set left [expr {[contact_x $name 0] - 0.2}]
+    set right [expr {[contact_x $name [row $name nf]] + 0.2}]
+    rect m3 $left [expr {$yc + 0.3}] $right [expr {$yc + $half - 0.1}]
+    rect m3 $left [expr {$yc - $half + 0.1}] $right [expr {$yc - 0.3}]
+    for {set k 0} {$k <= [row $name nf]} {incr k} {
+        set x [contact_x $name $k]
+        set net [expr {[is_source $name $k] ? "source" : "drain"}]
+        if {$net eq $upper} {
+            via 1 3 [expr {$x - 0.1}] [expr {$yc + 0.45}] [expr {$x + 0.1}] [expr {$yc + $half - 0.4}]
+        } else {
+            via 1 3 [expr {$x - 0.1}] [expr {$yc - $half + 0.4}] [expr {$x + 0.1}] [expr {$yc - 0.45}]
+        }
+    }
+}
+
+proc bus_y {name half} {
+    set yc [row $name yc]
+    set w2 [expr {[row $name w] / 2.0}]
+    if {$half eq "upper"} {
+        return [list [expr {$yc + 0.3}] [expr {$yc + $w2 - 0.1}]]
+    }
+    return [list [expr {$yc - $w2 + 0.1}] [expr {$yc - 0.3}]]
+}
+
+# Source contacts joined to the ring on the side away from the gate contacts,
+# which ties the ring (and for a PMOS its well) to the source net.
+proc tie_sources {name} {
+    set yc    [row $name yc]
+    set reach [expr {[row $name y0] - [row $name side] * [row $name ringy]}]
+    set end   [expr {$yc - [row $name side] * ([row $name w] / 2.0 - 0.1)}]
+    for {set k 0} {$k <= [row $name nf]} {incr k} {
+        if {[is_source $name $k]} {
+            set x [contact_x $name $k]
+            rect m1 [expr {$x - 0.13}] [expr {min($reach, $end)}] [expr {$x + 0.13}] [expr {max($reach, $end)}]
+        }
+    }
+}
+
+# Gate stubs on Metal2 from each finger's contact to its rail on Metal3
+proc gate_stubs {name rails} {
+    set pad [row $name pad]
+    set pattern [row $name pattern]
+    for {set i 0} {$i < [string length $pattern]} {incr i} {
+        set x [gate_x $name $i]
+        lassign [dict get $rails [string index $pattern $i]] low high
+        set middle [expr {($low + $high) / 2.0}]
+        rect m2 [expr {$x - 0.1}] [expr {min($pad, $middle)}] [expr {$x + 0.1}] [expr {max($pad, $middle)}]
+        via 2 3 [expr {$x - 0.1}] [expr {$middle - 0.1}] [expr {$x + 0.1}] [expr {$middle + 0.1}]
+    }
+}
+
+proc strap {x1 x2 y1 y2} {
+    rect m4 $x1 [lindex $y1 0] $x2 [lindex $y2 1]
+    foreach span [list $y1 $y2] {
+        via 3 4 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
+    }
+}
