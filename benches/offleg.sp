@@ -37,6 +37,7 @@ xlna  VDD  VSS GNA DB D  PB P  VLNF VBLN legdrv_n
 xlnb  VDD  VSS GNB D  DB P  PB VLNF VBLN legdrv_n
 xout  VDDO VSS OUTP OUTN CT VBP VBN VTRIM VTRIMH GPA GPB GNA GNB outstage
 xcm   VDD  VSS CT VTRIM VBT cmota
+xwtm  VTRIM VSS cparasitic c=50f
 xemr  VDD  VSS VBP VBN VTRIM VTRIMH VBT VBPS VBLP VBLN VLPF VLPF VLNF VLNF emref
 
 xpp   OUTP  LP    pad_package

@@ -38,7 +38,4 @@ xt2e  t2d VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
 xrz   VTRIM vcc   VSS rppd w=0.5u l=9.6u b=0                $ 5 kohm: zero at 8 MHz, phase back from the output common-mode pole
 xcc   vcc   VSS   cap_cmim w=45u l=45u                      $ 3 pF: crossover under 7 MHz, low range with the channel
 
-* Wire to the trim devices
-xwt   VTRIM VSS   cparasitic c=50f
-
 .ends cmota

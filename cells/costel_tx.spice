@@ -49,6 +49,7 @@ xwna  GNA  VSS cparasitic c=20f
 xwnb  GNB  VSS cparasitic c=20f
 xwlp  VLPF VSS cparasitic c=30f
 xwln  VLNF VSS cparasitic c=30f
+xwtm  VTRIMO VSS cparasitic c=50f
 xwtr  VTRIM VSS cparasitic c=20f
 xwbp  VBP  VSS cparasitic c=20f
 xwbn  VBN  VSS cparasitic c=20f

@@ -26,6 +26,7 @@ vrange range  VSS   {vdd}
 
 xbias  vddb VSS iref range vtrim vbp vbn vtrimh vbt vbps vblp vbln bias
 xcm    vddc VSS ct vtrim vbt cmota
+xwtm   vtrim  VSS   cparasitic c=50f
 
 * Legs held in a transition, OUTP high
 vgpa   gpa    VSS   0

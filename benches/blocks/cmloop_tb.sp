@@ -16,6 +16,7 @@ Common-mode loop gain on the held output stage, pads and channel, both ranges
 iref   VDDB   iref  100u
 xbias  VDDB VSS iref RANGE VT vbp vbn vth vbt vbps vblp vbln bias
 xcm    VDDC VSS ct VO vbt cmota
+xwtm   VO     VSS   cparasitic c=50f
 
 * Legs held in a transition, OUTP high
 xout   VDDO VSS outp outn ct vbp vbn VT vth VSS VDDO VSS VDDO outstage
