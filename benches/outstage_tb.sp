@@ -1,4 +1,4 @@
-Output stage alone in both held transition states, ideal bias, 100 ohm load
+Output stage alone in both held transition states, 100 ohm load
 * ==============================================================================
 * outstage_tb.sp -- output stage swing into 100 ohm
 * ==============================================================================
@@ -8,19 +8,23 @@ Output stage alone in both held transition states, ideal bias, 100 ohm load
 * ------------------------------------------------------------------------------
 * One held state with its own bias
 * ------------------------------------------------------------------------------
-* MP's current is held at IT = 6 mA by a servo on VBP, and CT at VDD/2 by a
-* servo on VTRIM (VTRIMH follows it, as in the high range). Both servos are
-* ideal, so the swing is the stage's steering of IT into its termination and
-* the load. VBN comes from one MN finger carrying IT/40.
+* VBP and VBN come from 150 uA into one finger of MP and of MN, each with the
+* bias block's drain resistor so that the finger runs at its stage device's
+* VDS, which gives IT = 6 mA. The trim halves share VBN, so the N side carries
+* IT too. CT is held at VDD/2 from the bench, where the product's OTA holds it,
+* and takes the small difference of the two sides.
 
 .subckt heldstate SUPPLY VSS GPA GPB GNA GNB OUTP OUTN
-vimp   SUPPLY  vdd     0
-hit    sense   VSS     vimp  1e4                             $ 10 mV/uA
-bvbp   vbp     VSS     v = v(vdd) - 0.65 + v(sense) - 60
-ibn    vdd     vbn     150u
-xbn    vbn     vbn     VSS  VSS sg13_lv_nmos w=5u l=0.3u
-bvtrim vtrim   VSS     v = v(vbn) + 200*(v(ct) - v(vdd)/2)
-xdut   vdd VSS OUTP OUTN ct vbp vbn vtrim vtrim GPA GPB GNA GNB outstage
+vimp   SUPPLY  vdd     0                                   $ stage current alone
+ibp    vbp     VSS     150u
+xpref  pdrn    vbp     SUPPLY SUPPLY sg13_lv_pmos w=10u l=0.3u
+xrpref pdrn    vbp     VSS  rppd w=1u l=10u b=0
+ibn    SUPPLY  vbn     150u
+xrnref vbn     ndrn    VSS  rppd w=1u l=4.5u b=0
+xnref  ndrn    vbn     VSS  VSS  sg13_lv_nmos w=5u l=0.3u
+vcm    ctfix   VSS     {vdd/2}
+rcm    ct      ctfix   1
+xdut   vdd VSS OUTP OUTN ct vbp vbn vbn vbn GPA GPB GNA GNB outstage
 xload  OUTP    OUTN    far_end
 .ends heldstate
 
@@ -42,7 +46,8 @@ op
 let swing_mvppd = 1000*((v(hp) - v(hn)) - (v(lp) - v(ln)))
 let imbalance_mv = 1000*((v(hp) - v(hn)) + (v(lp) - v(ln)))
 let it_ma       = 1000*i(v.xhigh.vimp)
-print swing_mvppd imbalance_mv it_ma
+let ict_ma      = 1000*i(v.xhigh.vcm)
+print swing_mvppd imbalance_mv it_ma ict_ma
 .endc
 
 .end
