@@ -4,16 +4,19 @@
 
 .subckt cmota VDD VSS CT VTRIM VBT
 
-* Half-supply reference
-xrd1  VDD  vref  VSS rppd w=0.5u l=77u b=0                  $ 40 kohm halves, 15 uA
-xrd2  vref VSS   VSS rppd w=0.5u l=77u b=0
+* Half-supply reference, each 40 kohm half in two interleaved units
+xrd1a VDD   vrefh VSS rppd w=0.5u l=38.5u b=0               $ 15 uA
+xrd1b vrefh vref  VSS rppd w=0.5u l=38.5u b=0
+xrd2a vref  vrefl VSS rppd w=0.5u l=38.5u b=0
+xrd2b vrefl VSS   VSS rppd w=0.5u l=38.5u b=0
 xcr1  vref VSS   cap_cmim w=26u l=26u                       $ 1 pF to each rail, so vref follows VDD/2
 xcr2  VDD  vref  cap_cmim w=26u l=26u
 
 * Input pair, degenerated
 xm1   dmir  CT    s1 VSS sg13_lv_nmos w=10u l=2u ng=2       $ long for a low Vth, tail headroom at ss_cold
 xm2   VTRIM vref  s2 VSS sg13_lv_nmos w=10u l=2u ng=2
-xrdeg s1    s2    VSS rppd w=0.5u l=77u b=0                 $ 40 kohm between the sources sets the low Gm
+xrdga s1    smid  VSS rppd w=0.5u l=38.5u b=0               $ 40 kohm in two units between the sources sets the low Gm
+xrdgb smid  s2    VSS rppd w=0.5u l=38.5u b=0
 
 * Mirror load
 xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=8u l=1u            $ low VSG keeps xm1 out of triode with CT high at power-up

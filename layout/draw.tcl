@@ -168,3 +168,49 @@ proc strap {x1 x2 y1 y2} {
         via 3 4 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
     }
 }
+
+# ------------------------------------------------------------------------------
+# Island rows
+# ------------------------------------------------------------------------------
+# One generator call draws a row of single-finger devices, each on its own
+# diffusion, in one guard ring. Devices whose sources and drains all differ
+# (a degenerated pair) can then alternate along one row. The gates stay
+# apart, each with its own contact on one side and no via, so that Metal2
+# from the sources and drains can pass beside the gate contacts.
+
+proc islands {name kind w l count side x0 y0} {
+    global rows topcell
+    set top     [expr {$side eq "top"}]
+    set params  [dict create w $w l $l nf $count guard 1 gate_ring 0 set_y_to_guard 0.7 doports 0 \
+                     viasrc 0 viadrn 0 viagate 0 doverlap 0 conn_gates 0 topc $top botc [expr {!$top}]]
+    load $name
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+    load $topcell
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${x0}um ${y0}um
+
+    # Placement of the generator's shapes, from the kit's rules
+    set reach   [expr {$l / 2.0 + [rule gate_to_diffcont]}]
+    set island  [expr {2 * $reach + [rule contact_size] + 2 * [rule diff_surround]}]
+    set pitch   [expr {$island + [rule diff_spacing]}]
+    set head    [expr {[rule gate_to_polycont] + [rule poly_surround] + [rule contact_size] / 2.0}]
+    set shift   [expr {($head - [rule gate_extension]) / 2.0}]
+    set sign    [expr {$top ? 1 : -1}]
+    set yc      [expr {$y0 - $sign * $shift}]
+    set core    [expr {($count - 1) * $pitch + $island}]
+    set ringx   [expr {($core + 2 * ([rule diff_spacing] + [rule diff_surround]) + [rule contact_size]) / 2.0}]
+    set ringy   [expr {($w + [rule gate_extension] + $head + 1.4) / 2.0}]
+    dict set rows $name [dict create nf $count pitch $pitch reach $reach x0 $x0 y0 $y0 yc $yc w $w \
+        side $sign pad [expr {$yc + $sign * ($w / 2.0 + [rule gate_to_polycont])}] \
+        ringx $ringx ringy $ringy pattern ""]
+}
+
+proc island_x {name i} {
+    return [expr {[row $name x0] + ($i - ([row $name nf] - 1) / 2.0) * [row $name pitch]}]
+}
+
+# Contact of island i on side -1 (left) or 1 (right)
+proc island_contact {name i side} {
+    return [expr {[island_x $name $i] + $side * [row $name reach]}]
+}
