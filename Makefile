@@ -20,8 +20,9 @@ test: setup
 pytest:
 	python3 -m pytest -q tests/cases
 
+# Each drawn cell's own configuration, then the whole driver
 signoff: layout
-	signoff run signoff/outstage.toml
+	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
 	signoff run signoff/costel.toml
 
 # The release bars: every open item of signoff/pending fails here
@@ -41,10 +42,10 @@ patterns:
 plots: setup layout
 	signoff sim signoff/costel.toml model --corner tt
 	python3 benches/plots.py build/signoff/costel.sim.model/spec/model/tt doc/plots
-	$(PYTHON_EXE) layout/plot.py build/layout/outstage.gds doc/plots/outstage_layout.png
+	$(PYTHON_EXE) layout/plot.py doc/plots/core_layout.png $(DRAWN:%=build/layout/%.gds)
 
 # Drawn core, one magic run a cell in a folder of its own
-DRAWN = outstage
+DRAWN = outstage cmota
 
 .PHONY: layout
 layout: $(DRAWN:%=layout-%)
