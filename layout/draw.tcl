@@ -168,3 +168,134 @@ proc strap {x1 x2 y1 y2} {
         via 3 4 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
     }
 }
+
+# ------------------------------------------------------------------------------
+# Contacts with nets of their own
+# ------------------------------------------------------------------------------
+# A row whose contacts carry more than a source and a drain net lists one net
+# a contact ("-" for none) and gives each net a Metal3 lane inside the
+# diffusion. Each contact is taken up only under its own lane.
+
+proc lane {name half index count} {
+    lassign [bus_y $name $half] low high
+    set pitch [expr {($high - $low + 0.3) / $count}]
+    set bottom [expr {$low + $index * $pitch}]
+    return [list $bottom [expr {$bottom + $pitch - 0.3}]]
+}
+
+proc lanes {name nets spans} {
+    dict for {net span} $spans {
+        lassign $span low high
+        set xs {}
+        for {set k 0} {$k <= [row $name nf]} {incr k} {
+            if {[lindex $nets $k] ne $net} continue
+            set x [contact_x $name $k]
+            via 1 3 [expr {$x - 0.1}] [expr {$low + 0.1}] [expr {$x + 0.1}] [expr {$high - 0.1}]
+            lappend xs $x
+        }
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $low [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $high
+    }
+}
+
+# Chosen contacts joined to the ring, as tie_sources does
+proc tie {name contacts} {
+    set yc    [row $name yc]
+    set reach [expr {[row $name y0] - [row $name side] * [row $name ringy]}]
+    set end   [expr {$yc - [row $name side] * ([row $name w] / 2.0 - 0.1)}]
+    foreach k $contacts {
+        set x [contact_x $name $k]
+        rect m1 [expr {$x - 0.13}] [expr {min($reach, $end)}] [expr {$x + 0.13}] [expr {max($reach, $end)}]
+    }
+}
+
+# Via stack on the joined gate bar of a leg row, from Metal2 up to a level.
+# The bar is widened to the via pads' height over its whole length, so that
+# the tap leaves no notch, and each metal of the stack keeps its minimum area.
+proc gate_tap {name x1 x2 level} {
+    set pad [row $name pad]
+    rect m2 [expr {[contact_x $name 0] - 0.1}] [expr {$pad - 0.145}] [expr {[contact_x $name [row $name nf]] + 0.1}] [expr {$pad + 0.145}]
+    via 2 $level $x1 [expr {$pad - 0.1}] $x2 [expr {$pad + 0.1}]
+    for {set metal 3} {$metal < $level} {incr metal} {
+        rect m$metal [expr {$x1 - 0.2}] [expr {$pad - 0.1}] [expr {$x2 + 0.2}] [expr {$pad + 0.1}]
+    }
+}
+
+# Via stack on the upper or lower side of a ring, for a ring whose net is not
+# its sources'
+proc ring_tap {name half x1 x2 level} {
+    set sign [expr {$half eq "upper" ? 1 : -1}]
+    set y [expr {[row $name y0] + $sign * [row $name ringy]}]
+    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    via 1 $level $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+# ------------------------------------------------------------------------------
+# Resistor arrays
+# ------------------------------------------------------------------------------
+# One generator call draws a row of equal rppd stripes, each a resistor of its
+# own with a Metal2 head at either end, 0.48 um apart as rppd_draw sets them.
+# Strings are joined head to head.
+
+proc stripes {name w l nx x0 y0} {
+    global arrays topcell
+    set params [dict create w $w l $l nx $nx guard 0 bar 0 doports 0]
+    load $name
+    box values 0 0 0 0
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] $params]
+    load $topcell
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${x0}um ${y0}um
+    dict set arrays $name [dict create w $w l $l nx $nx x0 $x0 y0 $y0 \
+        pitch [expr {$w + 0.48}]]
+}
+
+proc stripe {name key} {
+    global arrays
+    return [dict get $arrays $name $key]
+}
+
+proc stripe_x {name k} {
+    return [expr {[stripe $name x0] + ($k - ([stripe $name nx] - 1) / 2.0) * [stripe $name pitch]}]
+}
+
+# Metal2 head at the top or bottom of every stripe
+proc head_y {name side} {
+    set y0 [stripe $name y0]
+    set inner [expr {[stripe $name l] / 2.0 + 0.055}]
+    set outer [expr {[stripe $name l] / 2.0 + 0.425}]
+    if {$side eq "top"} {
+        return [list [expr {$y0 + $inner}] [expr {$y0 + $outer}]]
+    }
+    return [list [expr {$y0 - $outer}] [expr {$y0 - $inner}]]
+}
+
+# A point on a head, inset from the stripe's left or right end
+proc head_x {name k end inset} {
+    set half [expr {[stripe $name w] / 2.0}]
+    set sign [expr {$end eq "left" ? -1 : 1}]
+    return [expr {[stripe_x $name $k] + $sign * ($half - $inset)}]
+}
+
+# Heads joined on a Metal3 track, each by a Metal2 stub at its x. A head is
+# {array stripe side x}.
+proc link {track heads} {
+    lassign $track low high
+    set xs {}
+    foreach head $heads {
+        lassign $head name k side x
+        lassign [head_y $name $side] h1 h2
+        rect m2 [expr {$x - 0.2}] [expr {min($h1, $low)}] [expr {$x + 0.2}] [expr {max($h2, $high)}]
+        via 2 3 [expr {$x - 0.2}] [expr {$low + 0.05}] [expr {$x + 0.2}] [expr {$high - 0.05}]
+        lappend xs $x
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $low [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $high
+}
+
+# Via stack on a head, from Metal2 up to a level
+proc head_tap {name side x1 x2 level} {
+    lassign [head_y $name $side] h1 h2
+    via 2 $level $x1 [expr {$h1 + 0.085}] $x2 [expr {$h2 - 0.085}]
+    for {set metal 3} {$metal < $level} {incr metal} {
+        rect m$metal [expr {$x1 - 0.045}] $h1 [expr {$x2 + 0.045}] $h2
+    }
+}
