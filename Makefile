@@ -45,7 +45,7 @@ plots: setup layout
 	$(PYTHON_EXE) layout/plot.py doc/plots/core_layout.png $(DRAWN:%=build/layout/%.gds)
 
 # Drawn core, one magic run a cell in a folder of its own
-DRAWN = outstage cmota
+DRAWN = outstage cmota emref
 
 .PHONY: layout
 layout: $(DRAWN:%=layout-%)
