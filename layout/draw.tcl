@@ -45,13 +45,14 @@ proc pin {name layer x1 y1 x2 y2} {
 # One generator call draws a whole row of unit fingers in a guard ring. Each
 # letter of a pattern is one finger. L marks a leg, whose gates the generator
 # joins, and D a dummy with every terminal on the ring's net. Other letters
-# name the gate rail of the finger.
+# name the gate rail of the finger. Extra generator parameters, if given,
+# override the row's own.
 
 proc rule {key} {
     return [dict get $sg13g2::ruleset $key]
 }
 
-proc fingers {name kind w l pattern side x0 y0} {
+proc fingers {name kind w l pattern side x0 y0 {extra {}}} {
     global rows topcell
     set nf      [string length $pattern]
     set legs    [expr {[string index $pattern 0] eq "L"}]
@@ -63,7 +64,7 @@ proc fingers {name kind w l pattern side x0 y0} {
                      conn_gates $legs topc $top botc [expr {!$top}]]
     load $name
     box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params $extra]
     load $topcell
     box values 0 0 0 0
     getcell $name child 0 0 parent ${x0}um ${y0}um
@@ -166,5 +167,79 @@ proc strap {x1 x2 y1 y2} {
     rect m4 $x1 [lindex $y1 0] $x2 [lindex $y2 1]
     foreach span [list $y1 $y2] {
         via 3 4 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Small rows
+# ------------------------------------------------------------------------------
+
+# Gates of one row on separate nets at the 0.51 um pitch of minimum length. The
+# generator's own gate vias grow their Metal1 sideways to the minimum area and
+# leave 0.08 um between pads, so such rows are drawn with {viagate 0} and each
+# gate is taken up here on a pad that reaches away from the diffusion.
+proc gate_pads {name} {
+    set pad  [row $name pad]
+    set side [row $name side]
+    for {set i 0} {$i < [row $name nf]} {incr i} {
+        set x [gate_x $name $i]
+        set y1 [expr {$pad - $side * 0.105}]
+        set y2 [expr {$pad + $side * 0.305}]
+        rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+        set y1 [expr {$pad + $side * 0.1 - 0.11}]
+        via 1 2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + 0.22}]
+    }
+}
+
+# One Metal2 stub from a gate at x to the middle of its rail on Metal3
+proc gate_tap {name x rail} {
+    set pad [row $name pad]
+    lassign $rail low high
+    set middle [expr {($low + $high) / 2.0}]
+    rect m2 [expr {$x - 0.1}] [expr {min($pad, $middle)}] [expr {$x + 0.1}] [expr {max($pad, $middle)}]
+    via 2 3 [expr {$x - 0.1}] [expr {$middle - 0.1}] [expr {$x + 0.1}] [expr {$middle + 0.1}]
+}
+
+# The listed contacts joined to the ring on the side away from the gates
+proc ties {name contacts} {
+    set reach [expr {[row $name y0] - [row $name side] * [row $name ringy]}]
+    set end   [expr {[row $name yc] - [row $name side] * ([row $name w] / 2.0 - 0.1)}]
+    foreach k $contacts {
+        set x [contact_x $name $k]
+        rect m1 [expr {$x - 0.13}] [expr {min($reach, $end)}] [expr {$x + 0.13}] [expr {max($reach, $end)}]
+    }
+}
+
+# Metal3 line between y1 and y2 over the listed contacts, each taken up to it.
+# The vias stay 0.05 um inside the contact's Metal1, and each Metal2 landing is
+# made at least 0.5 um tall for the Metal2 minimum area.
+proc bus {name contacts y1 y2} {
+    set yc     [row $name yc]
+    set reach  [expr {[row $name w] / 2.0 - 0.12}]
+    set low    [expr {max($y1 + 0.15, $yc - $reach)}]
+    set high   [expr {min($y2 - 0.15, $yc + $reach)}]
+    set middle [expr {($low + $high) / 2.0}]
+    set half   [expr {max(($high - $low) / 2.0 + 0.045, 0.25)}]
+    set xs     [lmap k $contacts {contact_x $name $k}]
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y2
+    foreach x $xs {
+        via 1 3 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        rect m2 [expr {$x - 0.145}] [expr {$middle - $half}] [expr {$x + 0.145}] [expr {$middle + $half}]
+    }
+}
+
+# One side of a row's ring (top or bottom) taken up to a Metal3 rail over it,
+# through a via stack every micron on a widened ring with a Metal2 strip
+proc ring_taps {name edge} {
+    set y  [expr {[row $name y0] + ($edge eq "top" ? 1 : -1) * [row $name ringy]}]
+    set x1 [expr {[row $name x0] - [row $name ringx]}]
+    set x2 [expr {[row $name x0] + [row $name ringx]}]
+    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    set count [expr {int(($x2 - $x1 - 0.4) / 1.0)}]
+    set step  [expr {($x2 - $x1 - 0.4) / max($count, 1)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {$x1 + 0.2 + $i * $step}]
+        via 1 3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 }
