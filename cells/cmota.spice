@@ -19,8 +19,8 @@ xrdga s1    smid  VSS rppd w=0.5u l=38.5u b=0               $ 40 kohm in two uni
 xrdgb smid  s2    VSS rppd w=0.5u l=38.5u b=0
 
 * Mirror load
-xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=8u l=1u            $ low VSG keeps xm1 out of triode with CT high at power-up
-xm4   VTRIM dmir  VDD VDD sg13_lv_pmos w=8u l=1u
+xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=16u l=2u ng=2      $ low VSG keeps xm1 out of triode with CT high at power-up
+xm4   VTRIM dmir  VDD VDD sg13_lv_pmos w=16u l=2u ng=2      $ four times the 8u/1u area: its mismatch set 4 mV of the offset sigma
 
 * Tails, five VBT units stacked, about 9 uA each
 * Two tails leave no DC drop on the degeneration resistor.  The tail current

@@ -18,7 +18,7 @@ load cmota
 
 #       cell           generator      w    l     pattern               gates   x   y
 fingers cmota_tail     sg13_lv_nmos   2    0.5   [string repeat L 10]  top     0   3.0
-fingers cmota_mirror   sg13_lv_pmos   8    1     LL                    bottom  0   52.425
+fingers cmota_mirror   sg13_lv_pmos   8    2     LLLL                  bottom  0   52.425
 islands cmota_pair     sg13_lv_nmos   5    2     6                     top     0   12.1
 
 # Input pair islands D A B B A D, where A is xm1 and B is xm2. The row is
@@ -105,7 +105,7 @@ rect m3 -10.0 [lindex $vbt 0] -2.1 [lindex $vbt 1]
 rect m3 -10.0 [lindex $ct 0] 4.6 [lindex $ct 1]
 rect m3 -4.6 [lindex $vref 0] [lindex $strap 1] [lindex $vref 1]
 rect m3 -3.4 [lindex $dmir 0] 3.4 [lindex $dmir 1]
-rect m3 -12.2 [lindex $vtrim 0] 1.63 [lindex $vtrim 1]
+rect m3 -12.2 [lindex $vtrim 0] [expr {[contact_x cmota_mirror 3] + 0.3}] [lindex $vtrim 1]
 rect m3 -2.9 [lindex $s2 0] [expr {[unit_x 5] + 0.2}] [lindex $s2 1]
 rect m3 -5.8 [lindex $s1 0] [expr {[unit_x 0] + 0.2}] [lindex $s1 1]
 
@@ -186,23 +186,26 @@ foreach {island gate leftnet rightnet} $pair {
 # ------------------------------------------------------------------------------
 # Mirror
 # ------------------------------------------------------------------------------
-# Drains on the outer contacts, VDD in the middle. The gates join dmir on
-# Metal2 below the row.
+# xm3 on the left two fingers and xm4 on the right two, drains on contacts
+# 1 and 3 and VDD on the others. The gates join dmir on Metal2 below the row.
 
 set yc [row cmota_mirror yc]
 set pad [row cmota_mirror pad]
 set ring [expr {[row cmota_mirror y0] + [row cmota_mirror ringy]}]
-rect m1 -0.13 [expr {$yc + 3.9}] 0.13 $ring
+foreach k {0 2 4} {
+    set x [contact_x cmota_mirror $k]
+    rect m1 [expr {$x - 0.13}] [expr {$yc + 3.9}] [expr {$x + 0.13}] $ring
+}
 via 1 3 -1.5 [expr {$ring - 0.1}] 1.5 [expr {$ring + 0.1}]
 
-foreach {k net} {0 dmir 2 vtrim} {
+foreach {k net} {1 dmir 3 vtrim} {
     set x [contact_x cmota_mirror $k]
     via 1 4 [expr {$x - 0.1}] [expr {$yc - 3.5}] [expr {$x + 0.1}] [expr {$yc - 2.5}]
     rect m4 [expr {$x - 0.25}] [lindex [line $net] 0] [expr {$x + 0.25}] [expr {$yc - 2.5}]
     via 3 4 [expr {$x - 0.15}] [expr {[lindex [line $net] 0] + 0.1}] [expr {$x + 0.15}] [expr {[lindex [line $net] 1] - 0.1}]
 }
-set cx [contact_x cmota_mirror 0]
-rect m2 [expr {$cx - 0.13}] [expr {$pad - 0.145}] [gate_x cmota_mirror 0] [expr {$pad + 0.145}]
+set cx [contact_x cmota_mirror 1]
+rect m2 [expr {[contact_x cmota_mirror 0] - 0.38}] [expr {$pad - 0.145}] [expr {[contact_x cmota_mirror 4] + 0.38}] [expr {$pad + 0.145}]
 rect m2 [expr {$cx - 0.13}] [expr {$pad - 0.145}] [expr {$cx + 0.13}] [expr {$yc - 3.4}]
 
 # ------------------------------------------------------------------------------

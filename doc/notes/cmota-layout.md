@@ -26,7 +26,7 @@ listed below.
 | Device | Drawn as | Ring and well |
 |---|---|---|
 | xm1, xm2 | six islands of 5/2 um in one row: two of each device and a dummy at each end | p-tap ring on VSS |
-| xm3, xm4 | one row of two 8/1 um fingers sharing the VDD contact | n-tap ring on VDD |
+| xm3, xm4 | one row of four 8/2 um fingers, two a device, VDD on the outer and middle contacts | n-tap ring on VDD |
 | xt1a to xt2e | one row of ten 2/0.5 um fingers, the two stacks meeting at a VSS contact in the middle | p-tap ring on VSS |
 | xrd1a, xrd1b, xrd2a, xrd2b, xrdga, xrdgb | one generator row of six rppd units of 0.5 by 38.5 um | none |
 | xrz | one rppd stripe of 0.5 by 9.6 um | none |
@@ -61,8 +61,9 @@ xrdgb. The upper divider half takes the second and fifth places and the lower
 half the third and fourth, so the halves share one centroid. The degeneration
 units stand at both ends, so every divider unit has a unit on either side.
 
-The mirror devices stand side by side in one row and share their source
-contact. The two tail stacks are mirror images about the middle VSS contact of
+The mirror devices stand side by side in one row, xm3 on the left two
+fingers and xm4 on the right two, with their drains on the second and fourth
+contacts. The two tail stacks are mirror images about the middle VSS contact of
 their row.
 
 ## 4. Wiring
@@ -232,3 +233,28 @@ a unit and 1 fF between neighbouring units). That capacitance is therefore not
 on the resistor's terminals in simulation. It is small against the 2 pF on vref
 and the 6 to 7 fF of wiring on s1 and s2, and the DC figure does not depend on
 it.
+
+### 7.9 Offset spread in the whole driver (spec, extracted)
+
+With every core block extracted, cm_offset_mismatch of signoff/costel.toml
+read -38.4 mV at ff_cold sample 21 against its limit of 40 mV (4% to spare),
+with a sample sigma of 6.7 mV about a mean of -16.0 mV. Runs of the cmota
+bench on the schematic with one device group enlarged at a time (tt, 30
+samples) put 4 mV of the 4.9 mV sigma of the pair side in the 8/1 um mirror,
+whose current mismatch the 40 kohm degeneration turns into input offset, and
+about 2.8 mV in the tails. The mirror was made 16/2 um (two 8/2 um fingers a
+device), four times its area at the same W/L, and the layout row above drawn
+to match. `signoff run signoff/cmota.toml -j 4` then gave the row below, and
+`signoff sim signoff/costel.toml cm --corner ff_cold` gave cm_offset_mismatch
+from -27.7 to -4.6 mV (sigma 5.3 mV). The common-mode loop's phase margin
+moved from 73.4 to 69.4 degrees at ff_cold and from 77.1 to 73.9 degrees at tt
+(loops), because the larger mirror gate puts its pole and zero pair nearer
+crossover, and startup at ss_hot stayed at 838 ns. The figures of section 6
+are from the cell before this change.
+
+| Corner | cmota_offset, 30 samples (mV) | Mean | Sigma |
+|---|---|---|---|
+| tt | -16.4 to +0.2 | -9.1 | 4.3 |
+| ss_cold | -8.2 to +7.8 | -1.0 | 4.2 |
+| ss_hot | -11.1 to +1.8 | -4.5 | 3.2 |
+| ff_cold | -20.9 to -2.8 | -13.3 | 4.8 |
