@@ -44,18 +44,22 @@ plots: setup layout
 	python3 benches/plots.py build/signoff/costel.sim.model/spec/model/tt doc/plots
 	$(PYTHON_EXE) layout/plot.py doc/plots/core_layout.png $(DRAWN:%=build/layout/%.gds)
 
-# Drawn core, one magic run a cell in a folder of its own
+# Drawn core, one magic run a cell in a folder of its own, then signoff's
+# capacitance extraction with each cell's parallel fingers written as one device
+# (build/merged), which the whole-driver benches simulate
 DRAWN = outstage cmota emref legdrv_p legdrv_n
 
 .PHONY: layout
 layout: $(DRAWN:%=layout-%)
 
 layout-%:
-	rm -rf build/layout/$*.run build/layout/$*.gds && mkdir -p build/layout/$*.run
+	rm -rf build/layout/$*.run build/layout/$*.gds build/merged/$*.spice && mkdir -p build/layout/$*.run
 	cd build/layout/$*.run && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/$*.tcl > magic.log 2>&1
 	! grep -E 'must be at least|Error' build/layout/$*.run/magic.log
 	mv build/layout/$*.run/$*.gds build/layout/$*.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*.gds $*
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge.py build/extracted/$*.spice build/merged/$*.spice
 
 # ------------------------------------------------------------------------------
 # Crossings and long sweeps, outside CI; each writes its own record in doc/
