@@ -37,6 +37,7 @@ class Drive:
     p:       Half
     n:       Half
     latency: float       # s, clock edge to the output crossing
+    run_shift: float     # s, later crossing of a transition that ends a run
     edge:    float       # s, 20-80% of the differential current
     common:  float       # V
 
@@ -54,6 +55,7 @@ class Drive:
                 f"tf_{r}_ps":  half.tail_tau * 1e12,
             })
         figures[f"latency_{self.range}_ps"] = self.latency * 1e12
+        figures[f"run_shift_{self.range}_ps"] = self.run_shift * 1e12
         figures[f"edge_{self.range}_ps"]    = self.edge * 1e12
         figures[f"vcm_{self.range}_mv"]     = self.common * 1e3
         return figures
@@ -178,14 +180,20 @@ def characterise(wave: Wave, bits: np.ndarray, ui: float, t0: float, which: str,
         if np.mean(level * sign[mask]) <= 0:
             raise MeasureError(f"{wave.path}: differential current of the {name} has the "
                                "wrong sign (polarity?)")
-    crossings = []
-    for index in np.flatnonzero(plain):
-        found = difference.crossings(t0 + rough + (index - 0.5) * ui, t0 + rough + (index + 0.5) * ui)
-        if len(found) != 1:
-            raise MeasureError(f"{wave.path}: bit {index}: {len(found)} crossings of the "
-                               "differential current near the transition")
-        crossings.append(found[0] - t0 - index * ui)
-    delay = float(np.median(crossings))
+    def crossings(mask: np.ndarray) -> float:
+        times = []
+        for index in np.flatnonzero(mask):
+            found = difference.crossings(t0 + rough + (index - 0.5) * ui, t0 + rough + (index + 0.5) * ui)
+            if len(found) != 1:
+                raise MeasureError(f"{wave.path}: bit {index}: {len(found)} crossings of the "
+                                   "differential current near the transition")
+            times.append(found[0] - t0 - index * ui)
+        return float(np.median(times))
+
+    # A transition that ends a run starts from the limit level, so its crossing
+    # moves against that of a plain transition, by a corner-dependent amount
+    delay = crossings(plain)
+    run_shift = crossings(after_run) - delay
     start = t0 + delay + k * ui
     if start[-1] + ui > wave.stop:
         raise MeasureError(f"{wave.path}: ends at {wave.stop * 1e9:.3f} ns, before the last bit "
@@ -220,16 +228,18 @@ def characterise(wave: Wave, bits: np.ndarray, ui: float, t0: float, which: str,
     window = LEVEL_WINDOW[1] * ui
     t = np.linspace(0.0, window, 401)
 
-    def shape(trace: Trace, mask: np.ndarray, signed: bool) -> np.ndarray:
-        return np.mean([trace.at(start[i] + t) * (sign[i] if signed else 1.0)
+    def shape(trace: Trace, mask: np.ndarray, signed: bool, shift: float = 0.0) -> np.ndarray:
+        return np.mean([trace.at(start[i] + shift + t) * (sign[i] if signed else 1.0)
                         for i in np.flatnonzero(mask)], axis=0)
 
-    excess = shape(difference, after_run, True) - shape(difference, plain, True)
+    # Each release is taken from its own crossing, so the shift is not read as charge
+    excess = shape(difference, after_run, True, run_shift) - shape(difference, plain, True)
     seen = float(np.trapezoid(excess, t))
     mean_time = float(np.trapezoid(excess * t, t)) / seen if seen != 0 else math.nan
     release_tau = fit_tau(mean_time, ramp, window, True)
     release_sum = seen / ramp_moments(release_tau, ramp, window)[0]
-    release_diff = float(np.trapezoid(shape(common, after_run, False) - shape(common, plain, False), t))
+    release_diff = float(np.trapezoid(shape(common, after_run, False, run_shift)
+                                      - shape(common, plain, False), t))
 
     # Edge charge: what a whole transition bit carries above its flat level,
     # whose mid-bit mean also holds part of the edge charge's decay.  The flat
@@ -285,8 +295,8 @@ def characterise(wave: Wave, bits: np.ndarray, ui: float, t0: float, which: str,
 
     level = wave.column(centre)
     inside = (wave.time >= start[0]) & (wave.time <= start[-1] + ui)
-    return Drive(range=which, p=half(+1), n=half(-1), latency=delay - ui / 2, edge=edge,
-                 common=float(level[inside].mean()))
+    return Drive(range=which, p=half(+1), n=half(-1), latency=delay - ui / 2, run_shift=run_shift,
+                 edge=edge, common=float(level[inside].mean()))
 
 
 # ------------------------------------------------------------------------------
@@ -308,6 +318,7 @@ def parameters(drives: dict[str, Drive], load: Load, timing: str = "high") -> di
                 f"QF_{suffix}": half.tail,
                 f"TF_{suffix}": half.tail_tau,
             })
+        values[f"RUN_SHIFT_{which.upper()}"] = drive.run_shift
     chosen = drives[timing]
     values.update({"EDGE": chosen.edge, "LATENCY": chosen.latency, "VCM": chosen.common,
                    "R_TERM": load.resistance, "C_OUT": load.capacitance})

@@ -36,6 +36,9 @@ module costel_tx (
   parameter real LATENCY = UNSET;
   parameter real STEP    = 1e-12;
 
+  // Later output crossing of a transition that ends a run, each range
+  parameter real RUN_SHIFT_HIGH = UNSET,  RUN_SHIFT_LOW = UNSET;
+
   // Pin load, placed by the network outside and only checked here
   parameter real VCM     = UNSET;
   parameter real R_TERM  = UNSET;
@@ -43,6 +46,10 @@ module costel_tx (
 
   // A linear ramp spends 0.6 of its length between 20% and 80%
   localparam real RAMP = EDGE / 0.6;
+
+  // Transport delays keep the bits in order only while a shift stays well
+  // inside a bit
+  localparam real MAX_SHIFT = 50e-12;
 
   // ----------------------------------------------------------------------------
   // Parameter check
@@ -56,6 +63,10 @@ module costel_tx (
 
   function automatic bit positive(real value);
     return value > 0.0 && finite(value);
+  endfunction
+
+  function automatic bit shift_valid(real value);
+    return finite(value) && value < MAX_SHIFT && value > -MAX_SHIFT && LATENCY + value > RAMP / 2.0;
   endfunction
 
   task automatic require(string name, real value, bit valid);
@@ -85,6 +96,8 @@ module costel_tx (
     require("EDGE",    EDGE,    positive(EDGE));
     require("LATENCY", LATENCY, positive(LATENCY) && !(LATENCY <= RAMP / 2.0));
     require("STEP",    STEP,    positive(STEP));
+    require("RUN_SHIFT_HIGH", RUN_SHIFT_HIGH, shift_valid(RUN_SHIFT_HIGH));
+    require("RUN_SHIFT_LOW",  RUN_SHIFT_LOW,  shift_valid(RUN_SHIFT_LOW));
     require("VCM",     VCM,     positive(VCM));
     require("R_TERM",  R_TERM,  positive(R_TERM));
     require("C_OUT",   C_OUT,   positive(C_OUT));
@@ -101,11 +114,17 @@ module costel_tx (
   // edge, so a CKN that lags CKP by any delay turns every bit to x.
   always @(posedge CKP) begin : sample
     logic data;
+    real  shift;
 
     if (CKP === 1'b1 && CKN === 1'b0 && (DINP ^ DINN) === 1'b1)
       data = DINP;
     else
       data = 1'bx;
+
+    // A transition after two equal bits leaves the limit level
+    shift = 0.0;
+    if (!$isunknown({data, dn, dp}) && data != dn && dn == dp)
+      shift = RANGE === 1'b1 ? RUN_SHIFT_HIGH : RUN_SHIFT_LOW;
 
     // Blocking, so that the pair sent on below is the one after this edge.
     // Nothing else reads dn or dp.
@@ -113,8 +132,8 @@ module costel_tx (
     dn = data;
 
     // Transport delay keeps every bit in flight
-    ramp_bits  <= #((LATENCY - RAMP / 2.0) / PS) {dn, dp};
-    state_bits <= #(LATENCY / PS)                {dn, dp};
+    ramp_bits  <= #((LATENCY + shift - RAMP / 2.0) / PS) {dn, dp};
+    state_bits <= #((LATENCY + shift) / PS)              {dn, dp};
   end
 
   // ----------------------------------------------------------------------------

@@ -24,17 +24,22 @@ KNOWN = {
               edge_charge=35e-15, tail=110e-15, tail_tau=100e-12),
 }
 LATENCY, EDGE, VCM = 450e-12, 20e-12, 0.6
+RUN_SHIFT = 9e-12
 
 
 # ------------------------------------------------------------------------------
 # Synthetic driver: the model's own equations at a fine step
 # ------------------------------------------------------------------------------
 
-def synthetic(halves=KNOWN, swap_pins=False, stop_bits=None) -> Wave:
+def synthetic(halves=KNOWN, swap_pins=False, stop_bits=None, run_shift=RUN_SHIFT) -> Wave:
     bits = np.array(levels_pattern())
     count = len(bits) if stop_bits is None else stop_bits
     time = np.arange(0.0, T0 + (len(bits) + 3) * UI, STEP)
     crossing = T0 + UI / 2 + LATENCY + np.arange(len(bits)) * UI
+
+    # Transitions after two equal bits cross later by the shift
+    run_end = np.r_[False, False, (bits[2:] != bits[1:-1]) & (bits[1:-1] == bits[:-2])]
+    crossing[run_end] += run_shift
     ramp = EDGE / 0.6
 
     # Polarity ramp and bit state
@@ -116,8 +121,16 @@ def test_charges(drive, side):
 
 def test_timing(drive):
     assert drive.latency == pytest.approx(LATENCY, abs=2e-12)
+    assert drive.run_shift == pytest.approx(RUN_SHIFT, abs=1e-12)
     assert drive.edge == pytest.approx(EDGE, abs=2e-12)
     assert drive.common == pytest.approx(VCM, abs=1e-6)
+
+
+def test_earlier_run_end():
+    early = measured(synthetic(run_shift=-RUN_SHIFT))
+    assert early.run_shift == pytest.approx(-RUN_SHIFT, abs=1e-12)
+    assert early.latency == pytest.approx(LATENCY, abs=2e-12)
+    assert early.p.release == pytest.approx(KNOWN["p"]["release"], abs=8e-15)
 
 
 def test_halves_in_both_orders():

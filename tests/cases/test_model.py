@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model" / "costel_tx.sv"
 BENCHES = ROOT / "tests" / "model"
 
-# Five checks on unknown outputs, then 28 for each of the four range sections
-CHECKS = 5 + 4 * 28
+# Five checks on unknown outputs, then 29 for each of the four range sections
+CHECKS = 5 + 4 * 29
 
 
 # ------------------------------------------------------------------------------
@@ -72,7 +72,8 @@ def test_bench_covers_both_range_orders(bench):
 
 @pytest.mark.parametrize("defines, expected", [
     ((), [("QF_N_LOW", "unset")]),
-    (("SHORT_LATENCY",), [("LATENCY", "invalid")]),
+    (("SHORT_LATENCY",), [("LATENCY", "invalid"), ("RUN_SHIFT_LOW", "invalid")]),
+    (("BIG_SHIFT",), [("QF_N_LOW", "unset"), ("RUN_SHIFT_HIGH", "invalid")]),
 ])
 def test_bad_parameter_stops_the_model(tmp_path, defines, expected):
     code, output = simulate(tmp_path, "costel_tx_unset_tb", defines)

@@ -20,6 +20,8 @@ module costel_tx_tb;
 
   localparam real EDGE    = 30e-12;
   localparam real LATENCY = 620e-12;
+  localparam real RUN_SHIFT_HIGH = 12e-12;
+  localparam real RUN_SHIFT_LOW  = -8e-12;
   localparam real STEP    = 1e-12;
   localparam real VCM     = 0.6;
   localparam real R_TERM  = 50.0;
@@ -50,6 +52,7 @@ module costel_tx_tb;
     .QF_P_HIGH (QF_P_HIGH), .QF_N_HIGH (QF_N_HIGH), .QF_P_LOW (QF_P_LOW), .QF_N_LOW (QF_N_LOW),
     .TF_P_HIGH (TF_P_HIGH), .TF_N_HIGH (TF_N_HIGH), .TF_P_LOW (TF_P_LOW), .TF_N_LOW (TF_N_LOW),
     .EDGE      (EDGE),      .LATENCY   (LATENCY),   .STEP     (STEP),
+    .RUN_SHIFT_HIGH (RUN_SHIFT_HIGH),                .RUN_SHIFT_LOW  (RUN_SHIFT_LOW),
     .VCM       (VCM),       .R_TERM    (R_TERM),    .C_OUT    (C_OUT)
   ) dut (
     .DINP  (DINP),
@@ -244,6 +247,7 @@ module costel_tx_tb;
     real it_p, it_n, is_p, is_n, qr_p, qr_n, tr_p, tr_n, qe_p, qe_n, qf_p, qf_n, tf_p, tf_n;
     real x_p, x_n, window_p, window_n, start, emphasis, steady, swing;
     real middle_p, middle_n, between_p, between_n, left_p, left_n;
+    real shift, span, run_between_p, run_between_n;
 
     range = high ? "high" : "low";
     it_p  = high ? IT_P_HIGH : IT_P_LOW;
@@ -260,6 +264,7 @@ module costel_tx_tb;
     qf_n  = high ? QF_N_HIGH : QF_N_LOW;
     tf_p  = (high ? TF_P_HIGH : TF_P_LOW) / PS;
     tf_n  = (high ? TF_N_HIGH : TF_N_LOW) / PS;
+    shift = (high ? RUN_SHIFT_HIGH : RUN_SHIFT_LOW) / PS;
 
     // Charges released with TR are measured between the ramps and scaled
     // up by the share released there. Some edge charge is left at the end
@@ -268,6 +273,12 @@ module costel_tx_tb;
     between_n = $exp(-RAMP / 2.0 / tr_n) - $exp(-(UI - RAMP / 2.0) / tr_n);
     left_p    = qe_p * $exp(-UI / tr_p);
     left_n    = qe_n * $exp(-UI / tr_n);
+
+    // A run's last bit is shortened or lengthened by the shift of the
+    // transition after it, so releases are measured over a shorter span
+    span          = UI - RAMP - abs(shift);
+    run_between_p = $exp(-RAMP / 2.0 / tr_p) - $exp(-(RAMP / 2.0 + span) / tr_p);
+    run_between_n = $exp(-RAMP / 2.0 / tr_n) - $exp(-(RAMP / 2.0 + span) / tr_n);
 
     // Transition bits carry IT of the half driving each pin, plus the edge
     // charge that has not yet died out at mid-bit
@@ -309,11 +320,13 @@ module costel_tx_tb;
     swing    = pin_p(s + 7) - pin_n(s + 7);
     check({range, " de-emphasis, zeros"}, 20.0 * $log10(abs(steady / swing)), emphasis, 0.05, "dB");
 
-    // Latency of the first transition after each run
+    // Latency of a 0101 transition, and of the first transition after each run
+    check({range, " latency in 0101"},
+          crossing(output_time(s + 6)) - edge_time(s + 6), DELAY, 2.0, "ps");
     check({range, " latency after ones"},
-          crossing(output_time(s + 16)) - edge_time(s + 16), DELAY, 2.0, "ps");
+          crossing(output_time(s + 16)) - edge_time(s + 16), DELAY + shift, 2.0, "ps");
     check({range, " latency after zeros"},
-          crossing(output_time(s + 24)) - edge_time(s + 24), DELAY, 2.0, "ps");
+          crossing(output_time(s + 24)) - edge_time(s + 24), DELAY + shift, 2.0, "ps");
 
     // Tail above IS through the run of ones, which follows steady 0101
     start = output_time(s + 9);
@@ -328,11 +341,11 @@ module costel_tx_tb;
     // taken off.
     x_p   = 1.0 - $exp(-7.0 * UI / tf_p);
     x_n   = 1.0 - $exp(-7.0 * UI / tf_n);
-    start = output_time(s + 16) + RAMP / 2.0;
+    start = output_time(s + 16) + shift + RAMP / 2.0;
     check_charge({range, " release after ones, P"},
-                 charge(0.0, 1.0, it_p, start, start + UI - RAMP) / between_p - qe_p, qr_p * x_p);
+                 charge(0.0, 1.0, it_p, start, start + span) / run_between_p - qe_p, qr_p * x_p);
     check_charge({range, " release after ones, N"},
-                 charge(-1.0, 0.0, it_n, start, start + UI - RAMP) / between_n - qe_n, qr_n * x_n);
+                 charge(-1.0, 0.0, it_n, start, start + span) / run_between_n - qe_n, qr_n * x_n);
 
     // Tail through the run of zeros, from what the release left behind
     x_p   = x_p * $exp(-UI / tr_p);
@@ -348,11 +361,11 @@ module costel_tx_tb;
     // Release on the first one of the tail
     x_p   = 1.0 - (1.0 - x_p) * $exp(-7.0 * UI / tf_p);
     x_n   = 1.0 - (1.0 - x_n) * $exp(-7.0 * UI / tf_n);
-    start = output_time(s + 24) + RAMP / 2.0;
+    start = output_time(s + 24) + shift + RAMP / 2.0;
     check_charge({range, " release after zeros, P"},
-                 charge(1.0, 0.0, it_p, start, start + UI - RAMP) / between_p - qe_p, qr_p * x_p);
+                 charge(1.0, 0.0, it_p, start, start + span) / run_between_p - qe_p, qr_p * x_p);
     check_charge({range, " release after zeros, N"},
-                 charge(0.0, -1.0, it_n, start, start + UI - RAMP) / between_n - qe_n, qr_n * x_n);
+                 charge(0.0, -1.0, it_n, start, start + span) / run_between_n - qe_n, qr_n * x_n);
   endtask
 
   // Samples within two steps of a bit boundary may show either bit

@@ -11,7 +11,8 @@ module costel_tx_unset_tb;
 
   // QF_N_LOW is left unset. A zero and a negative charge are legal and must
   // not be reported. SHORT_LATENCY instead sets every parameter and puts
-  // LATENCY inside half the ramp.
+  // LATENCY inside half the ramp, which the negative low-range shift then
+  // crosses too. BIG_SHIFT sets a shift of more than a quarter bit.
   costel_tx #(
     .IT_P_HIGH (6.0e-3),    .IT_N_HIGH (6.6e-3),    .IT_P_LOW (3.0e-3),    .IT_N_LOW (3.5e-3),
     .IS_P_HIGH (4.0e-3),    .IS_N_HIGH (4.5e-3),    .IS_P_LOW (2.4e-3),    .IS_N_LOW (2.8e-3),
@@ -27,6 +28,12 @@ module costel_tx_unset_tb;
     .LATENCY   (620e-12),
 `endif
     .EDGE      (30e-12),
+`ifdef BIG_SHIFT
+    .RUN_SHIFT_HIGH (60e-12),
+`else
+    .RUN_SHIFT_HIGH (12e-12),
+`endif
+    .RUN_SHIFT_LOW  (-8e-12),
     .VCM       (0.6),
     .R_TERM    (50.0),
     .C_OUT     (0.4e-12)
