@@ -44,13 +44,16 @@ plots: setup layout
 	python3 benches/plots.py build/signoff/costel.sim.model/spec/model/tt doc/plots
 	$(PYTHON_EXE) layout/plot.py doc/plots/core_layout.png $(DRAWN:%=build/layout/%.gds)
 
-# Drawn core, one magic run a cell in a folder of its own, then signoff's
-# capacitance extraction with each cell's parallel fingers written as one device
-# (build/merged), which the whole-driver benches simulate
+# Drawn core: one magic run a cell in a folder of its own (layout-CELL), then
+# signoff's capacitance extraction with each cell's equal fingers written once
+# (merged-CELL, build/merged), which the whole-driver benches simulate. A layout
+# fault rebuilds with layout-CELL alone, since the extraction refuses a layout
+# that does not match its schematic.
 DRAWN = outstage cmota emref legdrv_p legdrv_n
 
 .PHONY: layout
 layout: $(DRAWN:%=layout-%)
+	$(MAKE) $(DRAWN:%=merged-%)
 
 layout-%:
 	rm -rf build/layout/$*.run build/layout/$*.gds build/merged/$*.spice && mkdir -p build/layout/$*.run
@@ -58,6 +61,8 @@ layout-%:
 	! grep -E 'must be at least|Error' build/layout/$*.run/magic.log
 	mv build/layout/$*.run/$*.gds build/layout/$*.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*.gds $*
+
+merged-%:
 	signoff extract signoff/$*.toml $*
 	python3 layout/merge.py build/extracted/$*.spice build/merged/$*.spice
 
