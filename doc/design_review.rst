@@ -205,9 +205,11 @@ The findings are listed in the order in which they were raised.
      - A fault in a drawn block patches its layout script as well and
        rebuilds with ``build = "make layout"``, as the output stage's layout
        fault does.
-     - Still to come with the drawn emphasis devices and common-mode sense.
-       Today those three blocks are schematics, and their faults patch the
-       schematic that every bench simulates.
+     - The faults of signoff/costel.toml on cm_offset, emphasis_target_p and
+       model_deemphasis_high (cmota and emref), and of signoff/legdrv_p.toml on
+       legdrv_p_settle; each patched copy rebuilds its GDS and the merged
+       extraction, passes LVS and fails its row (clean-clone CI run quoted in
+       the README).
    * - 23
      - Waiting out the common-mode loop (30 to 75 ns) after loading each held
        state would cost 10 to 20 CPU hours over the mismatch samples.
