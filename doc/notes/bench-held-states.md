@@ -241,3 +241,18 @@ levels), is tried after the full set and before none. Each set is tried last
 with ngspice's transient operating point as well. Sample 20's deck converged
 by hand only in that last start, from the logic levels, with ngspice's
 transient operating point.
+
+## Drawn core: one ss_cold sample without a figure
+
+With the whole core drawn and its equal fingers merged (doc/notes/extracted-fingers-cpu.md),
+the `make test` run of 40d2c05's parent gave no figure for ss_cold sample 3:
+every start of its repeat state in the low range failed, the last ones with
+"timestep too small" at IREF and NaN branch currents in the final Newton
+iterations. The same state's operating point seeded from the high range's
+point failed every gmin and source step as well. The loading transient now
+runs with rshunt=1e12 (1 Tohm from every node to ground) beside its looser
+reltol, and its starting point then converged. The operating point that gives
+the figures runs without it. `signoff sim signoff/costel.toml cm --corner
+ss_cold` then gave a figure for all 30 samples (-8.7 to +12.8 mV), with the
+nominal offset unchanged at +1.93 mV. Six of the 30 samples still reach their
+repeat state in the low range only after the seed point and some guesses fail.
