@@ -245,7 +245,7 @@ transient operating point.
 ## Drawn core: one ss_cold sample without a figure
 
 With the whole core drawn and its equal fingers merged (doc/notes/extracted-fingers-cpu.md),
-the `make test` run of 40d2c05's parent gave no figure for ss_cold sample 3:
+the `make test` run of 4756b8e (in the working tree, 8 cores) gave no figure for ss_cold sample 3:
 every start of its repeat state in the low range failed, the last ones with
 "timestep too small" at IREF and NaN branch currents in the final Newton
 iterations. The same state's operating point seeded from the high range's
