@@ -10,7 +10,7 @@ import json
 import sys
 from pathlib import Path
 
-from .sweeps import commit_and_changes, load_toml, reflow, table
+from .sweeps import commit_and_changes, load_toml, netlists, reflow, table
 from .wave import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -125,8 +125,7 @@ def write_page(folder: Path, page: Path, status: int, stamp: Path) -> None:
         "## 2. Results",
         "",
         f"signoff gave the verdict {verdict} (exit status {status}). Its table of the rows is",
-        "reproduced below. The schematic blocks are simulated with the extracted output",
-        "stage.",
+        f"reproduced below ({netlists(settings)}).",
         "",
     ]
     lines += results

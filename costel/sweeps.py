@@ -421,6 +421,16 @@ def load_toml(path: Path) -> dict:
         raise MeasureError(f"{path}: {error}") from None
 
 
+def netlists(settings: dict) -> str:
+    """How a models configuration simulates the blocks, in words: the cells with a
+    layout from their extraction, the rest as schematics."""
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "schematic blocks"
+    named = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
+    return f"schematic blocks, extracted {named}"
+
+
 def read_summary(text: str, bench: str, corner: str) -> tuple[dict, str]:
     """Figures from signoff sim's line 'BENCH CORNER: a=1, b=2', or the reason for none."""
     for line in text.splitlines():
@@ -597,8 +607,8 @@ These runs are too long for CI and are recorded here by their make targets (`mak
 sweeps`, or one of sweep-mismatch, sweep-ramp, sweep-range and sweep-held). Each
 target runs one bench of signoff/sweeps.toml through `signoff sim` and rewrites
 its own section below. The figures are not judged by signoff. Where a figure has a
-limit in the specification, the limit is shown beside it. Every run is on the
-schematic blocks with the extracted output stage.
+limit in the specification, the limit is shown beside it. Each section names the
+commit of its run and which blocks it simulated from their extraction.
 """
 
 
@@ -685,7 +695,7 @@ def run_mismatch(args) -> int:
         "measurement fails gives no figure and is listed below the table.",
         "",
         f"The table below gives the spread over {args.samples} samples at {args.corner} "
-        f"({stamp}, schematic blocks, extracted output stage).",
+        f"({stamp}, {netlists(load_toml(ROOT / SWEEPS))}).",
         "",
     ]
     body += table(["Figure", "Limit", "Mean", "Sigma", "Least", "Greatest", "Samples"], rows)
@@ -708,7 +718,7 @@ def run_ramp(args) -> int:
         "at one. The settling time runs from the supply at 90% to VTRIM, VLPF and VLNF",
         "within 1% of their final values and CT within 40 mV of VDD/2.",
         "",
-        f"The table below gives the settling time at {args.corner} ({stamp}, schematic blocks, extracted output stage).",
+        f"The table below gives the settling time at {args.corner} ({stamp}, {netlists(load_toml(ROOT / SWEEPS))}).",
         "",
     ]
     if run.fault:
@@ -745,7 +755,7 @@ def run_range(args) -> int:
         "simulation step is limited to 5 ps (1 ps in levels), which moved the levels figures",
         "by less than 0.2%.",
         "",
-        f"The table below gives the figures at {args.corner} ({stamp}, schematic blocks, extracted output stage).",
+        f"The table below gives the figures at {args.corner} ({stamp}, {netlists(load_toml(ROOT / SWEEPS))}).",
         "Before the step means the last PRBS7 period before RANGE falls.",
         "",
     ]
@@ -800,7 +810,7 @@ def run_held(args) -> int:
         "bits of the last period. Settling is judged as in the RANGE change, from the start",
         "of the first bit that differs from the held one.",
         "",
-        f"The table below gives the figures at {args.corner} ({stamp}, schematic blocks, extracted output stage).",
+        f"The table below gives the figures at {args.corner} ({stamp}, {netlists(load_toml(ROOT / SWEEPS))}).",
         "",
     ]
     if run.fault:

@@ -303,3 +303,13 @@ def test_limit_text():
     assert sweeps.limit_text({"min": 255, "max": 345}) == "255 to 345"
     assert sweeps.limit_text({"max": 1000}) == "at most 1000"
     assert sweeps.limit_text({"min": 55}) == "at least 55"
+
+
+def test_netlists_names_the_drawn_cells():
+    from costel.sweeps import netlists
+    settings = {"cell": [{"name": "outstage", "layout": "a.gds"}, {"name": "predrv"},
+                         {"name": "cmota", "layout": "b.gds"}]}
+    assert netlists(settings) == "schematic blocks, extracted outstage and cmota"
+    assert netlists({"cell": [{"name": "outstage", "layout": "a.gds"}]}) == \
+        "schematic blocks, extracted outstage"
+    assert netlists({}) == "schematic blocks"
