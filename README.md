@@ -37,121 +37,122 @@ The IP has the following pins.
 ## 3. Status and results
 
 Every block is at transistor level and the whole driver runs in every bench.
-The output stage is drawn (layout/outstage.tcl) and every bench simulates it from
-its capacitance extraction; the other blocks are simulated as schematics. The
-real-number SystemVerilog model (model/costel_tx.sv) takes its parameters from
-block runs at each corner and is held to the transistors' eye. The datasheet,
-doc/datasheet.md, gives the design, the figures at every corner, the plots, the
-model and what is not met.
+The drawn core is the output stage, the leg drivers, emref and cmota, each
+drawn by a Magic script of its own in layout/. Every bench of
+signoff/costel.toml simulates those five cells from signoff's capacitance
+extraction, in which layout/merge.py writes equal fingers once with m (section
+5), and the other blocks (pre-driver, flip-flops, clock buffer, bias) as
+schematics with estimated wire loads. The real-number SystemVerilog model
+(model/costel_tx.sv) takes its parameters from block runs at each corner and is
+held to the transistors' eye. The datasheet, doc/datasheet.md, gives the
+design, the figures at every corner, the plots, the model and what is not met.
 
-The table below gives the figures of `make release` (`signoff run
-signoff/costel.toml --release`) on a clean clone of commit 7f30419 on
-2026-12-24, with an empty HOME on an 8-core machine (schematic blocks with the
-extracted output stage, except the two model rows). The run took 1176 s of wall
-time and 134 CPU minutes. Every row of the specification is met at every corner.
-The run ends SIGNOFF FAIL on one row alone, predrv_cin_ratio of this project's
-own configuration, which is missed at every corner and stands in signoff/pending
-with its three attempts.
+The table below gives the figures of `make test` on commit 4756b8e in the
+working tree on 2026-12-24 (8 cores, with the five cells extracted as above,
+except the two model rows). The later commits change no cell or bench, but
+the loading transients of the held-state benches, which now take 1 Tohm from
+every node to ground so that every start of ss_cold sample 3 no longer fails
+(doc/notes/bench-held-states.md). The mismatch ranges at ss_cold come from
+`signoff sim signoff/costel.toml cm --corner ss_cold` after that change.
+model_agreement is missed at ss_hot and stands in signoff/pending with three
+recorded attempts, and so does predrv_cin_ratio.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 561.3 | 570.2 | 564.4 | 561.0 |
-| swing_low (mVppd) | 255 to 345 | 326.7 | 321.5 | 329.6 | 324.1 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 3.79 | 3.62 | 3.58 | 3.92 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 3.79 | 3.66 | 3.89 | 3.79 |
-| eye_5g (mV) | at least 200 | 338.1 | 304.8 | 294.4 | 351.7 |
-| jitter_5g (ps) | at most 30 | 24.0 | 6.7 | 12.6 | 27.3 |
+| swing_high (mVppd) | 510 to 690 | 567.1 | 570.0 | 564.4 | 565.3 |
+| swing_low (mVppd) | 255 to 345 | 327.7 | 322.2 | 330.8 | 323.5 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.82 | 3.64 | 3.56 | 3.92 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.90 | 3.79 | 4.02 | 3.85 |
+| eye_5g (mV) | at least 200 | 342.1 | 294.8 | 267.4 | 355.3 |
+| jitter_5g (ps) | at most 30 | 18.8 | 7.1 | 22.9 | 22.8 |
 | function, bit errors | 0 | 0 | 0 | 0 | 0 |
-| power (mW), tt only | at most 24 | 22.11 |  |  |  |
-| cm_offset (mV) | -40 to 40 | -7.5 | 2.6 | -0.4 | -14.0 |
-| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.1 to +3.2 | -7.7 to +12.4 | -9.1 to +8.1 | -24.1 to -4.2 |
-| cm_offset_traffic (mV) | -40 to 40 | -18.5 | 5.5 | 7.7 | -20.5 |
-| cm_loop_pm (deg) | at least 55 | 77.1 | 80.7 | 79.5 | 73.2 |
-| emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.1 | 89.0 | 85.3 |
-| emphasis_loop_n_pm (deg) | at least 55 | 92.6 | 92.2 | 98.5 | 90.6 |
-| startup (ns) | at most 1000 | 692 | 620 | 834 | 541 |
-| model_agreement (%), model | -10 to 10 | +1.1 | +6.1 | +7.3 | -0.5 |
-| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.59 | 3.51 | 3.48 | 3.90 |
+| power (mW), tt only | at most 24 | 22.21 |  |  |  |
+| cm_offset (mV) | -40 to 40 | -6.7 | 1.9 | -0.6 | -12.2 |
+| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.0 to +5.1 | -8.7 to +12.8 | -9.0 to +9.0 | -23.6 to +0.8 |
+| cm_offset_traffic (mV) | -40 to 40 | -33.7 | -22.7 | -25.6 | -27.4 |
+| cm_loop_pm (deg) | at least 55 | 73.9 | 76.7 | 76.3 | 69.4 |
+| emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
+| emphasis_loop_n_pm (deg) | at least 55 | 92.6 | 92.1 | 98.5 | 90.5 |
+| startup (ns) | at most 1000 | 696 | 623 | 838 | 544 |
+| model_agreement (%), model | -10 to 10 | +1.2 | +2.9 | +10.2 (missed) | -2.3 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.66 | 3.46 | 3.41 | 3.94 |
 | emphasis_target_p, emref bench, own row | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
 | predrv_cin_ratio, predrv bench, own row | at most 0.7 | 0.805 | 0.809 | 0.815 | 0.800 |
-| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 14.3 | 59.2 | 53.7 | 14.8 |
-| eye_10g (mV), stretch | at least 150 | -377 | -372 | -367 | -372 |
-| jitter_10g (ps), stretch | at most 20 | 32.6 | 66.6 | 84.1 | 54.8 |
+| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 14.2 | 66.0 | 47.4 | 19.0 |
+| eye_10g (mV), stretch | at least 150 | -375 | -364 | -364 | -372 |
+| jitter_10g (ps), stretch | at most 20 | 35.6 | 88.9 | 80.5 | 63.5 |
 
-All 120 mismatch samples held their states. The four planted faults of
-signoff/costel.toml were each caught at all four corners in that run: cmota's
-inputs swapped (cm_offset from -418.2 to +369.8 mV), emref's target made 1:1
-against emref's own row (0.816 to 0.967) and against the model's de-emphasis
-(1.27 to 1.64 dB), and the previous bit and its complement swapped at legdrv_p's
-limit decode gate (deemphasis_high 0.75 to 1.24 dB). The layout fault of
-signoff/outstage.toml is caught by LVS. The stretch rows at 10 Gb/s are missed,
-because the CML flip-flops and pre-driver do not keep up at that rate.
-cm_ac_mvpp is the peak-to-peak of the 1 ns running mean of the output common
-mode over the PRBS7 part of eye5. It is over the 40 mV aimed at in the slow
-corners and has no row yet (signoff/pending).
+The smallest margins of the met rows are the common mode in traffic at tt
+(6.3 mV, 16%), the jitter at ss_hot and ff_cold (7.1 and 7.2 ps, 24%) and
+cm_offset_mismatch at ff_cold (16.4 mV, 41%). Drawing legdrv_p cost the eye
+at ss_hot 27 mV and moved the common mode in traffic down by 8 to 33 mV
+(doc/notes/model-agreement-drawn-drivers.md), and the cmota mirror was
+enlarged when the first run on the drawn core left cm_offset_mismatch 1.6 mV
+to spare (doc/notes/cmota-layout.md). The three planted circuit faults of
+signoff/costel.toml were each caught at all four corners in that run. Each
+drawn cell's own configuration ended SIGNOFF PASS, and the faults of outstage
+(layout, caught by LVS), cmota and legdrv_p were caught there.
 
-.ci/run on a clean clone of commit 57625e2, the same design and benches with
-these pages and the plots updated, passed with an empty HOME on the same
-machine: 131 pytest cases passed, signoff/outstage.toml ended SIGNOFF PASS and
-signoff/costel.toml SIGNOFF OPEN on predrv_cin_ratio alone. It took 1296 s of
-wall time and 8370 s of user and 92 s of system CPU time (141 CPU minutes,
-children included), which .ci/run prints, so the margin to the 150 minutes that
-keep a 2-core machine under two hours is 9 minutes. Earlier clean-clone runs of
-the design before the doubler took 109 to 136 CPU minutes.
-
-The long decks take the transient steps chosen against 1 ps runs at tt and
-ss_hot (doc/notes/transient-step.md), and cm and loops load their held states
-by clock edges with one driver a deck (section 5). At commit 95a0111, with 1 ps
-steps and four drivers a deck, the same CI took 336 CPU minutes.
-
-eye5 prints the supply current of each block group. At tt (eye5 of the same run)
-they were as follows.
+eye5 prints the supply current of each block group. At tt (the eye5 run of the
+same `make test`) they were as follows.
 
 | Block group | Current (mA) |
 |---|---|
-| Output stage (outstage) | 5.07 |
-| Leg drivers (four) | 3.78 |
-| Pre-driver | 4.27 |
+| Output stage (outstage) | 5.03 |
+| Leg drivers (four) | 3.82 |
+| Pre-driver | 4.36 |
 | CML flip-flops and clock buffer | 2.66 |
 | emref | 1.99 |
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 18.42 (22.11 mW at 1.2 V) |
+| Total | 18.50 (22.21 mW at 1.2 V) |
 
-The drawn output stage measures 91.7 by 77.3 um; `signoff run
-signoff/outstage.toml` checks its DRC, LVS and extraction and one row on the
-stage alone (the held swing into 100 ohm), and catches the planted layout fault.
-Its layout is shown in doc/plots/outstage_layout.png (made by layout/plot.py).
+The five drawn cells are listed below with their size, the extracted wiring
+capacitance and the row that their own configuration (signoff/CELL.toml, kind
+analog) holds them to, from that configuration's run in the same `make test`.
+Each configuration checks DRC and LVS, extracts the cell and simulates its row
+on the extraction at the four corners. doc/plots/core_layout.png (made by
+layout/plot.py) shows them side by side.
 
-The crossings of the specification's ranges (doc/crossings.md) and the longer
-sweeps (doc/sweeps.md) are run outside CI by make targets that write those pages
-themselves. Every open item and its reason stand in signoff/pending, which CI
-prints. The design failures met so far and their fixes are in doc/notes/, and
-the design review of the plan in doc/design_review.rst.
+| Cell | Size (um) | Wiring (fF) | Row | Worst figure | Limit |
+|---|---|---|---|---|---|
+| outstage | 91.7 x 77.3 | 404 | outstage_swing, held swing into 100 ohm (mVppd) | 594.2 (ff_cold) | 540 to 660 |
+| cmota | 108.9 x 58.4 | 120 | cmota_offset, 30 samples a corner (mV) | -20.9 (ff_cold) | -35 to 35 |
+| emref | 172.9 x 123.6 | 750 | emref_servo_ratio, 30 samples a corner | 0.618 (tt) | 0.596 to 0.750 |
+| legdrv_p | 35.6 x 48.9 | 89 | legdrv_p_settle, G settled after its rail edge (ps) | 269.4 (ss_hot) | at most 300 |
+| legdrv_n | 34.5 x 51.0 | 83 | legdrv_n_settle (ps) | 277.6 (ss_hot) | at most 300 |
+
+The crossings of the specification's ranges (doc/crossings.md, `make
+crossings` at 0f76dd2 on the drawn core) and the longer sweeps (doc/sweeps.md,
+not rerun on the drawn core) are run outside CI by make targets that write
+those pages themselves. Every open item and its reason stand in
+signoff/pending, which CI prints. The design failures met so far and their
+fixes are in doc/notes/, and the design review of the plan in
+doc/design_review.rst.
 
 ## 4. Commands
 
 signoff is a tool the project needs (installed on the build machine). It runs
 the benches at the corners of signoff/corners.toml and judges each figure. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The run of
-signoff/outstage.toml ends SIGNOFF PASS. The run of signoff/costel.toml ends
-SIGNOFF OPEN, because its row predrv_cin_ratio is missed and stands in
-signoff/pending, so Costel is not signed off. The other items of
-signoff/pending, which CI prints, are the two 10 Gb/s stretch rows, which
-signoff prints as missed and which gate nothing, the traffic common-mode swing
-(no row), the undrawn core and two rows of signoff/crossings.toml, which runs
-outside CI.
+last line is the verdict, and only SIGNOFF PASS is signed off. The runs of the
+five drawn cells' configurations end SIGNOFF PASS. The run of
+signoff/costel.toml ends SIGNOFF OPEN, because its rows model_agreement (at
+ss_hot) and predrv_cin_ratio are missed and stand in signoff/pending, so Costel
+is not signed off. The other items of signoff/pending, which CI prints, are the
+two 10 Gb/s stretch rows, which signoff prints as missed and which gate
+nothing, the traffic common-mode swing (no row) and two rows of
+signoff/crossings.toml, which runs outside CI.
 
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages of requirements.txt (numpy, pytest, matplotlib, klayout) and, where it is missing, Icarus Verilog from the distribution; every target below that needs them runs it first |
-| `make eye` | The main job: draws the output stage, then runs the 5 Gb/s PRBS7 eye through the channel at tt, printing eye height, jitter, bit errors, common mode, power and each block's supply current (about 4 CPU minutes) |
-| `make test` | The tests: `python3 -m pytest -q tests/cases`, then `make layout` and `signoff run` of signoff/outstage.toml and signoff/costel.toml |
+| `make eye` | The main job: draws and extracts the core, then runs the 5 Gb/s PRBS7 eye through the channel at tt, printing eye height, jitter, bit errors, common mode, power and each block's supply current (about 4 CPU minutes) |
+| `make test` | The tests: `python3 -m pytest -q tests/cases`, then `make layout` and `signoff run` of each drawn cell's configuration (signoff/CELL.toml for every cell of DRAWN in the Makefile) and of signoff/costel.toml |
 | `make release` | `signoff run signoff/costel.toml --release`, the release bars, at which every open item of signoff/pending fails |
-| `make layout` | Draws the output stage from layout/outstage.tcl into build/layout/outstage.gds |
+| `make layout` | Draws the five cells of the core from layout/CELL.tcl into build/layout/CELL.gds (`make layout-CELL` for one), then extracts each with `signoff extract` and writes its equal fingers once into build/merged/CELL.spice (`make merged-CELL`) |
 | `make model` | The model's block runs, the model under Icarus and the transistor eye at tt, printing eye_error_pct and every parameter (about 7 CPU minutes) |
-| `make plots` | Runs the model bench at tt and draws doc/plots/eye_5g_tt.png and levels_tt.png with benches/plots.py, and the layout picture with layout/plot.py |
+| `make plots` | Runs the model bench at tt and draws doc/plots/eye_5g_tt.png and levels_tt.png with benches/plots.py, and the picture of the drawn core (doc/plots/core_layout.png) with layout/plot.py |
 | `make crossings` | `signoff run signoff/crossings.toml`, which holds the short benches to the specification's limits at the corner crossings, then writes doc/crossings.md from signoff's own table (outside CI) |
 | `make sweeps` | The long sweeps (levels over mismatch, 100 ns supply ramp, RANGE change in traffic, held data then PRBS7), written to doc/sweeps.md (outside CI) |
 
@@ -187,7 +188,21 @@ measured on the same point, with the signs of its state
 The block decks are benches of signoff/costel.toml, run by `signoff sim` while
 a block is designed. `signoff run` runs only the benches that a row names, so
 of these only emref and predrv run in CI, for their rows emphasis_target_p and
-predrv_cin_ratio.
+predrv_cin_ratio. Each drawn cell has a short bench of its own in
+benches/blocks/ (outstage in benches/outstage_tb.sp) for the row of its
+configuration. Those benches are biased from bench currents into kit-device
+diodes and loaded with kit devices, and use no behavioural source.
+
+Magic extracts every finger as a device of its own, which made the drawn core's
+extraction three times as many MOS instances as its schematics and the
+held-state decks 2.4 times as slow. `make layout` therefore writes each cell's
+extraction again with equal fingers (same nets, sizes and junction areas)
+written once with m, which the kit's MOS subcircuit multiplies exactly
+(layout/merge.py), and the models configurations give it to signoff as the
+cell's `extracted` netlist, which signoff checks against the schematic and
+against its own extraction's capacitance. eye5 at tt gave the same figures
+from both netlists (doc/notes/extracted-fingers-cpu.md). The drawn cells' own
+configurations simulate signoff's extraction as it is.
 
 Waveforms are measured by the Python package costel, which needs numpy alone
 (scipy, which the specification names for this code, is not needed and not
@@ -204,5 +219,7 @@ benches/model/pattern_tb.sv, loads its currents into the pad, package, channel
 and far end (benches/model/network.sp) and into the reference load
 (reference.sp), runs the transistor eye and prints eye_error_pct.
 `model_levels` stops after the model's own levels, so the fault aimed at it
-reruns quickly. The model's self-checking testbench is in tests/model/, and
+reruns quickly. Besides the levels and charges of each half, the model takes
+the later or earlier crossing of a transition that ends a run (RUN_SHIFT_HIGH,
+RUN_SHIFT_LOW) from the drive runs. The model's self-checking testbench is in tests/model/, and
 pytest runs it under Icarus (tests/cases/test_model.py).

@@ -9,9 +9,10 @@ gates that sets this drop is held by servos on 1/10 replicas of the output
 stage, and a common-mode OTA holds the output centre tap at VDD/2.
 
 Every figure below names the run that made it and says whether it comes from the
-model, the schematic or the extracted layout. "Transistors" means the schematic
-blocks with the output stage simulated from its capacitance extraction, which is
-how every bench of signoff/costel.toml runs.
+model, the schematic or the extracted layout. "Transistors" means the output
+stage, the leg drivers, emref and cmota simulated from their capacitance
+extraction (with equal fingers written once, section 8) and the other blocks
+as schematics, which is how every bench of signoff/costel.toml runs.
 
 ## 1. Design
 
@@ -98,37 +99,40 @@ The corners of every sign-off run are given in the following table.
 
 ## 4. Electrical characteristics
 
-The following table gives the figures of `make release` (`signoff run
-signoff/costel.toml --release`) on a clean clone of commit 7f30419 on 2026-12-24
-(transistors, except the two rows marked model; 1176 s of wall time and 134 CPU
-minutes on 8 cores). The run ends SIGNOFF FAIL on one row alone,
-predrv_cin_ratio of this project's own configuration, which is missed at every
-corner and stands in signoff/pending with its three attempts. The swing and
-de-emphasis are taken at the reference load of pads, package and 100 ohm, the
-eye and jitter at the far end of the channel with PRBS7 in the high range.
+The following table gives the figures of `make test` on commit 4756b8e on
+2026-12-24 (transistors, except the two rows marked model; 8 cores), with the
+mismatch samples at ss_cold from `signoff sim` after the held-state loading was
+given 1 Tohm from every node to ground. signoff/costel.toml ended SIGNOFF FAIL in that run on the ss_cold
+sample since mended and on model_agreement at ss_hot, which stands in
+signoff/pending with three recorded attempts, as does predrv_cin_ratio. The
+swing and de-emphasis are taken at the reference load of pads, package and
+100 ohm, the eye and jitter at the far end of the channel with PRBS7 in the high
+range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Transition swing, high range (mVppd) | 510 to 690 | 561.3 | 570.2 | 564.4 | 561.0 |
-| Transition swing, low range (mVppd) | 255 to 345 | 326.7 | 321.5 | 329.6 | 324.1 |
-| De-emphasis, high range (dB) | 2.5 to 4.5 | 3.79 | 3.62 | 3.58 | 3.92 |
-| De-emphasis, low range (dB) | 2.5 to 4.5 | 3.79 | 3.66 | 3.89 | 3.79 |
-| Far-end eye, PRBS7 at 5 Gb/s (mV) | at least 200 | 338.1 | 304.8 | 294.4 | 351.7 |
-| Crossing jitter, same run (ps) | at most 30 | 24.0 | 6.7 | 12.6 | 27.3 |
-| Far-end bit errors, same run | 0 | 0 | 0 | 0 | 0 |
-| Total power, high range, 5 Gb/s (mW) | at most 24, tt | 22.11 |  |  |  |
-| Output common mode less VDD/2, held data (mV) | -40 to 40 | -7.5 | 2.6 | -0.4 | -14.0 |
-| Same, 30 fixed-seed mismatch samples (mV) | -40 to 40 | -17.1 to +3.2 | -7.7 to +12.4 | -9.1 to +8.1 | -24.1 to -4.2 |
-| Far-end common mode less VDD/2, PRBS7 (mV) | -40 to 40 | -18.5 | 5.5 | 7.7 | -20.5 |
-| Swing of the 1 ns mean of the output common mode, PRBS7 (mV), no row | 40 aimed at | 14.3 | 59.2 | 53.7 | 14.8 |
-| Common-mode loop phase margin (deg) | at least 55 | 77.1 | 80.7 | 79.5 | 73.2 |
-| PMOS limit-level loop phase margin (deg) | at least 55 | 87.1 | 86.1 | 89.0 | 85.3 |
-| NMOS limit-level loop phase margin (deg) | at least 55 | 92.6 | 92.2 | 98.5 | 90.6 |
-| Start-up after a 10 ns supply ramp (ns) | at most 1000 | 692 | 620 | 834 | 541 |
-| Model eye less the transistors' (%), model | -10 to 10 | +1.1 | +6.1 | +7.3 | -0.5 |
-| Model's own de-emphasis, high range (dB), model | 2.5 to 4.5 | 3.59 | 3.51 | 3.48 | 3.90 |
-| Far-end eye at 10 Gb/s (mV), stretch | at least 150 | -377 | -372 | -367 | -372 |
-| Crossing jitter at 10 Gb/s (ps), stretch | at most 20 | 32.6 | 66.6 | 84.1 | 54.8 |
+| swing_high (mVppd) | 510 to 690 | 567.1 | 570.0 | 564.4 | 565.3 |
+| swing_low (mVppd) | 255 to 345 | 327.7 | 322.2 | 330.8 | 323.5 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.82 | 3.64 | 3.56 | 3.92 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.90 | 3.79 | 4.02 | 3.85 |
+| eye_5g (mV) | at least 200 | 342.1 | 294.8 | 267.4 | 355.3 |
+| jitter_5g (ps) | at most 30 | 18.8 | 7.1 | 22.9 | 22.8 |
+| function, bit errors | 0 | 0 | 0 | 0 | 0 |
+| power (mW), tt only | at most 24 | 22.21 |  |  |  |
+| cm_offset (mV) | -40 to 40 | -6.7 | 1.9 | -0.6 | -12.2 |
+| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.0 to +5.1 | -8.7 to +12.8 | -9.0 to +9.0 | -23.6 to +0.8 |
+| cm_offset_traffic (mV) | -40 to 40 | -33.7 | -22.7 | -25.6 | -27.4 |
+| cm_loop_pm (deg) | at least 55 | 73.9 | 76.7 | 76.3 | 69.4 |
+| emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
+| emphasis_loop_n_pm (deg) | at least 55 | 92.6 | 92.1 | 98.5 | 90.5 |
+| startup (ns) | at most 1000 | 696 | 623 | 838 | 544 |
+| model_agreement (%), model | -10 to 10 | +1.2 | +2.9 | +10.2 (missed) | -2.3 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.66 | 3.46 | 3.41 | 3.94 |
+| emphasis_target_p, emref bench, own row | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
+| predrv_cin_ratio, predrv bench, own row | at most 0.7 | 0.805 | 0.809 | 0.815 | 0.800 |
+| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 14.2 | 66.0 | 47.4 | 19.0 |
+| eye_10g (mV), stretch | at least 150 | -375 | -364 | -364 | -372 |
+| jitter_10g (ps), stretch | at most 20 | 35.6 | 88.9 | 80.5 | 63.5 |
 
 Every one of the 120 mismatch samples held its data states; each sample is one
 chip in its four held states, because the four decks of a sample draw the same
@@ -145,7 +149,7 @@ emphasis_target_p. The emref testbench keeps the output stage on a transition
 bit and divides ten times the PMOS replica current by the stage's source
 current. The ratio must lie between 0.596 and 0.750, which is 3.5 dB within
 1 dB taken as a current ratio. The following table gives it from the same
-run (schematic emref, extracted output stage, about 3 CPU s a corner).
+run (transistors, emref and the output stage extracted, about 3 CPU s a corner).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -212,36 +216,67 @@ same run, transistors).
 
 | Block group | Current (mA) |
 |---|---|
-| Output stage (outstage) | 5.07 |
-| Leg drivers (four) | 3.78 |
-| Pre-driver | 4.27 |
+| Output stage (outstage) | 5.03 |
+| Leg drivers (four) | 3.82 |
+| Pre-driver | 4.36 |
 | CML flip-flops and clock buffer | 2.66 |
 | emref | 1.99 |
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 18.42 (22.11 mW at 1.2 V) |
+| Total | 18.50 (22.21 mW at 1.2 V) |
 
 The output stage takes the largest share and the pre-driver the next, with its
 fT doublers (about 0.8 mA for the two chains). Each leg driver decodes the rails with three small
 gates, so the rails carry 23u of NMOS and 42u of PMOS gate (D, DB) or 16u and
 28u (P, PB) where the two-high stacks put 96u and 178u or 77u and 112u, and the
 charge for the switch gates is drawn from the leg drivers' own supply. The
-limit is 24 mW, so 1.89 mW (7.9%) of margin is left at tt.
+drawn leg drivers add 8 to 13 fF of wiring to each decoded net and 5 to 12 fF
+to each rail input, which costs 0.09 mA in the pre-driver and 0.04 mA in the
+leg drivers against the schematic blocks (22.11 mW in the release run of
+7f30419). The limit is 24 mW, so 1.79 mW (7.5%) of margin is left at tt.
 
 ## 8. Layout
 
-The output stage is drawn by layout/outstage.tcl from the kit's device
-generators (91.7 by 77.3 um). MP and the MN and MNT row are unit-finger arrays in
-common centroid with dummies, the back-termination halves are interleaved about
-CT, and every port is labelled on metal. `signoff run signoff/outstage.toml`
-checks its DRC and LVS, extracts it and holds the stage alone to one row, the
-swing held into 100 ohm. In the CI run of commit 57625e2 it ended SIGNOFF PASS,
-with no DRC marker, an LVS match and the planted layout fault caught. The other
-blocks are not drawn and are simulated as schematics with estimated wire loads.
-The picture is made by layout/plot.py from the GDS that `make layout` builds.
+The output stage, the leg drivers, emref and cmota form the drawn core. Each is
+drawn by a short Magic script of its own (layout/CELL.tcl) from the kit's device
+generators, with shared drawing helpers in layout/draw.tcl, straight metal and no
+router, and every port labelled on metal. The cells are listed in the following
+table with the matching that each needs.
 
-![Output stage layout](plots/outstage_layout.png)
+| Cell | Size (um) | Matching |
+|---|---|---|
+| outstage | 91.7 x 77.3 | MP and the MN, MNT and MNH row as unit-finger arrays in common centroid with dummies; back-termination halves interleaved about CT |
+| emref | 172.9 x 123.6 | each saturated copy and its replica as unit fingers of one row in common centroid with dummies (MP copies DRRSSRRD, MN copies EAAADAAAE, trim halves in a second row of 2.5 um fingers); return-resistor units of copy and replica interleaved |
+| cmota | 108.9 x 58.4 | input pair as islands D A B B A D, divider halves interleaved with the degeneration units at the ends, mirror pair side by side |
+| legdrv_p, legdrv_n | 35.6 x 48.9, 34.5 x 51.0 | none between devices; one cell serves both instances of each |
+
+Each cell has a configuration of kind analog (signoff/CELL.toml) that checks its
+DRC and LVS, extracts it and holds the cell alone to one row on its extraction
+at the four corners, from a short bench biased by bench currents into kit-device
+diodes. The following table gives them from the `make test` run of 4756b8e,
+where every one ended SIGNOFF PASS.
+
+| Cell | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| outstage | held transition swing into 100 ohm (mVppd) | 540 to 660 | 605.0 | 603.9 | 606.7 | 594.2 |
+| cmota | CT less VDD/2 in a unity-gain loop, 30 samples (mV) | -35 to 35 | -16.4 to +0.2 | -8.2 to +7.8 | -11.1 to +1.8 | -20.9 to -2.8 |
+| emref | replica-to-copy current ratio of both servos in both ranges, 30 samples | 0.596 to 0.750 | 0.618 to 0.670 | 0.622 to 0.705 | 0.618 to 0.678 | 0.619 to 0.674 |
+| legdrv_p | G settled within 50 mV after its rail edge, slowest edge (ps) | at most 300 | 232.5 | 232.3 | 269.4 | 202.1 |
+| legdrv_n | the same (ps) | at most 300 | 236.8 | 243.7 | 277.6 | 202.1 |
+
+The whole-driver benches simulate the same extractions with equal fingers
+written once with m (layout/merge.py), because Magic gives every finger as a
+device of its own and the held-state decks ran 2.4 times as slow. eye5 at tt
+gave the same figures from both netlists (doc/notes/extracted-fingers-cpu.md).
+The wires between the blocks keep their estimated loads in costel_tx, since the
+top level is not drawn. The notes doc/notes/outstage-layout.md,
+emref-layout.md, cmota-layout.md and legdrv-layout.md give each cell's
+floorplan, wiring, extracted capacitance and the failures met. The picture
+below is made by layout/plot.py from the GDS that `make layout` builds, with
+the cells in the order outstage, cmota, emref, legdrv_p and legdrv_n.
+
+![Drawn core](plots/core_layout.png)
 
 ## 9. SystemVerilog model
 
@@ -262,7 +297,9 @@ its outputs.
 ### 9.1 Equations
 
 On each rising CKP edge the model samples the data into Dn and moves the old Dn
-into Dp. A bit reaches the output LATENCY after its clock edge. On a transition
+into Dp. A bit reaches the output LATENCY after its clock edge, and a transition
+that follows two equal bits LATENCY + RUN_SHIFT after it (RUN_SHIFT of the
+range at the clock edge, negative when such a transition comes early). On a transition
 the polarity w moves linearly between 0 and 1 over EDGE/0.6, centred on that
 time. Each half H (P for the source and TOP, N for the sink and BOT) has a
 magnitude m_H and two fractions, x_H (how far a run has settled) and e_H (what
@@ -294,6 +331,7 @@ currents:
 | QF, TF | charge above IS after a change to repeated bits, and its time constant | bits 2 to 4 of each run against bits 5 to 7 |
 | EDGE | 20-80% time of the differential current | 0101 transitions |
 | LATENCY | clock edge to output crossing | 0101 transitions |
+| RUN_SHIFT | later crossing of a transition that ends a run, each range | run-ending transitions against 0101 transitions; QR and TR are taken from the shifted crossing |
 | VCM | output common mode | mean of CT |
 
 The parameters of the CI run of commit d5cd092, before the fT doubler and the
@@ -334,8 +372,8 @@ PRBS7 pattern and clock as the transistor eye bench, loads its output currents
 into the same pad, package, channel and far-end netlists in ngspice, runs the
 transistor eye, and measures both eyes with the same code. The following table
 gives the CI run of commit d5cd092, before the fT doubler and the decoded leg
-drivers. The release run of commit 7f30419 gives the agreement of section 4
-(-0.5 to +7.3%).
+drivers. The release run of commit 7f30419, before the core was drawn, gave
+-0.5 to +7.3%.
 
 | Corner | Model eye (mV) | Transistor eye (mV) | eye_error_pct (limit -10 to 10) | Latency, model less transistors (ps) |
 |---|---|---|---|---|
@@ -345,9 +383,28 @@ drivers. The release run of commit 7f30419 gives the agreement of section 4
 | ff_cold | 351.5 | 369.8 | -4.9 | -4.0 |
 
 The model's crossing jitter (4.9 to 10.6 ps) is well below the transistors'
-(3.5 to 19.3 ps), because its edges carry no data-dependent delay of their own.
-Jitter is not part of the agreement, and the model must not be used to predict
-it.
+(3.5 to 19.3 ps), because its edges carried no data-dependent delay of their own.
+
+With the leg drivers drawn, the transistors' crossings became more dependent on
+the data, and model_agreement at ss_hot rose to +15.25% (`make test` of
+92b9053). The model now shifts the transitions that end a run by RUN_SHIFT.
+The following table gives the model bench of the `make test` run of 4756b8e,
+with the five drawn cells extracted.
+
+| Corner | Model eye (mV) | Transistor eye (mV) | eye_error_pct (limit -10 to 10) | RUN_SHIFT_HIGH (ps) | Model jitter (ps) | Transistor jitter (ps) |
+|---|---|---|---|---|---|---|
+| tt | 346.0 | 342.1 | +1.15 | -11.2 | 11.1 | 18.8 |
+| ss_cold | 303.3 | 294.8 | +2.91 | +3.0 | 16.6 | 7.1 |
+| ss_hot | 294.8 | 267.4 | +10.24 | +6.4 | 20.1 | 22.9 |
+| ff_cold | 347.2 | 355.3 | -2.29 | -13.8 | 16.6 | 22.8 |
+
+The row is missed at ss_hot by 0.24 points and stands in signoff/pending with
+three recorded attempts (doc/notes/model-agreement-drawn-drivers.md). The model
+takes one shift from runs of eight and applies it to every run of two or more,
+and it does not move the transition after an isolated bit that follows a run,
+which the transistors put 8 ps early at ss_hot. Its jitter is above the
+transistors' at ss_cold and below it elsewhere. Jitter is not part of the
+agreement, and the model must not be used to predict it.
 
 The model's own levels (model_levels, the levels pattern into the reference
 load) against the transistors' of the same block runs are given in the following
@@ -378,23 +435,28 @@ self-checking testbench (tests/model/), which pytest runs under Icarus.
 
 ## 11. Planted faults
 
-Four deliberate design slips are kept as patches in faults/ and applied by
-`signoff run` to a copy of the project. The following table gives what they must
-fail and what the release run of commit 7f30419 found at the four corners (the
-layout fault is run by signoff/outstage.toml in CI).
+Five deliberate design slips are kept as patches in faults/ and applied by
+`signoff run` to a copy of the project. A patch to a drawn cell changes its
+layout script as well as its schematic, and the copy rebuilds its GDS and
+merged extraction, so the extraction that the benches simulate carries the
+fault and LVS still matches. The following table gives what each must fail and
+what the `make test` run of 4756b8e found at the four corners.
 
-| Fault | Kind | Must fail | Found |
+| Fault | Kind | Configuration, must fail | Found |
 |---|---|---|---|
-| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | cm_offset | caught, -418.2 to +369.8 mV |
-| emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | emphasis_target_p | caught, 0.816 to 0.967 |
-| the same patch | circuit, moves the model | model_deemphasis_high | caught, 1.27 to 1.64 dB |
-| Dp and not Dp swapped at legdrv_p's limit decode gate (faults/legdrv_p-limit-stack-swapped.patch) | logic | deemphasis_high | caught, 0.75 to 1.24 dB |
-| A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch, signoff/outstage.toml) | layout | lvs of outstage | caught |
+| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | costel, cm_offset | caught |
+| the same patch | circuit | cmota, cmota_offset | caught |
+| emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | costel, emphasis_target_p | caught |
+| the same patch | circuit, moves the model | costel, model_deemphasis_high | caught |
+| S and SB swapped at legdrv_p's limit decode gate (faults/legdrv_p-limit-stack-swapped.patch) | logic | legdrv_p, legdrv_p_settle | caught |
+| A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch) | layout | outstage, lvs | caught |
 
-The first emref fault is aimed at the emref testbench (section 4), about 3 CPU s
-a corner. The legdrv_p fault stays on deemphasis_high and reruns the levels
-bench, because the leg driver testbench takes about 250 CPU s a corner. With the
-patch the follower is switched in on transition bits and not on repeated bits.
+The legdrv_p fault switches the follower in on transition bits and not on
+repeated bits, so G is held at the limit level against the full-on pull-down,
+and the settle row reads 604 to 609 ps against 300 ps. It ran on
+deemphasis_high before its cell was drawn, which reran the levels bench at four
+corners. emref's own configuration holds no fault, because its voltage-ratio
+row sees a one-to-one copy only through the sign of the servo offset.
 
 ## 12. Not met and open
 
@@ -402,13 +464,9 @@ The following items stand open in signoff/pending, which CI prints.
 
 | Item | Best figure and reason |
 |---|---|
-| Far-end eye at 10 Gb/s, stretch | -366.6 to -377.1 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
-| Jitter at 10 Gb/s, stretch | 32.6 to 84.1 ps against at most 20 ps. |
+| Model against the transistors at ss_hot (model_agreement) | +10.24% against 10% (section 9.3). The drawn legdrv_p made the transistors' crossing times more dependent on the data, which the model takes as one shift of the transitions that end a run. Three attempts are recorded in doc/notes/model-agreement-drawn-drivers.md. |
+| Far-end eye at 10 Gb/s, stretch | -363.6 to -375.2 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
+| Jitter at 10 Gb/s, stretch | 35.6 to 88.9 ps against at most 20 ps. |
 | Input capacitance of the fT doubler (predrv_cin_ratio, own row) | 0.800 to 0.815 against at most 0.7 (section 4). The doubler halves only the gate-source part, and the gate-drain overlap of a 4u/0.13u device is as large. |
-| Swing of the 1 ns mean of the output common mode in PRBS7 (no row) | 14.3 mV at tt and 14.8 mV at ff_cold, but 59.2 mV at ss_cold and 53.7 mV at ss_hot against the 40 mV aimed at. emref's NMOS target holds the held states within 11 mV of one VTRIM, and the lift that is left grows with the rate of run ends, so it comes from the leg drivers' limit edges (doc/notes/output-common-mode-traffic.md). |
-| Drawn core | Only the output stage is drawn. legdrv_p, legdrv_n, emref and cmota are simulated as schematics with estimated wire loads. |
-| Corner crossings | Not rerun on the fT doubler and the decoded leg drivers. `make crossings` at commit a6f2f4d, judged by signoff: swing_low is 345.7 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-14.4 to +2.5 mV at the other five crossings). The cm bench of commit e4af6c8, whose loading transient starts with the clock at its crossing, reads the same Dp at those two crossings: the delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current (doc/crossings.md). |
-
-`make release` on a clean clone of commit 7f30419 ended SIGNOFF FAIL on
-predrv_cin_ratio alone, the row that stands open above. The model does not cover
-the RANGE change (section 9.3).
+| Swing of the 1 ns mean of the output common mode in PRBS7 (no row) | 14.2 mV at tt and 19.0 mV at ff_cold, but 66.0 mV at ss_cold and 47.4 mV at ss_hot against the 40 mV aimed at, and the mean reaches -68.0 mV from VDD/2 at ss_cold. It comes from the leg drivers' limit edges (doc/notes/output-common-mode-traffic.md), and the drawn legdrv_p made it larger. |
+| Corner crossings | `make crossings` at 0f76dd2 on the drawn core, judged by signoff (doc/crossings.md): swing_low is 348.9 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-12.7 to +1.8 mV at the other five crossings). The delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current. |
