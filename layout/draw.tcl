@@ -39,6 +39,42 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# A cap_cmim of w by l um in a cell of its own, its origin placed at x, y
+proc mim {name w l x y} {
+    global topcell
+    load $name
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
+    load $topcell
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${x}um ${y}um
+}
+
+# ------------------------------------------------------------------------------
+# Rows between two rails
+# ------------------------------------------------------------------------------
+# PMOS rows hang from a rail at y = top and NMOS rows stand on one at y = 0,
+# with gate tracks on Metal3 between them. A track is 0.24 um wide about its y.
+
+proc hang {w} {
+    global top
+    return [expr {$top - ($w + 1.95) / 2.0}]
+}
+
+proc stand {w} {
+    return [expr {($w + 1.95) / 2.0}]
+}
+
+proc track {y} {
+    return [list [expr {$y - 0.12}] [expr {$y + 0.12}]]
+}
+
+# Strap ends on a track, where its via takes the track's full height
+proc landing {track} {
+    set middle [expr {([lindex $track 0] + [lindex $track 1]) / 2.0}]
+    return [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
+}
+
 # ------------------------------------------------------------------------------
 # Finger arrays
 # ------------------------------------------------------------------------------

@@ -14,8 +14,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # other wells. That spacing sets the height between the rails.
 
 set top 15.7
-proc hang  {w} { global top; return [expr {$top - ($w + 1.95) / 2.0}] }
-proc stand {w} { return [expr {($w + 1.95) / 2.0}] }
 
 set rows [dict create]
 load legdrv_n
@@ -35,14 +33,7 @@ fingers legdrv_n_nl     sg13_lv_nmos   4    0.13  [string repeat L 4]     top   
 fingers legdrv_n_pf     sg13_lv_pmos   5    0.13  [string repeat L 8]     top     20.05   [stand 5]
 
 # VLNF decoupling
-load legdrv_n_cf
-box values 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 30 l 33 doports 0}]
-load legdrv_n
-set capx 14.5
-set capy -17.7
-box values 0 0 0 0
-getcell legdrv_n_cf child 0 0 parent ${capx}um ${capy}um
+mim legdrv_n_cf 30 33 14.5 -17.7
 
 # ------------------------------------------------------------------------------
 # Rails and gate lines (Metal3)
@@ -50,25 +41,19 @@ getcell legdrv_n_cf child 0 0 parent ${capx}um ${capy}um
 
 set vdd     [list [expr {$top - 0.4}] [expr {$top + 0.4}]]
 set vss     {-0.4 0.4}
-proc line {y} { return [list [expr {$y - 0.12}] [expr {$y + 0.12}]] }
 
-# Strap ends on a line, where its via takes the line's full height
-proc landing {line} {
-    set middle [expr {([lindex $line 0] + [lindex $line 1]) / 2.0}]
-    return [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
-}
 
-set ap      [line 11.8]
-set sbp     [line 11.2]
-set abp     [line 10.6]
-set fullonb [line 10.0]
-set datab   [line 9.2]
-set vbln    [line 9.2]
-set limit   [line 8.4]
-set vlnf    [line 7.6]
-set an      [line 5.4]
-set sbn     [line 4.8]
-set abn     [line 4.2]
+set ap      [track 11.8]
+set sbp     [track 11.2]
+set abp     [track 10.6]
+set fullonb [track 10.0]
+set datab   [track 9.2]
+set vbln    [track 9.2]
+set limit   [track 8.4]
+set vlnf    [track 7.6]
+set an      [track 5.4]
+set sbn     [track 4.8]
+set abn     [track 4.2]
 
 rect m3 -2    [lindex $vdd 0]     29.9  [lindex $vdd 1]
 rect m3 -2    [lindex $vss 0]     16.6  [lindex $vss 1]

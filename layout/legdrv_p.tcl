@@ -14,8 +14,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # capacitor below.
 
 set top 13.6
-proc hang  {w} { global top; return [expr {$top - ($w + 1.95) / 2.0}] }
-proc stand {w} { return [expr {($w + 1.95) / 2.0}] }
 
 set rows [dict create]
 load legdrv_p
@@ -35,14 +33,7 @@ fingers legdrv_p_nse    sg13_lv_nmos   4    0.13  [string repeat L 3]    top    
 fingers legdrv_p_ns     sg13_lv_nmos   2    0.5   [string repeat L 6]    top     28.08   [stand 2]
 
 # VLPF decoupling
-load legdrv_p_cf
-box values 0 0 0 0
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 30 l 33 doports 0}]
-load legdrv_p
-set capx 15.5
-set capy -17.7
-box values 0 0 0 0
-getcell legdrv_p_cf child 0 0 parent ${capx}um ${capy}um
+mim legdrv_p_cf 30 33 15.5 -17.7
 
 # ------------------------------------------------------------------------------
 # Rails and gate lines (Metal3)
@@ -50,25 +41,19 @@ getcell legdrv_p_cf child 0 0 parent ${capx}um ${capy}um
 
 set vdd     [list [expr {$top - 0.4}] [expr {$top + 0.4}]]
 set vss     {-0.4 0.4}
-proc line {y} { return [list [expr {$y - 0.12}] [expr {$y + 0.12}]] }
 
-# Strap ends on a line, where its via takes the line's full height
-proc landing {line} {
-    set middle [expr {([lindex $line 0] + [lindex $line 1]) / 2.0}]
-    return [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
-}
 
-set limitb  [line 8.4]
-set data    [line 7.8]
-set fullon  [line 7.2]
-set abp     [line 6.6]
-set sp      [line 6.0]
-set ap      [line 5.4]
-set abn     [line 4.8]
-set sn      [line 4.2]
-set an      [line 3.6]
-set vlpf    [line 6.6]
-set vblp    [line 6.0]
+set limitb  [track 8.4]
+set data    [track 7.8]
+set fullon  [track 7.2]
+set abp     [track 6.6]
+set sp      [track 6.0]
+set ap      [track 5.4]
+set abn     [track 4.8]
+set sn      [track 4.2]
+set an      [track 3.6]
+set vlpf    [track 6.6]
+set vblp    [track 6.0]
 
 rect m3 -2    [lindex $vdd 0]    21.2  [lindex $vdd 1]
 rect m3 -2    [lindex $vss 0]    31.4  [lindex $vss 1]
