@@ -93,6 +93,15 @@ The swing sits at 583 mVppd at tt rather than 600 mVppd, on the schematic too.
 With IT at 5.99 mA it puts each termination half at about 47 ohm in the kit's
 typical rppd, against the 50 ohm that its size was chosen for.
 
+The bench has since lost its servos. VBP and VBN now come from 150 uA bench
+currents into one MP and one MN finger with the bias block's drain resistors,
+VTRIM and VTRIMH sit on VBN, and CT is held at VDD/2 by a bench voltage source
+in place of the OTA. The row then read 605.0, 603.9, 606.7 and 594.2 mVppd at
+tt, ss_cold, ss_hot and ff_cold (`make test` of 4756b8e), with MP at 6.07 mA at
+tt. The 583 mVppd above came from a servo whose sensed current held the 150 uA
+of the VBN diode as well, so MP carried 5.84 mA, and the halves are close to
+50 ohm after all.
+
 The extracted wiring capacitance of the main nets is compared below with the
 wire loads that the schematic estimates.
 
