@@ -47,15 +47,19 @@ schematics with estimated wire loads. The real-number SystemVerilog model
 held to the transistors' eye. The datasheet, doc/datasheet.md, gives the
 design, the figures at every corner, the plots, the model and what is not met.
 
-The table below gives the figures of `make test` on commit 4756b8e in the
-working tree on 2026-12-24 (8 cores, with the five cells extracted as above,
-except the two model rows). The later commits change no cell or bench, but
-the loading transients of the held-state benches, which now take 1 Tohm from
-every node to ground so that every start of ss_cold sample 3 no longer fails
-(doc/notes/bench-held-states.md). The mismatch ranges at ss_cold come from
-`signoff sim signoff/costel.toml cm --corner ss_cold` after that change.
-model_agreement is missed at ss_hot and stands in signoff/pending with three
-recorded attempts, and so does predrv_cin_ratio.
+The table below gives the figures of .ci/run on a clean clone of commit
+5a1e7ec on 2026-12-24, with an empty HOME on an 8-core machine (the five cells
+extracted as above, except the two model rows). pytest passed 139 cases, each
+drawn cell's configuration ended SIGNOFF PASS, and signoff/costel.toml ended
+SIGNOFF OPEN: model_agreement is missed at ss_hot and predrv_cin_ratio at every
+corner, and both stand in signoff/pending with three recorded attempts. The run
+took 1138 s of wall time and 7023 s of user and 107 s of system CPU time (119
+CPU minutes, children included), which .ci/run prints, so 31 minutes are left
+of the 150 that keep a 2-core machine under two hours. All 120 mismatch samples
+held their states. `make test` on 4756b8e, before the held-state loading took
+1 Tohm from every node to ground, gave the same figures but lost ss_cold
+sample 3 (doc/notes/bench-held-states.md). The later commits change no cell,
+bench or GDS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -88,13 +92,15 @@ cm_offset_mismatch at ff_cold (16.4 mV, 41%). Drawing legdrv_p cost the eye
 at ss_hot 27 mV and moved the common mode in traffic down by 8 to 33 mV
 (doc/notes/model-agreement-drawn-drivers.md), and the cmota mirror was
 enlarged when the first run on the drawn core left cm_offset_mismatch 1.6 mV
-to spare (doc/notes/cmota-layout.md). The three planted circuit faults of
-signoff/costel.toml were each caught at all four corners in that run. Each
-drawn cell's own configuration ended SIGNOFF PASS, and the faults of outstage
-(layout, caught by LVS), cmota and legdrv_p were caught there.
+to spare (doc/notes/cmota-layout.md). The planted faults were each caught at every corner in that run: cmota's
+inputs swapped (cm_offset +340.1 to +370.4 mV, and cmota_offset +515.3 to
++570.0 mV in all 120 samples of cmota's own configuration), emref's target made
+1:1 (emphasis_target_p 0.816 to 0.967, model_deemphasis_high 1.55 to 1.70 dB),
+S and SB swapped at legdrv_p's limit gate (legdrv_p_settle 604.9 to 609.0 ps)
+and an MN finger wired to MNT in the output stage (LVS).
 
 eye5 prints the supply current of each block group. At tt (the eye5 run of the
-same `make test`) they were as follows.
+same CI run) they were as follows.
 
 | Block group | Current (mA) |
 |---|---|
@@ -110,7 +116,7 @@ same `make test`) they were as follows.
 
 The five drawn cells are listed below with their size, the extracted wiring
 capacitance and the row that their own configuration (signoff/CELL.toml, kind
-analog) holds them to, from that configuration's run in the same `make test`.
+analog) holds them to, from that configuration's run in the same CI run.
 Each configuration checks DRC and LVS, extracts the cell and simulates its row
 on the extraction at the four corners. doc/plots/core_layout.png (made by
 layout/plot.py) shows them side by side.

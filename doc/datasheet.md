@@ -99,15 +99,13 @@ The corners of every sign-off run are given in the following table.
 
 ## 4. Electrical characteristics
 
-The following table gives the figures of `make test` on commit 4756b8e on
-2026-12-24 (transistors, except the two rows marked model; 8 cores), with the
-mismatch samples at ss_cold from `signoff sim` after the held-state loading was
-given 1 Tohm from every node to ground. signoff/costel.toml ended SIGNOFF FAIL in that run on the ss_cold
-sample since mended and on model_agreement at ss_hot, which stands in
-signoff/pending with three recorded attempts, as does predrv_cin_ratio. The
-swing and de-emphasis are taken at the reference load of pads, package and
-100 ohm, the eye and jitter at the far end of the channel with PRBS7 in the high
-range.
+The following table gives the figures of .ci/run on a clean clone of commit
+5a1e7ec on 2026-12-24 (transistors, except the two rows marked model; 1138 s of
+wall time and 119 CPU minutes on 8 cores). signoff/costel.toml ended SIGNOFF
+OPEN on model_agreement at ss_hot and on predrv_cin_ratio, which stand in
+signoff/pending with three recorded attempts each. The swing and de-emphasis
+are taken at the reference load of pads, package and 100 ohm, the eye and
+jitter at the far end of the channel with PRBS7 in the high range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -254,7 +252,7 @@ table with the matching that each needs.
 Each cell has a configuration of kind analog (signoff/CELL.toml) that checks its
 DRC and LVS, extracts it and holds the cell alone to one row on its extraction
 at the four corners, from a short bench biased by bench currents into kit-device
-diodes. The following table gives them from the `make test` run of 4756b8e,
+diodes. The following table gives them from the same CI run,
 where every one ended SIGNOFF PASS.
 
 | Cell | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -388,7 +386,7 @@ The model's crossing jitter (4.9 to 10.6 ps) is well below the transistors'
 With the leg drivers drawn, the transistors' crossings became more dependent on
 the data, and model_agreement at ss_hot rose to +15.25% (`make test` of
 92b9053). The model now shifts the transitions that end a run by RUN_SHIFT.
-The following table gives the model bench of the `make test` run of 4756b8e,
+The following table gives the model bench of the same CI run (5a1e7ec),
 with the five drawn cells extracted.
 
 | Corner | Model eye (mV) | Transistor eye (mV) | eye_error_pct (limit -10 to 10) | RUN_SHIFT_HIGH (ps) | Model jitter (ps) | Transistor jitter (ps) |
@@ -440,16 +438,16 @@ Five deliberate design slips are kept as patches in faults/ and applied by
 layout script as well as its schematic, and the copy rebuilds its GDS and
 merged extraction, so the extraction that the benches simulate carries the
 fault and LVS still matches. The following table gives what each must fail and
-what the `make test` run of 4756b8e found at the four corners.
+what the CI run of 5a1e7ec found at the four corners.
 
 | Fault | Kind | Configuration, must fail | Found |
 |---|---|---|---|
-| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | costel, cm_offset | caught |
-| the same patch | circuit | cmota, cmota_offset | caught |
-| emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | costel, emphasis_target_p | caught |
-| the same patch | circuit, moves the model | costel, model_deemphasis_high | caught |
-| S and SB swapped at legdrv_p's limit decode gate (faults/legdrv_p-limit-stack-swapped.patch) | logic | legdrv_p, legdrv_p_settle | caught |
-| A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch) | layout | outstage, lvs | caught |
+| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | costel, cm_offset | caught, +340.1 to +370.4 mV |
+| the same patch | circuit | cmota, cmota_offset | caught, +515.3 to +570.0 mV in all 120 samples |
+| emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | costel, emphasis_target_p | caught, 0.816 to 0.967 |
+| the same patch | circuit, moves the model | costel, model_deemphasis_high | caught, 1.55 to 1.70 dB |
+| S and SB swapped at legdrv_p's limit decode gate (faults/legdrv_p-limit-stack-swapped.patch) | logic | legdrv_p, legdrv_p_settle | caught, 604.9 to 609.0 ps |
+| A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch) | layout | outstage, lvs | caught, MN 145 um against 150 um |
 
 The legdrv_p fault switches the follower in on transition bits and not on
 repeated bits, so G is held at the limit level against the full-on pull-down,
@@ -470,3 +468,8 @@ The following items stand open in signoff/pending, which CI prints.
 | Input capacitance of the fT doubler (predrv_cin_ratio, own row) | 0.800 to 0.815 against at most 0.7 (section 4). The doubler halves only the gate-source part, and the gate-drain overlap of a 4u/0.13u device is as large. |
 | Swing of the 1 ns mean of the output common mode in PRBS7 (no row) | 14.2 mV at tt and 19.0 mV at ff_cold, but 66.0 mV at ss_cold and 47.4 mV at ss_hot against the 40 mV aimed at, and the mean reaches -68.0 mV from VDD/2 at ss_cold. It comes from the leg drivers' limit edges (doc/notes/output-common-mode-traffic.md), and the drawn legdrv_p made it larger. |
 | Corner crossings | `make crossings` at 0f76dd2 on the drawn core, judged by signoff (doc/crossings.md): swing_low is 348.9 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-12.7 to +1.8 mV at the other five crossings). The delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current. |
+
+.ci/run on a clean clone of commit 5a1e7ec passed with an empty HOME: 139
+pytest cases passed, the five drawn cells' configurations ended SIGNOFF PASS and
+signoff/costel.toml SIGNOFF OPEN on the two rows above. `make release` was not
+run on the drawn core.
