@@ -75,7 +75,7 @@ CORNER    ?= tt
 CROSS_OUT ?= build/signoff/crossings
 SWEEP_OUT ?= build/signoff/sweeps
 
-.PHONY: crossings sweeps sweep-mismatch sweep-ramp sweep-range sweep-held
+.PHONY: crossings traffic sweeps sweep-mismatch sweep-ramp sweep-range sweep-held
 
 # signoff judges the crossings; the page is written only from a finished run's table
 crossings: setup layout
@@ -85,6 +85,12 @@ crossings: setup layout
 	  status=$$?; [ $$status -le 1 ] || exit $$status; \
 	  python3 -m costel.crossings --run $(CROSS_OUT) --exit $$status --stamp $(CROSS_OUT).commit \
 	    --page doc/crossings.md
+
+# eye5 at tt and the fast, hot crossings, also over mismatch; signoff judges
+TRAFFIC_OUT ?= build/signoff/traffic
+
+traffic: setup layout
+	signoff run signoff/traffic.toml -j $(JOBS) --out $(TRAFFIC_OUT)
 
 sweeps: sweep-mismatch sweep-ramp sweep-range sweep-held
 

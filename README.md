@@ -160,6 +160,7 @@ signoff/crossings.toml, which runs outside CI.
 | `make model` | The model's block runs, the model under Icarus and the transistor eye at tt, printing eye_error_pct and every parameter (about 7 CPU minutes) |
 | `make plots` | Runs the model bench at tt and draws doc/plots/eye_5g_tt.png and levels_tt.png with benches/plots.py, and the picture of the drawn core (doc/plots/core_layout.png) with layout/plot.py |
 | `make crossings` | `signoff run signoff/crossings.toml`, which holds the short benches to the specification's limits at the corner crossings, then writes doc/crossings.md from signoff's own table (outside CI) |
+| `make traffic` | `signoff run signoff/traffic.toml`, which holds eye5's common mode over the first PRBS7 period to the specification's limit at tt and at fast, hot silicon at both supplies, and over ten fixed-seed mismatch samples at tt and at fast, hot silicon at 1.26 V (about 23 eye5 runs, outside CI) |
 | `make sweeps` | The long sweeps (levels over mismatch, 100 ns supply ramp, RANGE change in traffic, held data then PRBS7), written to doc/sweeps.md (outside CI) |
 
 ## 5. Benches and measurement
