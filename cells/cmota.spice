@@ -19,8 +19,8 @@ xrdga s1    smid  VSS rppd w=0.5u l=38.5u b=0               $ 40 kohm in two uni
 xrdgb smid  s2    VSS rppd w=0.5u l=38.5u b=0
 
 * Mirror load
-xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=16u l=2u ng=2      $ low VSG keeps xm1 out of triode with CT high at power-up
-xm4   VTRIM dmir  VDD VDD sg13_lv_pmos w=16u l=2u ng=2      $ four times the 8u/1u area: its mismatch set 4 mV of the offset sigma
+xm3   dmir  dmir  VDD VDD sg13_lv_pmos w=16u l=4u ng=2      $ long for output resistance: the gain sets the held offset at ff
+xm4   VTRIM dmir  VDD VDD sg13_lv_pmos w=16u l=4u ng=2
 
 * Tails, five VBT units stacked, about 9 uA each
 * Two tails leave no DC drop on the degeneration resistor.  The tail current
@@ -39,6 +39,13 @@ xt2e  t2d VBT VSS VSS sg13_lv_nmos w=2u l=0.5u
 
 * Dominant pole, and a zero near crossover
 xrz   VTRIM vcc   VSS rppd w=0.5u l=9.6u b=0                $ 5 kohm: zero at 8 MHz, phase back from the output common-mode pole
-xcc   vcc   VSS   cap_cmim w=45u l=45u                      $ 3 pF: crossover under 7 MHz, low range with the channel
+xcc   vcc   VSS   cap_cmim w=45u l=45u                      $ 3 pF: integrator crossover under 7 MHz, low range with the channel
+
+* Fast path from CT straight onto VTRIM
+* The loop integrates over tens of nanoseconds, while a change of data
+* pattern moves the common mode within a few. A step at CT therefore reaches
+* the trim half at once, divided against xcc, and the OTA keeps the DC.
+xcffa VTRIM CT    cap_cmim w=57u l=56u                      $ 9.6 pF in two plates, three quarters of a CT step onto VTRIM
+xcffb VTRIM CT    cap_cmim w=57u l=56u                      $ bottom plates on CT, each under the largest MIM device
 
 .ends cmota

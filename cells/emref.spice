@@ -66,9 +66,9 @@ xcvp  VLPF  VSS   cap_cmim w=50u l=50u                        $ 3.8 pF, dominant
 * tenth of the stage (MNT/10 on narrow fingers) and the N servo's offset
 * differs.  At 3:5 the N half held a steady-to-transition ratio 0.04 below the
 * P half, and the held states needed VTRIM 11 to 21 mV apart.
-xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10, kept at 1/10 because narrower fingers carry 10 to 16% less
-xmnts BOTS  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1   $ MNT/10, each half
-xmnhs BOTS  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
+xmns  BOTS  VBN    VSS  VSS sg13_lv_nmos w=10u  l=0.3u ng=2   $ MN/10, kept at 1/10 because narrower fingers carry 10 to 16% less
+xmnts BOTS  VTRIM  VSS  VSS sg13_lv_nmos w=5u   l=0.3u ng=1   $ MNT/10, a stage finger in the MN row
+xmnhs BOTS  VTRIMH VSS  VSS sg13_lv_nmos w=5u   l=0.3u ng=2   $ MNH/10 on the trim row's 2.5 um fingers
 xlns  XNS   VDD    BOTS VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 fully on
 xrns1 VTR   rns1   VSS  rppd w=16u l=2.9u b=0                 $ 8 units of 52 ohm
 xrns2 rns1  rns2   VSS  rppd w=16u l=2.9u b=0
@@ -84,9 +84,9 @@ xpb   VTR   VTR    VDD  VDD sg13_lv_pmos w=160u l=0.3u ng=16  $ return diode for
 * NMOS half: replica in the steady state
 * ------------------------------------------------------------------------------
 
-xmnr  BOTR  VBN    VSS  VSS sg13_lv_nmos w=15u  l=0.3u ng=3   $ MN/10
-xmntr BOTR  VTRIM  VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
-xmnhr BOTR  VTRIMH VSS  VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
+xmnr  BOTR  VBN    VSS  VSS sg13_lv_nmos w=10u  l=0.3u ng=2   $ MN/10
+xmntr BOTR  VTRIM  VSS  VSS sg13_lv_nmos w=5u   l=0.3u ng=1
+xmnhr BOTR  VTRIMH VSS  VSS sg13_lv_nmos w=5u   l=0.3u ng=2
 xlnr  ORL   GNR    BOTR VSS sg13_lv_nmos w=20u  l=0.13u ng=2  $ leg/10 held at the limit level
 
 xfns  fnb   VDD   VSS  VSS  sg13_lv_nmos w=8u  l=0.13u ng=2   $ limit switch copy, always on

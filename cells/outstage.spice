@@ -6,9 +6,9 @@
 
 * Current sources
 xmp  TOP VBP   VDD VDD sg13_lv_pmos w=400u l=0.3u ng=40   $ 6 mA saturated at 0.25 V VDS, l=0.3 for matching
-xmn  BOT VBN    VSS VSS sg13_lv_nmos w=150u l=0.3u ng=30  $ three quarters of IT at VTRIM = VBN
-xmnt BOT VTRIM  VSS VSS sg13_lv_nmos w=25u  l=0.3u ng=5   $ trim quarter in two halves, common-mode loop authority
-xmnh BOT VTRIMH VSS VSS sg13_lv_nmos w=25u  l=0.3u ng=5   $ gate at VSS in the low range, so VTRIM keeps its value
+xmn  BOT VBN    VSS VSS sg13_lv_nmos w=100u l=0.3u ng=20  $ half of IT at VTRIM = VBN
+xmnt BOT VTRIM  VSS VSS sg13_lv_nmos w=50u  l=0.3u ng=10  $ trim half in two quarters, its gm sets the fast common-mode path
+xmnh BOT VTRIMH VSS VSS sg13_lv_nmos w=50u  l=0.3u ng=10  $ gate at VSS in the low range, so VTRIM keeps its value
 
 * PMOS legs
 xpa OUTP GPA TOP TOP sg13_lv_pmos w=300u l=0.13u ng=30    $ 0.8 V drive at ss_cold, well tied to TOP against body effect

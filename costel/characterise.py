@@ -14,6 +14,7 @@ from .wave import MeasureError, Trace, Wave
 
 FULL_RUN  = 8            # bits of a full run
 TAU_SPAN  = (2e-12, 3.0)  # s, and UI: the range searched for a time constant
+EDGE_APART = 0.1          # least relative difference of the edge charge's two weights
 
 
 # ------------------------------------------------------------------------------
@@ -251,8 +252,13 @@ def characterise(wave: Wave, bits: np.ndarray, ui: float, t0: float, which: str,
     in_window = (math.exp(-LEVEL_WINDOW[0] * ui / release_tau)
                  - math.exp(-LEVEL_WINDOW[1] * ui / release_tau)) \
         / ((LEVEL_WINDOW[1] - LEVEL_WINDOW[0]) * ui)
-    edge_sum = (charge - sum_transition * (ui - ramp / 2)) \
-        / (ramp_moments(release_tau, ramp, ui)[0] - in_window * (ui - ramp / 2))
+    # A release as slow as a bit weighs the edge charge in the bit's integral
+    # almost as it weighs it in the level window, so the two cannot be told
+    # apart and the edge charge is left in the level
+    weight = ramp_moments(release_tau, ramp, ui)[0]
+    apart = weight - in_window * (ui - ramp / 2)
+    edge_sum = (charge - sum_transition * (ui - ramp / 2)) / apart \
+        if apart > EDGE_APART * weight else 0.0
     sum_transition -= edge_sum * in_window
 
     # Tail after a change to repeated bits.  It is taken against the level of

@@ -189,9 +189,9 @@ NO_OPTRAN = "optran 1 1 1 0 1n 0"
 
 # No figure is read from a loading transient, only the basin that its last point
 # lies in, so it runs at ngspice's default tolerance rather than the figures' 1e-4,
-# and with 1 Tohm from every node to ground, which let the starting point of a
-# mismatch sample converge where every start had failed without it
-LOADING = "option reltol=1e-3 rshunt=1e12"
+# and with 10 Gohm from every node to ground, which let the starting points of
+# mismatch samples converge where every start had failed without it
+LOADING = "option reltol=1e-3 rshunt=1e10"
 
 STEPPED = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.I)
 

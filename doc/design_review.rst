@@ -228,8 +228,12 @@ The findings are listed in the order in which they were raised.
        each held state needs its own VTRIM.
      - Costs common-mode margin
      - emref's NMOS target is 8:13, so the held transition and repeat states
-       sit within 11 mV of one VTRIM; the lift left at the limit edges of the
-       leg drivers is not mended.
-     - eye5 (cm_ac_mvpp) at every corner and cm's VTRIM of each held state;
-       cm_ac_mvpp is over the 40 mV aimed at in the slow corners and stands in
-       signoff/pending.
+       sit within 11 mV of one VTRIM; the shift left at the limit edges of the
+       leg drivers is held by the fast path of finding 25.
+     - eye5 (cm_ac_mvpp) at every corner and cm's VTRIM of each held state.
+   * - 25
+     - After a held zero, the first PRBS7 period's mean common mode read
+       -52.9 mV at ff, 1.26 V, 85 C, and -110.8 mV with mismatch.
+     - Blocks cm_offset_traffic
+     - 9.6 pF from CT to VTRIM, half-trim N source, longer OTA mirror.
+     - make traffic

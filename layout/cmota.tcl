@@ -11,14 +11,15 @@ source [file join [file dirname [info script]] draw.tcl]
 # The transistors stand in one column: tails at the bottom, the input pair
 # above them and the mirror under the VDD rail. The resistor units stand right
 # of the column and the divider capacitors right of them. The compensation
-# capacitor is on the left, with its zero resistor beside the column.
+# capacitor is on the left, with its zero resistor beside the column, and the
+# fast-path capacitor left of it.
 
 set rows [dict create]
 load cmota
 
 #       cell           generator      w    l     pattern               gates   x   y
 fingers cmota_tail     sg13_lv_nmos   2    0.5   [string repeat L 10]  top     0   3.0
-fingers cmota_mirror   sg13_lv_pmos   8    2     LLLL                  bottom  0   52.425
+fingers cmota_mirror   sg13_lv_pmos   8    4     LLLL                  bottom  0   52.425
 islands cmota_pair     sg13_lv_nmos   5    2     6                     top     0   12.1
 
 # Input pair islands D A B B A D, where A is xm1 and B is xm2. The row is
@@ -75,6 +76,11 @@ foreach {name x y} [list cmota_res $resistorx $resistory cmota_rz $rzx $rzy cmot
     box values 0 0 0 0
     getcell $name child 0 0 parent ${x}um ${y}um
 }
+set cffx    {-97.1 -157.3}
+set cffy    29.0
+mim cmota_cff 57 56 [lindex $cffx 0] $cffy
+box values 0 0 0 0
+getcell cmota_cff child 0 0 parent [lindex $cffx 1]um ${cffy}um
 
 proc unit_x {k} {
     global resistorx resistorpitch
@@ -102,10 +108,10 @@ set right   47.2
 rect m3 $left [lindex $vss 0] $right [lindex $vss 1]
 rect m3 -12.0 [lindex $vdd 0] $right [lindex $vdd 1]
 rect m3 -10.0 [lindex $vbt 0] -2.1 [lindex $vbt 1]
-rect m3 -10.0 [lindex $ct 0] 4.6 [lindex $ct 1]
+rect m3 -140.0 [lindex $ct 0] 4.6 [lindex $ct 1]
 rect m3 -4.6 [lindex $vref 0] [lindex $strap 1] [lindex $vref 1]
-rect m3 -3.4 [lindex $dmir 0] 3.4 [lindex $dmir 1]
-rect m3 -12.2 [lindex $vtrim 0] [expr {[contact_x cmota_mirror 3] + 0.3}] [lindex $vtrim 1]
+rect m3 [expr {[contact_x cmota_mirror 1] - 0.3}] [lindex $dmir 0] 3.4 [lindex $dmir 1]
+rect m3 -66.8 [lindex $vtrim 0] [expr {[contact_x cmota_mirror 3] + 0.3}] [lindex $vtrim 1]
 rect m3 -2.9 [lindex $s2 0] [expr {[unit_x 5] + 0.2}] [lindex $s2 1]
 rect m3 -5.8 [lindex $s1 0] [expr {[unit_x 0] + 0.2}] [lindex $s1 1]
 
@@ -295,6 +301,25 @@ via 2 5 [expr {$rzx - 0.2}] [expr {$rzfoot - 0.2}] [expr {$rzx + 0.2}] [expr {$r
 rect m5 -15.0 [expr {$rzfoot - 1.2}] [expr {$rzx + 0.4}] [expr {$rzfoot + 1.2}]
 rect m6 [expr {$ccx + 22.0}] [expr {$rzfoot - 1.2}] -12.9 [expr {$rzfoot + 1.2}]
 via 5 6 -14.6 [expr {$rzfoot - 0.6}] -13.4 [expr {$rzfoot + 0.6}]
+
+# ------------------------------------------------------------------------------
+# Fast path
+# ------------------------------------------------------------------------------
+# Two plates, each under the largest MIM device that the rules allow. Their
+# bottom plates sit on CT, whose line runs on under xcc to a via stack inside
+# each plate. The top plates join across their gap, and reach VTRIM through a
+# Metal5 landing between xcc and the fast-path plates.
+
+foreach x {-76.0 -136.0} {
+    rect m3 [expr {$x - 4.0}] 15.8 [expr {$x + 4.0}] 17.3
+    via 3 5 [expr {$x - 3.6}] 16.0 [expr {$x + 3.6}] 17.1
+}
+rect m6 -129.3 24.0 -125.1 34.0
+rect m6 -69.4 17.6 -64.0 21.0
+rect m5 -66.8 17.6 -64.0 21.0
+via 5 6 -66.2 18.2 -64.6 20.4
+rect m3 -66.8 18.4 -64.0 20.1
+via 3 5 -66.4 18.6 -64.4 19.9
 
 # ------------------------------------------------------------------------------
 # Ports and inner nets

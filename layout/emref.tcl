@@ -18,10 +18,11 @@ set pattern_rp  SRSRSRSRSRS
 
 # MN row of 5 um fingers and trim row of 2.5 um fingers, one net a contact.
 # Copy fingers 1 5 6 and replica fingers 2 3 7 have the middle dummy as their
-# centroid, and the trim row holds copy, replica, replica and copy under it.
-set pattern_mn  EAAADAAAE
+# centroid. Of these, copy finger 5 and replica finger 3 take VTRIM. The trim
+# row holds the VTRIMH fingers, copy, replica, replica and copy under it.
+set pattern_mn  EAATDTAAE
 set nets_mn     {BOTS BOTS VSS BOTR VSS VSS BOTS VSS BOTR BOTR}
-set pattern_mnt ETTHHE
+set pattern_mnt EHHHHE
 set nets_mnt    {BOTS BOTS VSS BOTR VSS BOTS BOTS}
 
 set rows [dict create]
@@ -202,7 +203,7 @@ rect m3 0 [lindex $vdd_bot 0] 117.5 [lindex $vdd_bot 1]
 rect m3 0 [lindex $vbp 0] [expr {[gate_x emref_mp [expr {[row emref_mp nf] - 2}]] + 0.3}] [lindex $vbp 1]
 rect m3 0 [lindex $vbt 0] 104.8 [lindex $vbt 1]
 rect m3 0 [lindex $vbn 0] [expr {[gate_x emref_mn 7] + 0.3}] [lindex $vbn 1]
-rect m3 0 [lindex $vtrim 0] [expr {[gate_x emref_mnt 2] + 0.3}] [lindex $vtrim 1]
+rect m3 0 [lindex $vtrim 0] [expr {[gate_x emref_mn 5] + 0.3}] [lindex $vtrim 1]
 rect m3 0 [lindex $vtrimh 0] [expr {[gate_x emref_mnt 4] + 0.3}] [lindex $vtrimh 1]
 
 # VDD joins its two rails at the right, VSS runs down each half's left side
@@ -393,10 +394,10 @@ set bots [lane emref_mn lower 0 2]
 set botr [lane emref_mn lower 1 2]
 lanes emref_mn $nets_mn [dict create VSS [span emref_mn upper] BOTS $bots BOTR $botr]
 tie emref_mn [lsearch -all $nets_mn VSS]
-stubs emref_mn [dict create A $vbn]
+stubs emref_mn [dict create A $vbn T $vtrim]
 lanes emref_mnt $nets_mnt [dict create BOTS [span emref_mnt upper] BOTR [span emref_mnt lower]]
 tie emref_mnt [lsearch -all $nets_mnt VSS]
-stubs emref_mnt [dict create T $vtrim H $vtrimh]
+stubs emref_mnt [dict create H $vtrimh]
 foreach {x1 x2} {12.5 13.1  14.6 15.2} {
     strap $x1 $x2 [span emref_mn upper] $vss
 }

@@ -8,12 +8,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# MN, MNT and MNH share one row of 5 um fingers. The ten trim fingers stand in
-# mirrored pairs, one of each half, so the trim section and MN have one
-# centroid, and each half lies within a third of a finger of it.
+# MN, MNT and MNH share one row of 5 um fingers, ATHA five times and then
+# mirrored, so MN and each trim half have the row's centre as centroid.
 
 set pattern_mp  D[string repeat P 40]D
-set pattern_mn  DAATAAAHAAAHAAATAAATAAHAAAHAAATAAATAAAHAAD
+set pattern_mn  D[string repeat ATHA 5][string repeat AHTA 5]D
 
 set rows [dict create]
 load outstage

@@ -141,6 +141,17 @@ def test_halves_in_both_orders():
     assert swapped.n.tail == pytest.approx(KNOWN["p"]["tail"], rel=0.1)
 
 
+def test_slow_release_keeps_levels():
+    # A release twice as slow as a bit leaves the edge charge in the level
+    slow = {side: {**half, "release_tau": 400e-12} for side, half in KNOWN.items()}
+    found = measured(synthetic(slow))
+    for side in ("p", "n"):
+        half = getattr(found, side)
+        assert half.transition == pytest.approx(KNOWN[side]["transition"], rel=0.05)
+        assert half.steady == pytest.approx(KNOWN[side]["steady"], rel=0.01)
+        assert half.edge_charge == 0.0
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

@@ -256,3 +256,16 @@ the figures runs without it. `signoff sim signoff/costel.toml cm --corner
 ss_cold` then gave a figure for all 30 samples (-8.7 to +12.8 mV), with the
 nominal offset unchanged at +1.93 mV. Six of the 30 samples still reach their
 repeat state in the low range only after the seed point and some guesses fail.
+
+## Half-trim N source: one more ss_cold sample
+
+With the N source half trim and the fast common-mode path in cmota
+(doc/notes/output-common-mode-first-period.md), the signoff run of the working
+tree gave no figure for ss_cold sample 8: every start of its repeat state in
+the low range failed, the first at source stepping with VDD at 0.81 V. Its
+loading deck was rerun by hand with more gmin and source steps, with more
+Newton iterations, with gmin at 1e-10 and with 10 Gohm in place of 1 Tohm from
+every node to ground. Only the last converged, and the loading transient now
+runs with rshunt=1e10. `signoff sim signoff/costel.toml cm --corner ss_cold`
+then gave a figure for all 30 samples (-9.5 to +12.8 mV), with the nominal
+offset at +3.66 mV as in the failing run.
