@@ -48,71 +48,87 @@ held to the transistors' eye. The datasheet, doc/datasheet.md, gives the
 design, the figures at every corner, the plots, the model and what is not met.
 
 The table below gives the figures of .ci/run on a clean clone of commit
-5a1e7ec on 2026-12-24, with an empty HOME on an 8-core machine (the five cells
-extracted as above, except the two model rows). pytest passed 139 cases, each
+521ed51 on 2026-12-25, with an empty HOME on an 8-core machine (the five cells
+extracted as above, except the two model rows). pytest passed 140 cases, each
 drawn cell's configuration ended SIGNOFF PASS, and signoff/costel.toml ended
 SIGNOFF OPEN: model_agreement is missed at ss_hot and predrv_cin_ratio at every
-corner, and both stand in signoff/pending with three recorded attempts. The run
-took 1138 s of wall time and 7023 s of user and 107 s of system CPU time (119
-CPU minutes, children included), which .ci/run prints, so 31 minutes are left
-of the 150 that keep a 2-core machine under two hours. All 120 mismatch samples
-held their states. `make test` on 4756b8e, before the held-state loading took
-1 Tohm from every node to ground, gave the same figures but lost ss_cold
-sample 3 (doc/notes/bench-held-states.md). The later commits change no cell,
-bench or GDS.
+corner, and both stand in signoff/pending with three recorded attempts. All
+120 mismatch samples held their states. The run took 2170 s of wall time and
+13774 s of user and 148 s of system CPU time (232 CPU minutes, children
+included), which .ci/run prints. That is over the 150 CPU minutes that keep a
+2-core machine under two hours. The same .ci/run of the design before the
+fast common-mode path (commit 4dc9523) took 2193 s and 215 CPU minutes on the
+same machine, where an earlier 8-core machine had given 119, so most of the
+excess is this machine's speed, and the fast path adds about 17 CPU minutes,
+14 of them in the 120 cm samples. The CPU time stands in signoff/pending. The
+later commits change no cell, bench or GDS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 567.1 | 570.0 | 564.4 | 565.3 |
-| swing_low (mVppd) | 255 to 345 | 327.7 | 322.2 | 330.8 | 323.5 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 3.82 | 3.64 | 3.56 | 3.92 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 3.90 | 3.79 | 4.02 | 3.85 |
-| eye_5g (mV) | at least 200 | 342.1 | 294.8 | 267.4 | 355.3 |
-| jitter_5g (ps) | at most 30 | 18.8 | 7.1 | 22.9 | 22.8 |
+| swing_high (mVppd) | 510 to 690 | 560.1 | 562.6 | 557.2 | 562.0 |
+| swing_low (mVppd) | 255 to 345 | 321.4 | 319.5 | 328.9 | 314.9 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.93 | 3.78 | 3.62 | 3.96 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.72 | 3.69 | 3.95 | 3.61 |
+| eye_5g (mV) | at least 200 | 340.0 | 296.3 | 267.9 | 353.2 |
+| jitter_5g (ps) | at most 30 | 18.8 | 7.0 | 22.9 | 23.2 |
 | function, bit errors | 0 | 0 | 0 | 0 | 0 |
-| power (mW), tt only | at most 24 | 22.21 |  |  |  |
-| cm_offset (mV) | -40 to 40 | -6.7 | 1.9 | -0.6 | -12.2 |
-| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.0 to +5.1 | -8.7 to +12.8 | -9.0 to +9.0 | -23.6 to +0.8 |
-| cm_offset_traffic (mV) | -40 to 40 | -33.7 | -22.7 | -25.6 | -27.4 |
-| cm_loop_pm (deg) | at least 55 | 73.9 | 76.7 | 76.3 | 69.4 |
+| power (mW), tt only | at most 24 | 22.17 |  |  |  |
+| cm_offset (mV) | -40 to 40 | -3.0 | 3.7 | 2.9 | -8.0 |
+| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -16.2 to +6.1 | -9.5 to +12.8 | -7.1 to +9.6 | -23.2 to +3.0 |
+| cm_offset_traffic (mV) | -40 to 40 | -10.7 | -3.7 | -5.3 | -11.9 |
+| cm_loop_pm (deg) | at least 55 | 84.8 | 91.1 | 95.5 | 81.5 |
 | emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
 | emphasis_loop_n_pm (deg) | at least 55 | 92.6 | 92.1 | 98.5 | 90.5 |
-| startup (ns) | at most 1000 | 696 | 623 | 838 | 544 |
-| model_agreement (%), model | -10 to 10 | +1.2 | +2.9 | +10.2 (missed) | -2.3 |
-| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.66 | 3.46 | 3.41 | 3.94 |
+| startup (ns) | at most 1000 | 720 | 798 | 800 | 570 |
+| model_agreement (%), model | -10 to 10 | -1.1 | +5.6 | +12.5 (missed) | -3.3 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.77 | 3.52 | 3.41 | 4.00 |
 | emphasis_target_p, emref bench, own row | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
 | predrv_cin_ratio, predrv bench, own row | at most 0.7 | 0.805 | 0.809 | 0.815 | 0.800 |
-| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 14.2 | 66.0 | 47.4 | 19.0 |
-| eye_10g (mV), stretch | at least 150 | -375 | -364 | -364 | -372 |
-| jitter_10g (ps), stretch | at most 20 | 35.6 | 88.9 | 80.5 | 63.5 |
+| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 9.3 | 31.2 | 22.9 | 9.3 |
+| eye_10g (mV), stretch | at least 150 | -372 | -361 | -365 | -373 |
+| jitter_10g (ps), stretch | at most 20 | 35.5 | 88.2 | 80.8 | 58.5 |
 
-The smallest margins of the met rows are the common mode in traffic at tt
-(6.3 mV, 16%), the jitter at ss_hot and ff_cold (7.1 and 7.2 ps, 24%) and
-cm_offset_mismatch at ff_cold (16.4 mV, 41%). Drawing legdrv_p cost the eye
-at ss_hot 27 mV and moved the common mode in traffic down by 8 to 33 mV
-(doc/notes/model-agreement-drawn-drivers.md), and the cmota mirror was
-enlarged when the first run on the drawn core left cm_offset_mismatch 1.6 mV
-to spare (doc/notes/cmota-layout.md). The planted faults were each caught at every corner in that run: cmota's
-inputs swapped (cm_offset +340.1 to +370.4 mV, and cmota_offset +515.3 to
-+570.0 mV in all 120 samples of cmota's own configuration), emref's target made
-1:1 (emphasis_target_p 0.816 to 0.967, model_deemphasis_high 1.55 to 1.70 dB),
-S and SB swapped at legdrv_p's limit gate (legdrv_p_settle 604.9 to 609.0 ps)
-and an MN finger wired to MNT in the output stage (LVS).
+The smallest margins of the met rows are swing_low at ss_hot (16.1 mVppd to
+its 345 mVppd bound, 4.7%), which is the next row to mend, power at tt
+(1.83 mW, 7.6%) and the jitter at ff_cold (6.8 ps, 23%). The common mode in
+traffic keeps 28.1 mV (70%) at ff_cold. cmota carries a 9.6 pF fast path from
+CT to VTRIM and VTRIM steers half of the N source, so the common mode holds
+within nanoseconds when the data start, where the loop alone needed 50 to
+100 ns (doc/notes/output-common-mode-first-period.md). The planted faults were
+each caught at every corner in that run: cmota's inputs swapped (cm_offset
++442.2 to +502.9 mV, and cmota_offset beyond 35 mV in all 120 samples of
+cmota's own configuration), emref's target made 1:1 (emphasis_target_p 0.816
+to 0.967, model_deemphasis_high 1.26 to 1.97 dB), S and SB swapped at
+legdrv_p's limit gate (legdrv_p_settle 604.9 to 609.0 ps) and an MN finger
+wired to MNT in the output stage (LVS, MN 95 um against 100 um).
+
+The common mode in traffic is also held at fast, hot silicon and under
+mismatch by signoff/traffic.toml, which `make traffic` runs outside CI. Its
+run on the tree of commit 521ed51 gave the figures below (mean over the first
+PRBS7 period after a held zero and the 0101 preamble, limit -40 to 40 mV).
+
+| Case | cm_offset_traffic (mV) |
+|---|---|
+| tt | -10.7 |
+| ff, 1.14 V, 85 C (ff_hot_low) | -15.8 |
+| ff, 1.26 V, 85 C (ff_hot_high) | -21.2 |
+| tt, ten fixed-seed mismatch samples | -23.5 to +5.8 |
+| ff_hot_high, ten fixed-seed mismatch samples | -32.3 to -8.2 |
 
 eye5 prints the supply current of each block group. At tt (the eye5 run of the
 same CI run) they were as follows.
 
 | Block group | Current (mA) |
 |---|---|
-| Output stage (outstage) | 5.03 |
+| Output stage (outstage) | 5.01 |
 | Leg drivers (four) | 3.82 |
 | Pre-driver | 4.36 |
 | CML flip-flops and clock buffer | 2.66 |
-| emref | 1.99 |
+| emref | 1.98 |
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 18.50 (22.21 mW at 1.2 V) |
+| Total | 18.47 (22.17 mW at 1.2 V) |
 
 The five drawn cells are listed below with their size, the extracted wiring
 capacitance and the row that their own configuration (signoff/CELL.toml, kind
@@ -123,14 +139,14 @@ layout/plot.py) shows them side by side.
 
 | Cell | Size (um) | Wiring (fF) | Row | Worst figure | Limit |
 |---|---|---|---|---|---|
-| outstage | 91.7 x 77.3 | 404 | outstage_swing, held swing into 100 ohm (mVppd) | 594.2 (ff_cold) | 540 to 660 |
-| cmota | 108.9 x 58.4 | 120 | cmota_offset, 30 samples a corner (mV) | -20.9 (ff_cold) | -35 to 35 |
+| outstage | 91.7 x 77.3 | 409 | outstage_swing, held swing into 100 ohm (mVppd) | 594.2 (ff_cold) | 540 to 660 |
+| cmota | 233.6 x 58.4 | 224 | cmota_offset, 30 samples a corner (mV) | -18.6 (ff_cold) | -35 to 35 |
 | emref | 172.9 x 123.6 | 750 | emref_servo_ratio, 30 samples a corner | 0.618 (tt) | 0.596 to 0.750 |
 | legdrv_p | 35.6 x 48.9 | 89 | legdrv_p_settle, G settled after its rail edge (ps) | 269.4 (ss_hot) | at most 300 |
 | legdrv_n | 34.5 x 51.0 | 83 | legdrv_n_settle (ps) | 277.6 (ss_hot) | at most 300 |
 
 The crossings of the specification's ranges (doc/crossings.md, `make
-crossings` at 0f76dd2 on the drawn core) and the longer sweeps (doc/sweeps.md,
+crossings` on the tree of commit 521ed51) and the longer sweeps (doc/sweeps.md,
 not rerun on the drawn core) are run outside CI by make targets that write
 those pages themselves. Every open item and its reason stand in
 signoff/pending, which CI prints. The design failures met so far and their
@@ -147,8 +163,8 @@ signoff/costel.toml ends SIGNOFF OPEN, because its rows model_agreement (at
 ss_hot) and predrv_cin_ratio are missed and stand in signoff/pending, so Costel
 is not signed off. The other items of signoff/pending, which CI prints, are the
 two 10 Gb/s stretch rows, which signoff prints as missed and which gate
-nothing, the traffic common-mode swing (no row) and two rows of
-signoff/crossings.toml, which runs outside CI.
+nothing, one row of signoff/crossings.toml, which runs outside CI, and the CPU
+time of .ci/run.
 
 | Command | What it does |
 |---|---|

@@ -29,6 +29,13 @@ source follower holds the gate at a limit level (VLPF or VLNF from emref), so th
 leg resists more, TOP rises towards VDD (BOT falls towards VSS), and the
 current source runs in triode at about two thirds of its current.
 
+The common-mode OTA (xcm) compares CT with VDD/2 from an rppd divider and
+drives VTRIM, the gate of the trim half of the N source (MNT, and MNH in the
+high range). It integrates over tens of nanoseconds, while a change of data
+pattern moves the common mode within a few. A 9.6 pF capacitor from CT to
+VTRIM therefore passes a common-mode step onto VTRIM at once, so the loop acts
+in proportion from the first bits, and the OTA holds the DC.
+
 ```
  DINP/N -> xret (cmldff) -Dn-+-> xpre (predrv) -D,P rails-> xlp[ab] (legdrv_p) -GPA,GPB-> xout (outstage) -> OUTP/N
  CKP/N  -> xck (ckbuf) -CK->  |                             xln[ab] (legdrv_n) -GNA,GNB->    CT -> xcm (cmota) -> VTRIM
@@ -41,12 +48,12 @@ The blocks are listed in the following table, each a SPICE subcircuit in cells/.
 
 | Block | Cell | Function |
 |---|---|---|
-| Output stage | outstage | MP (PMOS source), MN and MNT (NMOS sink and trim), four 0.13 um legs, 2 x 50 ohm rppd back-termination, 3.8 pF centre-tap capacitor |
+| Output stage | outstage | MP (PMOS source), MN and the trim halves MNT and MNH (NMOS sink, half of it trim), four 0.13 um legs, 2 x 50 ohm rppd back-termination, 3.8 pF centre-tap capacitor |
 | Leg drivers | legdrv_p, legdrv_n | CMOS drive of each leg gate to the rail or to the limit level, every switch one decode gate behind the rails |
 | Pre-driver | predrv | fT doubler, CML gain stage and CML-to-CMOS conversion of D and P |
 | Flip-flops | cmldff (two cmllatch), ckbuf | retiming and one-bit delay on the full-rate clock |
 | Limit levels | emref | servos that hold a 1/10 replica of each half at three fifths of its saturated current |
-| Common mode | cmota | OTA that trims MN through VTRIM to hold CT at VDD/2 |
+| Common mode | cmota | OTA that drives the trim half of the N source through VTRIM to hold CT at VDD/2, with 9.6 pF from CT to VTRIM as a fast path |
 | Bias | bias | 100 uA reference mirrors, range scaling of VBP, VBN and the follower biases |
 
 ## 2. Pins
@@ -100,8 +107,8 @@ The corners of every sign-off run are given in the following table.
 ## 4. Electrical characteristics
 
 The following table gives the figures of .ci/run on a clean clone of commit
-5a1e7ec on 2026-12-24 (transistors, except the two rows marked model; 1138 s of
-wall time and 119 CPU minutes on 8 cores). signoff/costel.toml ended SIGNOFF
+521ed51 on 2026-12-25 (transistors, except the two rows marked model; 2170 s of
+wall time and 232 CPU minutes on 8 cores). signoff/costel.toml ended SIGNOFF
 OPEN on model_agreement at ss_hot and on predrv_cin_ratio, which stand in
 signoff/pending with three recorded attempts each. The swing and de-emphasis
 are taken at the reference load of pads, package and 100 ohm, the eye and
@@ -109,34 +116,46 @@ jitter at the far end of the channel with PRBS7 in the high range.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing_high (mVppd) | 510 to 690 | 567.1 | 570.0 | 564.4 | 565.3 |
-| swing_low (mVppd) | 255 to 345 | 327.7 | 322.2 | 330.8 | 323.5 |
-| deemphasis_high (dB) | 2.5 to 4.5 | 3.82 | 3.64 | 3.56 | 3.92 |
-| deemphasis_low (dB) | 2.5 to 4.5 | 3.90 | 3.79 | 4.02 | 3.85 |
-| eye_5g (mV) | at least 200 | 342.1 | 294.8 | 267.4 | 355.3 |
-| jitter_5g (ps) | at most 30 | 18.8 | 7.1 | 22.9 | 22.8 |
+| swing_high (mVppd) | 510 to 690 | 560.1 | 562.6 | 557.2 | 562.0 |
+| swing_low (mVppd) | 255 to 345 | 321.4 | 319.5 | 328.9 | 314.9 |
+| deemphasis_high (dB) | 2.5 to 4.5 | 3.93 | 3.78 | 3.62 | 3.96 |
+| deemphasis_low (dB) | 2.5 to 4.5 | 3.72 | 3.69 | 3.95 | 3.61 |
+| eye_5g (mV) | at least 200 | 340.0 | 296.3 | 267.9 | 353.2 |
+| jitter_5g (ps) | at most 30 | 18.8 | 7.0 | 22.9 | 23.2 |
 | function, bit errors | 0 | 0 | 0 | 0 | 0 |
-| power (mW), tt only | at most 24 | 22.21 |  |  |  |
-| cm_offset (mV) | -40 to 40 | -6.7 | 1.9 | -0.6 | -12.2 |
-| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -17.0 to +5.1 | -8.7 to +12.8 | -9.0 to +9.0 | -23.6 to +0.8 |
-| cm_offset_traffic (mV) | -40 to 40 | -33.7 | -22.7 | -25.6 | -27.4 |
-| cm_loop_pm (deg) | at least 55 | 73.9 | 76.7 | 76.3 | 69.4 |
+| power (mW), tt only | at most 24 | 22.17 |  |  |  |
+| cm_offset (mV) | -40 to 40 | -3.0 | 3.7 | 2.9 | -8.0 |
+| cm_offset_mismatch, 30 samples (mV) | -40 to 40 | -16.2 to +6.1 | -9.5 to +12.8 | -7.1 to +9.6 | -23.2 to +3.0 |
+| cm_offset_traffic (mV) | -40 to 40 | -10.7 | -3.7 | -5.3 | -11.9 |
+| cm_loop_pm (deg) | at least 55 | 84.8 | 91.1 | 95.5 | 81.5 |
 | emphasis_loop_p_pm (deg) | at least 55 | 87.1 | 86.0 | 89.0 | 85.3 |
 | emphasis_loop_n_pm (deg) | at least 55 | 92.6 | 92.1 | 98.5 | 90.5 |
-| startup (ns) | at most 1000 | 696 | 623 | 838 | 544 |
-| model_agreement (%), model | -10 to 10 | +1.2 | +2.9 | +10.2 (missed) | -2.3 |
-| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.66 | 3.46 | 3.41 | 3.94 |
+| startup (ns) | at most 1000 | 720 | 798 | 800 | 570 |
+| model_agreement (%), model | -10 to 10 | -1.1 | +5.6 | +12.5 (missed) | -3.3 |
+| model_deemphasis_high (dB), model, own row | 2.5 to 4.5 | 3.77 | 3.52 | 3.41 | 4.00 |
 | emphasis_target_p, emref bench, own row | 0.596 to 0.750 | 0.632 | 0.620 | 0.619 | 0.639 |
 | predrv_cin_ratio, predrv bench, own row | at most 0.7 | 0.805 | 0.809 | 0.815 | 0.800 |
-| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 14.2 | 66.0 | 47.4 | 19.0 |
-| eye_10g (mV), stretch | at least 150 | -375 | -364 | -364 | -372 |
-| jitter_10g (ps), stretch | at most 20 | 35.6 | 88.9 | 80.5 | 63.5 |
+| cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 9.3 | 31.2 | 22.9 | 9.3 |
+| eye_10g (mV), stretch | at least 150 | -372 | -361 | -365 | -373 |
+| jitter_10g (ps), stretch | at most 20 | 35.5 | 88.2 | 80.8 | 58.5 |
 
 Every one of the 120 mismatch samples held its data states; each sample is one
 chip in its four held states, because the four decks of a sample draw the same
 devices. The model's own de-emphasis is a row of this project's own
 configuration, not of the specification, and carries its limits. The swing of
 the common mode's 1 ns mean is a figure that eye5 prints, with no row.
+
+The common mode in traffic is held at two more crossings and under mismatch
+by signoff/traffic.toml, which `make traffic` runs outside CI. The following
+table gives its run on the tree of commit 521ed51 (transistors).
+
+| Case | cm_offset_traffic (mV), limit -40 to 40 |
+|---|---|
+| tt | -10.7 |
+| ff, 1.14 V, 85 C (ff_hot_low) | -15.8 |
+| ff, 1.26 V, 85 C (ff_hot_high) | -21.2 |
+| tt, ten fixed-seed mismatch samples | -23.5 to +5.8 |
+| ff_hot_high, ten fixed-seed mismatch samples | -32.3 to -8.2 |
 
 Each swing figure is the worse of the transitions of 0101 data and those that
 end a run of eight. The de-emphasis is that of the transitions that end a run
@@ -156,7 +175,7 @@ run (transistors, emref and the output stage extracted, about 3 CPU s a corner).
 The ratio is taken from held currents, so it leaves out the boost of the first
 transition after a run and checks the servo's target, not the de-emphasis
 itself. The NMOS replica returns through 8 and 13 resistor units, so that it
-holds the held transition and repeat states at one VTRIM (within 11 mV in the
+holds the held transition and repeat states at one VTRIM (within 7.2 mV in the
 cm bench), and sits at 0.59 to 0.62 of its stage source. That half has no such
 row.
 
@@ -214,15 +233,15 @@ same run, transistors).
 
 | Block group | Current (mA) |
 |---|---|
-| Output stage (outstage) | 5.03 |
+| Output stage (outstage) | 5.01 |
 | Leg drivers (four) | 3.82 |
 | Pre-driver | 4.36 |
 | CML flip-flops and clock buffer | 2.66 |
-| emref | 1.99 |
+| emref | 1.98 |
 | Common-mode OTA | 0.03 |
 | Bias | 0.52 |
 | IREF | 0.10 |
-| Total | 18.50 (22.21 mW at 1.2 V) |
+| Total | 18.47 (22.17 mW at 1.2 V) |
 
 The output stage takes the largest share and the pre-driver the next, with its
 fT doublers (about 0.8 mA for the two chains). Each leg driver decodes the rails with three small
@@ -232,7 +251,7 @@ charge for the switch gates is drawn from the leg drivers' own supply. The
 drawn leg drivers add 8 to 13 fF of wiring to each decoded net and 5 to 12 fF
 to each rail input, which costs 0.09 mA in the pre-driver and 0.04 mA in the
 leg drivers against the schematic blocks (22.11 mW in the release run of
-7f30419). The limit is 24 mW, so 1.79 mW (7.5%) of margin is left at tt.
+7f30419). The limit is 24 mW, so 1.83 mW (7.6%) of margin is left at tt.
 
 ## 8. Layout
 
@@ -244,9 +263,9 @@ table with the matching that each needs.
 
 | Cell | Size (um) | Matching |
 |---|---|---|
-| outstage | 91.7 x 77.3 | MP and the MN, MNT and MNH row as unit-finger arrays in common centroid with dummies; back-termination halves interleaved about CT |
-| emref | 172.9 x 123.6 | each saturated copy and its replica as unit fingers of one row in common centroid with dummies (MP copies DRRSSRRD, MN copies EAAADAAAE, trim halves in a second row of 2.5 um fingers); return-resistor units of copy and replica interleaved |
-| cmota | 108.9 x 58.4 | input pair as islands D A B B A D, divider halves interleaved with the degeneration units at the ends, mirror pair side by side |
+| outstage | 91.7 x 77.3 | MP and the MN, MNT and MNH row (ATHA five times, then mirrored) as unit-finger arrays in common centroid with dummies; back-termination halves interleaved about CT |
+| emref | 172.9 x 123.6 | each saturated copy and its replica as unit fingers of one row in common centroid with dummies (MP copies DRRSSRRD, MN and MNT copies EAATDTAAE, MNH copies in a second row of 2.5 um fingers); return-resistor units of copy and replica interleaved |
+| cmota | 233.6 x 58.4 | input pair as islands D A B B A D, divider halves interleaved with the degeneration units at the ends, mirror pair side by side; the fast-path capacitor as two MIM plates at the left |
 | legdrv_p, legdrv_n | 35.6 x 48.9, 34.5 x 51.0 | none between devices; one cell serves both instances of each |
 
 Each cell has a configuration of kind analog (signoff/CELL.toml) that checks its
@@ -258,8 +277,8 @@ where every one ended SIGNOFF PASS.
 | Cell | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | outstage | held transition swing into 100 ohm (mVppd) | 540 to 660 | 605.0 | 603.9 | 606.7 | 594.2 |
-| cmota | CT less VDD/2 in a unity-gain loop, 30 samples (mV) | -35 to 35 | -16.4 to +0.2 | -8.2 to +7.8 | -11.1 to +1.8 | -20.9 to -2.8 |
-| emref | replica-to-copy current ratio of both servos in both ranges, 30 samples | 0.596 to 0.750 | 0.618 to 0.670 | 0.622 to 0.705 | 0.618 to 0.678 | 0.619 to 0.674 |
+| cmota | CT less VDD/2 in a unity-gain loop, 30 samples (mV) | -35 to 35 | -13.1 to +0.5 | -6.3 to +6.9 | -6.4 to +4.2 | -18.6 to -2.9 |
+| emref | replica-to-copy current ratio of both servos in both ranges, 30 samples | 0.596 to 0.750 | 0.618 to 0.680 | 0.622 to 0.717 | 0.618 to 0.690 | 0.619 to 0.678 |
 | legdrv_p | G settled within 50 mV after its rail edge, slowest edge (ps) | at most 300 | 232.5 | 232.3 | 269.4 | 202.1 |
 | legdrv_n | the same (ps) | at most 300 | 236.8 | 243.7 | 277.6 | 202.1 |
 
@@ -332,35 +351,39 @@ currents:
 | RUN_SHIFT | later crossing of a transition that ends a run, each range | run-ending transitions against 0101 transitions; QR and TR are taken from the shifted crossing |
 | VCM | output common mode | mean of CT |
 
-The parameters of the CI run of commit d5cd092, before the fT doubler and the
-decoded leg drivers, are given in the following table (high range, model bench
-of each corner).
+The parameters of the CI run of commit 521ed51 are given in the following
+table (high range, model bench of each corner).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| IT_P_HIGH (mA) | 5.30 | 5.56 | 5.52 | 5.57 |
-| IT_N_HIGH (mA) | 6.59 | 6.28 | 5.86 | 6.73 |
-| IS_P_HIGH (mA) | 4.03 | 4.01 | 3.87 | 4.01 |
-| IS_N_HIGH (mA) | 3.87 | 3.57 | 3.57 | 4.03 |
-| QE_P_HIGH, QE_N_HIGH (fC) | 79.1 | -10.6 | 45.1 | 129.3 |
-| QR_P_HIGH (fC) | 193.5 | 102.7 | 126.8 | 126.8 |
-| QR_N_HIGH (fC) | 229.3 | 43.5 | 41.7 | 219.7 |
-| TR_P_HIGH, TR_N_HIGH (ps) | 20.4 | 28.3 | 420 | 24.7 |
-| QF_P_HIGH (fC) | 112.0 | 88.5 | 117.6 | 103.4 |
-| QF_N_HIGH (fC) | 116.6 | 89.0 | 125.3 | 98.2 |
-| TF_P_HIGH, TF_N_HIGH (ps) | 99.3 | 99.4 | 110.4 | 87.0 |
-| EDGE (ps) | 22.8 | 25.6 | 31.4 | 15.8 |
-| LATENCY (ps) | 413.5 | 492.1 | 504.8 | 341.9 |
-| VCM (mV) | 587.4 | 558.4 | 552.8 | 617.4 |
+| IT_P_HIGH (mA) | 4.52 | 5.89 | 5.92 | 4.88 |
+| IT_N_HIGH (mA) | 4.94 | 5.74 | 5.66 | 5.67 |
+| IS_P_HIGH (mA) | 3.94 | 3.74 | 3.67 | 4.05 |
+| IS_N_HIGH (mA) | 3.85 | 3.57 | 3.59 | 4.04 |
+| QE_P_HIGH, QE_N_HIGH (fC) | 338.2 | 29.3 | 20.0 | 308.0 |
+| QR_P_HIGH (fC) | 60.9 | 0.0 | -2.7 | 106.2 |
+| QR_N_HIGH (fC) | 123.3 | 59.2 | 37.9 | 136.4 |
+| TR_P_HIGH, TR_N_HIGH (ps) | 80.7 | 25.9 | 19.2 | 55.6 |
+| QF_P_HIGH (fC) | 54.4 | 39.3 | 55.2 | 44.2 |
+| QF_N_HIGH (fC) | 67.1 | 40.7 | 66.8 | 32.5 |
+| TF_P_HIGH, TF_N_HIGH (ps) | 54.4 | 50.7 | 80.4 | 5.0 |
+| EDGE (ps) | 14.4 | 26.5 | 28.2 | 9.2 |
+| LATENCY (ps) | 476.3 | 573.9 | 589.0 | 390.8 |
+| RUN_SHIFT_HIGH (ps) | -11.1 | +2.8 | +6.2 | -13.6 |
+| VCM (mV) | 592.2 | 563.9 | 564.9 | 621.0 |
 | R_TERM (ohm) | 49.8 | 54.1 | 54.2 | 45.6 |
 | C_OUT (fF) | 355 | 358 | 360 | 350 |
 
-At ss_hot the release time constant stands at the top of its search (three times
-the 140 ps window). There the difference between the transitions after a run and
-the 0101 transitions has its mean time at 111 ps, late in the window, so the fit
-finds no short release, and the eye still agrees within 1%. The low-range
-parameters are printed by the same runs. The P and N halves differ by up to 1.3
-mA on transition bits, and the difference flows in the common mode, which the
+At tt and ff_cold the edges are fast (EDGE 14 and 9 ps), and a large part of
+each transition's current is carried as edge charge QE, so IT lies only 0.6 to
+1.6 mA above IS there. Where
+the release is about as slow as a bit, the edge charge and the flat level
+weigh alike in the bit and in its middle 40%, so they cannot be told apart.
+When the two weights differ by less than a tenth, costel/characterise.py
+leaves the edge charge in IT (QE zero). No corner of the design reaches that
+bound, but emref's planted fault does at ff_cold. The low-range parameters are
+printed by the same runs. The P and N halves differ by up to 0.8 mA on
+transition bits, and the difference flows in the common mode, which the
 model's load holds at VCM.
 
 ### 9.3 Agreement with the transistors
@@ -386,18 +409,22 @@ The model's crossing jitter (4.9 to 10.6 ps) is well below the transistors'
 With the leg drivers drawn, the transistors' crossings became more dependent on
 the data, and model_agreement at ss_hot rose to +15.25% (`make test` of
 92b9053). The model now shifts the transitions that end a run by RUN_SHIFT.
-The following table gives the model bench of the same CI run (5a1e7ec),
-with the five drawn cells extracted.
+The following table gives the model bench of the CI run of 521ed51, with the
+five drawn cells extracted.
 
 | Corner | Model eye (mV) | Transistor eye (mV) | eye_error_pct (limit -10 to 10) | RUN_SHIFT_HIGH (ps) | Model jitter (ps) | Transistor jitter (ps) |
 |---|---|---|---|---|---|---|
-| tt | 346.0 | 342.1 | +1.15 | -11.2 | 11.1 | 18.8 |
-| ss_cold | 303.3 | 294.8 | +2.91 | +3.0 | 16.6 | 7.1 |
-| ss_hot | 294.8 | 267.4 | +10.24 | +6.4 | 20.1 | 22.9 |
-| ff_cold | 347.2 | 355.3 | -2.29 | -13.8 | 16.6 | 22.8 |
+| tt | 336.1 | 340.0 | -1.14 | -11.1 | 10.5 | 18.8 |
+| ss_cold | 312.9 | 296.3 | +5.61 | +2.8 | 10.1 | 7.0 |
+| ss_hot | 301.3 | 267.9 | +12.47 | +6.2 | 15.4 | 22.9 |
+| ff_cold | 341.6 | 353.2 | -3.27 | -13.6 | 17.7 | 23.2 |
 
-The row is missed at ss_hot by 0.24 points and stands in signoff/pending with
-three recorded attempts (doc/notes/model-agreement-drawn-drivers.md). The model
+The row is missed at ss_hot by 2.47 points and stands in signoff/pending with
+three recorded attempts (doc/notes/model-agreement-drawn-drivers.md). Before
+the fast common-mode path, the common mode of the model's block runs at ss_hot
+was still settling (VCM 529 mV against 565 mV now), the fit put the release
+after a run at its 420 ps bound, and the model's eye there was 294.8 mV
+(+10.24%). The model
 takes one shift from runs of eight and applies it to every run of two or more,
 and it does not move the transition after an isolated bit that follows a run,
 which the transistors put 8 ps early at ss_hot. Its jitter is above the
@@ -405,19 +432,19 @@ transistors' at ss_cold and below it elsewhere. Jitter is not part of the
 agreement, and the model must not be used to predict it.
 
 The model's own levels (model_levels, the levels pattern into the reference
-load) against the transistors' of the same block runs are given in the following
-table, at tt.
+load) against the transistors' (levels bench) are given in the following
+table, at tt in the CI run of 521ed51.
 
 | Figure at tt | Transistors | Model |
 |---|---|---|
-| 0101 transition swing, high range (mVppd) | 557.6 | 556.1 |
-| Run-ending transition swing, high range (mVppd) | 601.3 | 593.9 |
-| Steady swing, high range (mVppd) | 396.9 | 394.2 |
-| De-emphasis, high range (dB) | 3.61 | 3.56 |
-| 0101 transition swing, low range (mVppd) | 289.6 | 291.6 |
-| Run-ending transition swing, low range (mVppd) | 325.0 | 325.0 |
-| Steady swing, low range (mVppd) | 215.7 | 211.2 |
-| De-emphasis, low range (dB) | 3.56 | 3.75 |
+| 0101 transition swing, high range (mVppd) | 560.1 | 568.5 |
+| Run-ending transition swing, high range (mVppd) | 607.5 | 599.4 |
+| Steady swing, high range (mVppd) | 386.3 | 388.4 |
+| De-emphasis, high range (dB) | 3.93 | 3.77 |
+| 0101 transition swing, low range (mVppd) | 298.9 | 302.0 |
+| Run-ending transition swing, low range (mVppd) | 321.4 | 310.7 |
+| Steady swing, low range (mVppd) | 209.5 | 210.5 |
+| De-emphasis, low range (dB) | 3.72 | 3.38 |
 
 The model does not follow a RANGE change in traffic (the limit levels take 100
 to 150 ns to reach their new range on the transistors), a supply or temperature
@@ -438,16 +465,16 @@ Five deliberate design slips are kept as patches in faults/ and applied by
 layout script as well as its schematic, and the copy rebuilds its GDS and
 merged extraction, so the extraction that the benches simulate carries the
 fault and LVS still matches. The following table gives what each must fail and
-what the CI run of 5a1e7ec found at the four corners.
+what the CI run of 521ed51 found at the four corners.
 
 | Fault | Kind | Configuration, must fail | Found |
 |---|---|---|---|
-| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | costel, cm_offset | caught, +340.1 to +370.4 mV |
-| the same patch | circuit | cmota, cmota_offset | caught, +515.3 to +570.0 mV in all 120 samples |
+| OTA inputs swapped in cmota (faults/cmota-inputs-swapped.patch) | circuit | costel, cm_offset | caught, +442.2 to +502.9 mV |
+| the same patch | circuit | cmota, cmota_offset | caught, -589.7 to +569.7 mV, all 120 samples beyond 35 mV |
 | emref's saturated copy drawn at the replica's size, so its target is 1:1 (faults/emref-target-one-to-one.patch) | circuit | costel, emphasis_target_p | caught, 0.816 to 0.967 |
-| the same patch | circuit, moves the model | costel, model_deemphasis_high | caught, 1.55 to 1.70 dB |
+| the same patch | circuit, moves the model | costel, model_deemphasis_high | caught, 1.26 to 1.97 dB |
 | S and SB swapped at legdrv_p's limit decode gate (faults/legdrv_p-limit-stack-swapped.patch) | logic | legdrv_p, legdrv_p_settle | caught, 604.9 to 609.0 ps |
-| A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch) | layout | outstage, lvs | caught, MN 145 um against 150 um |
+| A common-centroid finger of MN wired to MNT (faults/outstage-finger-to-mnt.patch) | layout | outstage, lvs | caught, MN 95 um against 100 um |
 
 The legdrv_p fault switches the follower in on transition bits and not on
 repeated bits, so G is held at the limit level against the full-on pull-down,
@@ -462,14 +489,16 @@ The following items stand open in signoff/pending, which CI prints.
 
 | Item | Best figure and reason |
 |---|---|
-| Model against the transistors at ss_hot (model_agreement) | +10.24% against 10% (section 9.3). The drawn legdrv_p made the transistors' crossing times more dependent on the data, which the model takes as one shift of the transitions that end a run. Three attempts are recorded in doc/notes/model-agreement-drawn-drivers.md. |
-| Far-end eye at 10 Gb/s, stretch | -363.6 to -375.2 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
-| Jitter at 10 Gb/s, stretch | 35.6 to 88.9 ps against at most 20 ps. |
+| Model against the transistors at ss_hot (model_agreement) | +12.47% against 10% (section 9.3). The drawn legdrv_p made the transistors' crossing times more dependent on the data, which the model takes as one shift of the transitions that end a run. Three attempts are recorded in doc/notes/model-agreement-drawn-drivers.md. |
+| Far-end eye at 10 Gb/s, stretch | -361.2 to -373.2 mV against at least 150 mV. The CML flip-flops and the pre-driver do not keep up at 10 Gb/s. |
+| Jitter at 10 Gb/s, stretch | 35.5 to 88.2 ps against at most 20 ps. |
 | Input capacitance of the fT doubler (predrv_cin_ratio, own row) | 0.800 to 0.815 against at most 0.7 (section 4). The doubler halves only the gate-source part, and the gate-drain overlap of a 4u/0.13u device is as large. |
-| Swing of the 1 ns mean of the output common mode in PRBS7 (no row) | 14.2 mV at tt and 19.0 mV at ff_cold, but 66.0 mV at ss_cold and 47.4 mV at ss_hot against the 40 mV aimed at, and the mean reaches -68.0 mV from VDD/2 at ss_cold. It comes from the leg drivers' limit edges (doc/notes/output-common-mode-traffic.md), and the drawn legdrv_p made it larger. |
-| Corner crossings | `make crossings` at 0f76dd2 on the drawn core, judged by signoff (doc/crossings.md): swing_low is 348.9 mVppd at ff_cold with worst-case resistors against 345 mVppd, and the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-12.7 to +1.8 mV at the other five crossings). The delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. The off-leg current is at most 0.0025% of the on-leg current. |
+| Jitter under mismatch (no row) | The specification holds the jitter at its corners without mismatch. eye5 with fixed-seed mismatch (`make traffic` on the tree of commit 521ed51) gave 20.1 to 37.1 ps over ten samples at tt and 27.2 to 41.7 ps at ff, 1.26 V, 85 C, with the eye at 331 to 357 mV and no bit errors. The design of 2224011 gave 26.5 to 40.6 ps at ff, 1.26 V, 85 C over the same ten seeds (`signoff sim` of eye5). |
+| Corner crossings | `make crossings` on the tree of commit 521ed51, judged by signoff (doc/crossings.md): the held transition is not held at ff and 85 C at either supply, so cm gives no figure there (-8.1 to +3.5 mV at the other five crossings). The delay flip-flop does not hold its zero with the clock stopped at ff and 85 C. swing_high is met there with 0.95 mVppd to spare (689.05 against 690 mVppd at ff_cold with worst-case resistors, where the transitions that end a run carry the boost), and the off-leg current is at most 0.0025% of the on-leg current. |
 
-.ci/run on a clean clone of commit 5a1e7ec passed with an empty HOME: 139
+.ci/run on a clean clone of commit 521ed51 passed with an empty HOME: 140
 pytest cases passed, the five drawn cells' configurations ended SIGNOFF PASS and
-signoff/costel.toml SIGNOFF OPEN on the two rows above. `make release` was not
-run on the drawn core.
+signoff/costel.toml SIGNOFF OPEN on the two rows above. It took 232 CPU minutes
+on an 8-core machine, over the 150 that keep a 2-core machine under two hours,
+and that time stands in signoff/pending as well. `make release` was not run on
+the drawn core.

@@ -5,10 +5,11 @@
 The common-mode OTA is drawn by layout/cmota.tcl, a Magic script that places
 the kit's device generators and wires them with straight metal. `make
 layout-cmota` runs it in build/layout/cmota.run and then adds EXTBlock over the
-resistors with layout/extblock.py. The cell measures 108.9 um by 58.4 um
-(6360 um2), and its three MIM capacitors take 3614 um2 of it.
+resistors with layout/extblock.py. The cell measures 233.6 um by 58.4 um
+(13642 um2), and its five MIM capacitors take 10000 um2 of it.
 
-The compensation capacitor xcc stands at the left edge with its zero resistor
+The two plates of the fast-path capacitor (xcffa, xcffb) stand at the left
+edge, and the compensation capacitor xcc right of them with its zero resistor
 xrz beside it. The transistors stand in one column to the right of xrz, with
 the tails at the bottom, the input pair above them and the mirror under the
 VDD rail at the top. The six resistor units stand in one row right of the
@@ -26,12 +27,13 @@ listed below.
 | Device | Drawn as | Ring and well |
 |---|---|---|
 | xm1, xm2 | six islands of 5/2 um in one row: two of each device and a dummy at each end | p-tap ring on VSS |
-| xm3, xm4 | one row of four 8/2 um fingers, two a device, VDD on the outer and middle contacts | n-tap ring on VDD |
+| xm3, xm4 | one row of four 8/4 um fingers, two a device, VDD on the outer and middle contacts | n-tap ring on VDD |
 | xt1a to xt2e | one row of ten 2/0.5 um fingers, the two stacks meeting at a VSS contact in the middle | p-tap ring on VSS |
 | xrd1a, xrd1b, xrd2a, xrd2b, xrdga, xrdgb | one generator row of six rppd units of 0.5 by 38.5 um | none |
 | xrz | one rppd stripe of 0.5 by 9.6 um | none |
 | xcc | cap_cmim of 45 by 45 um | none |
 | xcr1, xcr2 | cap_cmim of 26 by 26 um each | none |
+| xcffa, xcffb | cap_cmim of 57 by 56 um each, one cell placed twice | none |
 
 Each pair island is a single finger on a diffusion of its own, because the two
 devices share neither source nor drain. The islands helper of layout/draw.tcl
@@ -77,9 +79,9 @@ The lines are listed below, from the bottom.
 | VBT | tail gate bar and the port |
 | s2, s1 | tail stack ends, pair sources and the lower heads of the degeneration units |
 | vrefh | lower heads of xrd1a and xrd1b, on the level of s1 |
-| CT | gates of xm1 and the port |
+| CT | gates of xm1 and the port, and on under xcc to a via stack inside each fast-path plate |
 | vref | gates of xm2, the riser from the lower head of xrd2a and the vref strap |
-| dmir, VTRIM | pair drains, Metal4 straps up to the mirror, and for VTRIM the upper head of xrz |
+| dmir, VTRIM | pair drains, Metal4 straps up to the mirror, and for VTRIM the upper head of xrz and on to the fast-path landing |
 | smid | upper heads of the degeneration units |
 | VDD | rail at the top edge, over the mirror ring |
 
@@ -95,7 +97,10 @@ to a Metal5 landing) and the bottom plate of xcr2 (a Metal5 tab). The top plate
 of xcr2 reaches the VDD rail through a TopMetal1 tab above its plate. The lower
 head of xrz is taken up to Metal5 and joins the top plate of xcc through a
 TopMetal1 tab. The bottom plates of xcc and xcr1 sit over the VSS rail and
-reach it through via stacks.
+reach it through via stacks. The fast-path plates have their bottom plates on
+CT, and their top plates join across the gap between them on TopMetal1 and
+reach VTRIM through a Metal5 landing between them and xcc, with a via stack
+down to the VTRIM line.
 
 ## 5. Ports
 
@@ -258,3 +263,24 @@ are from the cell before this change.
 | ss_cold | -8.2 to +7.8 | -1.0 | 4.2 |
 | ss_hot | -11.1 to +1.8 | -4.5 | 3.2 |
 | ff_cold | -20.9 to -2.8 | -13.3 | 4.8 |
+
+### 7.10 Fast path and longer mirror
+
+The common mode over the first PRBS7 period needed the loop to act within
+nanoseconds (doc/notes/output-common-mode-first-period.md). A 9.6 pF
+capacitor from CT to VTRIM was added, and the kit's rules allow at most
+5625 um2 for one MIM device (MIM.g failed on a single 114 by 56 um plate), so
+it is two plates of 57 by 56 um. The mirror was lengthened to 16/4 um for the
+OTA's output resistance, which halves the systematic offset where VTRIM lies
+far below dmir. The CI run of 521ed51 gave the figures below, and its extracted
+wiring on all nets is 224 fF, most of it on the longer CT and VTRIM lines.
+
+| Corner | cmota_offset, 30 samples (mV) |
+|---|---|
+| tt | -13.1 to +0.5 |
+| ss_cold | -6.3 to +6.9 |
+| ss_hot | -6.4 to +4.2 |
+| ff_cold | -18.6 to -2.9 |
+
+The swapped-input fault now runs CT to either rail, depending on the sample,
+and every one of the 120 samples lies beyond 35 mV (-589.7 to +569.7 mV).

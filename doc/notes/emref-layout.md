@@ -48,22 +48,24 @@ finger of the copy, R one of the replica and D a dummy. The copy stands in the
 middle and the replica on either side, so both have their centroid at the row's
 centre.
 
-Each N device has three fingers, which a row of drain pairs cannot split evenly.
-The MN row therefore reads EAAADAAAE, with the copy on fingers 1, 5 and 6 and
-the replica on fingers 2, 3 and 7. Both groups have their centroid on the middle
-dummy D. Fingers 1 and 7 take their drains from the row's outer contacts, and the
+Each N half has three 5 um fingers in the MN row, which a row of drain pairs
+cannot split evenly. The MN row therefore reads EAATDTAAE, with the copy on
+fingers 1, 5 and 6 and the replica on fingers 2, 3 and 7. Both groups have
+their centroid on the middle dummy D. Copy finger 5 and replica finger 3 are
+MNT/10 on VTRIM (T), and the others MN/10 on VBN. Fingers 1 and 7 take their drains from the row's outer contacts, and the
 end dummies E lie between two contacts of that drain net, with their gates on it
 as well, so that they are shorted devices.
 
-The trim halves are single 2.5 um fingers, which cannot stand in the 5 um row.
-They form a second row under the MN row, centred on the same x, in the order
-E, xmnts, xmntr, xmnhr, xmnhs, E. The copy's trim fingers (xmnts and xmnhs) and
-the replica's (xmntr and xmnhr) therefore share their centroid, and so do the
-copy and the replica of the N half over both rows. Two things are left. Within
-each trim line the copy and the replica lie one finger pitch (0.68 um) apart, so
-in the low range, where only VTRIM conducts, the trim fingers have no common
-centroid. The copy's trim fingers lie next to the end dummies and the replica's
-next to each other, so their edge surroundings differ.
+MNH/10 is two fingers of 2.5 um for each of copy and replica, which form a
+second row under the MN row, centred on the same x, in the order E, copy,
+replica, replica, copy, E, all on VTRIMH. The copy's and the replica's MNH
+fingers therefore share their centroid, and so do the copy and the replica of
+the N half over both rows. The copy's MNH fingers lie next to the end dummies
+and the replica's next to each other, so their edge surroundings differ. In
+the MN row each device's whole set of fingers has its centroid on D, but the
+copy's MN/10 fingers (1 and 6) have theirs half a pitch to one side and the
+replica's (2 and 7) half a pitch to the other, and the MNT/10 fingers (5 and
+3) one pitch to either side.
 
 ### 3.2 Return units
 

@@ -64,3 +64,15 @@ before them, where the model gives 14.0 and 4.5 ps. The model's jitter is
 A characterising pattern with runs of two to seven bits, and a shift for the
 transition after an isolated bit, would be the next step. model_agreement at
 ss_hot stays in signoff/pending with these three attempts.
+
+## 5. With the fast common-mode path
+
+The CI run of 521ed51, with the fast common-mode path in cmota and the
+half-trim N source (doc/notes/output-common-mode-first-period.md), gave
+model_agreement -1.14, +5.61, +12.47 and -3.27 % at tt, ss_cold, ss_hot and
+ff_cold. The transistors' eye at ss_hot stayed at 267.9 mV, and the model's
+rose from 294.8 to 301.3 mV. The model's block runs at ss_hot had held a
+common mode still settling from the held state (VCM 529 mV, against 565 mV
+now), and their release after a run fitted at the search's 420 ps bound with
+384 fC of edge charge; both halves now fit a release of 19 ps and 20 fC. The
+three attempts above stand, and the row stays pending at +12.47 %.

@@ -22,17 +22,19 @@ ring. The drawn devices are listed below.
 | Device | Drawn as | Ring and well |
 |---|---|---|
 | MP | 40 fingers of 10/0.3 um and a dummy at each end | n-tap ring on VDD |
-| MN, MNT, MNH | one row of 42 fingers of 5/0.3 um: 30 MN, 5 MNT, 5 MNH and two dummies | p-tap ring on VSS |
+| MN, MNT, MNH | one row of 42 fingers of 5/0.3 um: 20 MN, 10 MNT, 10 MNH and two dummies | p-tap ring on VSS |
 | PA, PB | 30 fingers of 10/0.13 um each | n-tap ring on TOP, well on TOP |
 | NA, NB | 20 fingers of 10/0.13 um each | p-tap ring on VSS |
 | RTP, RTN | two rppd stripes of 5/1.65 um each, in parallel | none |
 | CCT | one cap_cmim of 50 by 50 um | none |
 
-The current-source row reads DAATAAAHAAAHAAATAAATAAHAAAHAAATAAATAAAHAAD, where
-A is MN, T is MNT, H is MNH and D a dummy. Each trim finger faces a finger of the
-other half at the mirrored place, so MN and the trim section share the row's
-centre exactly. MNT and MNH lie 0.3 finger pitch to either side of it, which
-cannot be closed with five fingers each. The VTRIM loop takes up what is left.
+The current-source row reads D, ATHA five times, AHTA five times and D, where
+A is MN, T is MNT, H is MNH and D a dummy. The row is mirrored about its
+centre, so MN, MNT and MNH each have their centroid there. The trim became
+half of the N source when the common mode needed a faster path
+(doc/notes/output-common-mode-first-period.md); with 30 MN, 5 MNT and 5 MNH
+fingers the trim fingers faced a finger of the other half at the mirrored
+place.
 
 The four termination stripes stand in the order OUTP, OUTN, OUTN, OUTP, and all
 their lower heads are joined as CT. Each half therefore has its centroid on CT.
@@ -87,7 +89,7 @@ is cells/outstage.spice without its five estimated wire loads (section 6.4).
 | pex | Magic, capacitance only | 404 fF of wiring |
 | spec, outstage_swing, extracted | tt, ss_cold, ss_hot, ff_cold | 583.0, 606.5, 607.3, 557.8 mVppd |
 | spec, outstage_swing, schematic | tt, ss_cold, ss_hot, ff_cold | 583.3, 606.9, 607.6, 558.1 mVppd |
-| faults, outstage-finger-to-mnt | lvs | caught: MN 145 um against 150 um, MNT 30 um against 25 um |
+| faults, outstage-finger-to-mnt | lvs | caught: MN 145 um against 150 um, MNT 30 um against 25 um (with the trim half, the CI run of 521ed51: MN 95 um against 100 um, MNT 55 um against 50 um) |
 
 The swing sits at 583 mVppd at tt rather than 600 mVppd, on the schematic too.
 With IT at 5.99 mA it puts each termination half at about 47 ohm in the kit's
