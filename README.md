@@ -105,7 +105,8 @@ wired to MNT in the output stage (LVS, MN 95 um against 100 um).
 The common mode in traffic is also held at fast, hot silicon and under
 mismatch by signoff/traffic.toml, which `make traffic` runs outside CI. Its
 run on the tree of commit 521ed51 gave the figures below (mean over the first
-PRBS7 period after a held zero and the 0101 preamble, limit -40 to 40 mV).
+PRBS7 period and its 4-bit tail, after a held zero and the 0101 preamble, limit
+-40 to 40 mV).
 
 | Case | cm_offset_traffic (mV) |
 |---|---|

@@ -69,17 +69,19 @@ The pins of the top level (costel_tx) are listed in the following table.
 | IREF | input | 100 uA reference current sunk by the IP |
 | OUTP, OUTN | output | Driver outputs to the pads |
 
-RANGE is a static pin. After it changes, the limit levels take 100 to 150 ns to
-reach the new range, and the data and the common mode are out of their limits
-for the times in the following table (`make sweep-range` at tt, run at commit
-a644518, schematic blocks with the extracted output stage, doc/sweeps.md). The
-data are valid from the end of the last wrong bit, and the common mode is back
-once its 1 ns running mean stays within 40 mV of VDD/2.
+RANGE is a static pin. The following table gives a falling RANGE in PRBS7 data
+from `make sweep-range` at tt, run at commit a644518 with schematic blocks and
+the extracted output stage, before the rest of the core was drawn
+(doc/sweeps.md). There the limit levels took 100 to 150 ns to reach the new
+range. The data are valid from the end of the last wrong bit, and the common
+mode is back once its 1 ns running mean stays within 40 mV of VDD/2.
 
 | RANGE edge | Bit errors | Data valid after (ns) | Common mode within 40 mV after (ns) |
 |---|---|---|---|
 | High to low | 0 | 0 | 134 |
-| Low to high | 13 | 19.9 | 103 |
+
+On the drawn core, data stay wrong for longer after RANGE rises. RANGE must be
+changed only while no data is sent.
 
 ## 3. Operating conditions
 
@@ -138,6 +140,11 @@ jitter at the far end of the channel with PRBS7 in the high range.
 | cm_ac_mvpp (mV), eye5, no row | 40 aimed at | 9.3 | 31.2 | 22.9 | 9.3 |
 | eye_10g (mV), stretch | at least 150 | -372 | -361 | -365 | -373 |
 | jitter_10g (ps), stretch | at most 20 | 35.5 | 88.2 | 80.8 | 58.5 |
+
+cm_offset_traffic is the mean far-end common mode less VDD/2 over the bits that
+eye5 judges, the first PRBS7 period (127 bits) and a 4-bit 1010 tail, which
+follow a held zero and a 16-bit 0101 preamble, so it includes the common-mode
+loop's settling after the data start.
 
 Every one of the 120 mismatch samples held its data states; each sample is one
 chip in its four held states, because the four decks of a sample draw the same
