@@ -1,7 +1,8 @@
 # Common mode over the first PRBS7 period
 
 cm_offset_traffic is the mean common mode less VDD/2 over the first PRBS7
-period, which eye5 sends after a held zero and a 16-bit 0101 preamble. With
+period and its 4-bit tail, which eye5 sends after a held zero and a 16-bit 0101
+preamble. With
 the design of commit 2224011 (five drawn cells extracted), `signoff sim` of
 eye5 gave the figures in the following table. The held and preamble columns
 are the means of the output-pin common mode over 0.2 to 1.2 ns and 2.6 to
@@ -67,14 +68,21 @@ sample's held offset and the residual data shift now add.
 
 ## 3. Fix
 
-cmota carries 9.6 pF from CT to VTRIM in two plates (each under the largest
-MIM device the rules allow) and a 16/4 um mirror; the output stage's N source
-is half trim (MNT and MNH 50 um each, MN 100 um), and emref's copies follow
-(MN/10 10 um, MNT/10 one 5 um finger in the MN row, MNH/10 two 2.5 um fingers).
-The layout scripts of the three cells draw these, and DRC and LVS pass.
+cmota carries 9.6 pF from CT to VTRIM in two plates, each under the largest
+MIM device that the rules allow, and a 16/4 um mirror. The output stage's N
+source is half trim (MNT and MNH 50 um each, MN 100 um), and emref's copies
+follow (MN/10 10 um, MNT/10 one 5 um finger in the MN row, MNH/10 two 2.5 um
+fingers). The layout scripts of the three cells draw these, and DRC and LVS
+pass.
+
+`make traffic` on the tree of commit 521ed51 gave -10.7 mV at tt, -15.8 mV at
+ff, 1.14 V, 85 C and -21.2 mV at ff, 1.26 V, 85 C, and -23.5 to +5.8 mV (tt)
+and -32.3 to -8.2 mV (ff, 1.26 V, 85 C) over ten fixed-seed mismatch samples
+each. The CI run of 521ed51 gave -3.7 to -11.9 mV at the four corners.
 
 The loop now crosses over at 42 to 430 MHz in the held states, with 81 to 106
-degrees of margin in the loops bench (schematic, tt and ff_cold). The held
+degrees of margin in the loops bench (schematic, tt and ff_cold), and
+cm_loop_pm read 81.5 to 95.5 degrees in the CI run of 521ed51 (extracted). The held
 transition and repeat states sit within 7.2 mV of one VTRIM (cm bench at the
 four corners), and the VTRIM of the low range lies within 10 mV of the high
 range's, because the trim half carries half of the low range's current at
